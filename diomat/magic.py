@@ -1,0 +1,143 @@
+"""Magic Tcl writer"""
+
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+GRID = 0.005
+
+
+class MagicError(RuntimeError):
+    pass
+
+
+def to_grid(value: float) -> int:
+    """Convert microns to Magic internal units on the 5 nm grid."""
+    units = round(value / GRID)
+    if abs(units * GRID - value) > 1e-6:
+        raise MagicError(f"{value} um is off the {GRID} um grid")
+    return units
+
+
+@dataclass(frozen=True)
+class Rect:
+    x1: float
+    y1: float
+    x2: float
+    y2: float
+
+    def __post_init__(self):
+        if self.x2 <= self.x1 or self.y2 <= self.y1:
+            raise MagicError(f"empty rectangle {self}")
+
+    @property
+    def width(self) -> float:
+        return self.x2 - self.x1
+
+    @property
+    def height(self) -> float:
+        return self.y2 - self.y1
+
+    def moved(self, dx: float, dy: float) -> "Rect":
+        return Rect(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
+    def grown(self, margin: float) -> "Rect":
+        return Rect(self.x1 - margin, self.y1 - margin, self.x2 + margin, self.y2 + margin)
+
+
+@dataclass
+class Label:
+    text: str
+    layer: str
+    rect: Rect
+    port: bool = True
+
+
+@dataclass
+class Layout:
+    """Shapes of one Magic cell, painted in order."""
+    name: str
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+    def paint(self, layer: str, x1: float, y1: float, x2: float, y2: float) -> Rect:
+        rect = Rect(round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3))
+        self.shapes.append((layer, rect))
+        return rect
+
+    def label(self, text: str, layer: str, rect: Rect, port: bool = True):
+        self.labels.append(Label(text, layer, rect, port))
+
+    def bbox(self, layers=None) -> Rect:
+        rects = [rect for layer, rect in self.shapes if layers is None or layer in layers]
+        if not rects:
+            raise MagicError(f"cell {self.name} has no shapes")
+        return Rect(min(r.x1 for r in rects), min(r.y1 for r in rects),
+                    max(r.x2 for r in rects), max(r.y2 for r in rects))
+
+    def tcl(self) -> str:
+        lines = ["drc off", "snap internal", f"load {self.name} -force", "select top cell"]
+
+        # paint the layers
+        for layer, rect in self.shapes:
+            lines.append(f"box {to_grid(rect.x1)} {to_grid(rect.y1)} "
+                         f"{to_grid(rect.x2)} {to_grid(rect.y2)}")
+            lines.append(f"paint {layer}")
+
+        # label the ports
+        for index, item in enumerate(self.labels, start=1):
+            rect = item.rect
+            lines.append(f"box {to_grid(rect.x1)} {to_grid(rect.y1)} "
+                         f"{to_grid(rect.x2)} {to_grid(rect.y2)}")
+            lines.append(f"label {item.text} FreeSans 0.2um 0 0 0 c {item.layer}")
+            if item.port:
+                lines.append(f"port {item.text} make {index}")
+                lines.append(f"port {item.text} use signal")
+        lines.append("select top cell")
+        return "\n".join(lines) + "\n"
+
+
+def magicrc() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MagicError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not path.is_file():
+        raise MagicError(f"no Magic setup for the kit at {path}")
+    return path
+
+
+def build(layout: Layout, folder: Path) -> dict:
+    """Write the cell's Tcl, run Magic in batch, and save the .mag and the GDS."""
+    if shutil.which("magic") is None:
+        raise MagicError("magic is not on PATH")
+    folder = Path(folder).resolve()
+    mag_dir = folder / "mag"
+    gds_dir = folder / "gds"
+    tcl_dir = folder / "tcl"
+    for path in (mag_dir, gds_dir, tcl_dir):
+        path.mkdir(parents=True, exist_ok=True)
+
+    # remove the old views, because Magic loads a .mag it finds and paints over it
+    mag = mag_dir / f"{layout.name}.mag"
+    gds = gds_dir / f"{layout.name}.gds"
+    for old in (mag, gds):
+        old.unlink(missing_ok=True)
+
+    script = layout.tcl() + "\n".join([
+        f"save {layout.name}",
+        "gds compress 0",
+        f"gds write {gds}",
+        "quit -noprompt",
+    ]) + "\n"
+    tcl_path = tcl_dir / f"{layout.name}.tcl"
+    tcl_path.write_text(script)
+
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl_path)],
+                            cwd=mag_dir, capture_output=True, text=True, timeout=900)
+    (tcl_dir / f"{layout.name}.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not gds.is_file() or not mag.is_file():
+        raise MagicError(f"Magic failed on {tcl_path} (exit {result.returncode})")
+    return {"gds": gds, "mag": mag}

@@ -1,0 +1,100 @@
+"""ngspice runs"""
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "dac10.limits.toml"
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.\[\]]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    return Path(root)
+
+
+def model_lib(kit: str = "sky130A") -> Path:
+    path = pdk_root() / kit / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise SpiceError(f"no combined model library for kit {kit} at {path}")
+    return path
+
+
+def corners(limits: Path = LIMITS) -> list[Corner]:
+    data = tomllib.loads(Path(limits).read_text())
+    found = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
+             for c in data.get("corner", [])]
+    if not found:
+        raise SpiceError(f"no [[corner]] in {limits}")
+    return found
+
+
+def corner(name: str, limits: Path = LIMITS) -> Corner:
+    for item in corners(limits):
+        if item.name == name:
+            return item
+    raise SpiceError(f"no corner named {name} in {limits}")
+
+
+def header(process: str, temp: float, kit: str = "sky130A") -> str:
+    return f".lib {model_lib(kit)} {process}\n.temp {temp:g}\n"
+
+
+def parse_figures(text: str) -> dict[str, float]:
+    """Read every 'name = number' line that ngspice printed."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def run(deck: str, folder: Path, name: str = "run", timeout: int = 600) -> dict[str, float]:
+    """Run one deck in batch in its own folder on one thread and return its figures."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # copy the kit's init so that model checks are skipped
+    init = pdk_root() / "sky130A" / "libs.tech" / "combined" / "spinit"
+    if init.is_file():
+        shutil.copyfile(init, folder / ".spiceinit")
+
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"{deck_path} timed out after {timeout} s") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.out").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}")
+    fatal = [line for line in log.splitlines()
+             if re.search(r"\berror\b|could not find|no such|singular|timestep too small", line, re.I)]
+    if fatal:
+        raise SpiceError(f"{deck_path}: {fatal[0].strip()}")
+    return parse_figures(result.stdout)
