@@ -27,6 +27,8 @@ REPLICA_UNITS = 4
 MSB_UNITS = sizes.CELLS["msb"]
 WORKERS = 2
 SERVO_GAIN = 1000
+CURRENT_SERVO_GAIN = 1e7
+VBP_START = 1.4
 TRACKING_PASSES = 3
 LEAST_MARGIN_PCT = 20.0
 LEAST_SPARE = 0.1
@@ -175,9 +177,10 @@ def _circuit(candidate: Candidate, vdd: float, target: float) -> list[str]:
     tail, cascode, switch = candidate.tail, candidate.cascode, candidate.switch
     lines = [f"* candidate {k}: {candidate.label()}, {candidate.units} units"]
 
-    # add the VBP diode replica
-    lines += [f"ibp_{k} vbp_{k} 0 {REPLICA_UNITS * sizes.UNIT_CURRENT:.6e}",
-              _device(f"xbp_{k}", f"vbp_{k}", f"vbp_{k}", "vdd", tail, REPLICA_UNITS)]
+    # servo VBP so the replica stack carries four units at the cell's own tail VSD, because a
+    # diode replica sits at a full VSG and leaves the cell about 3 % short of its current
+    lines += [f"bvbp_{k} vbp_{k} 0 v = {VBP_START:g} + {CURRENT_SERVO_GAIN:g} * "
+              f"(i(vrs_{k}) - {REPLICA_UNITS * sizes.UNIT_CURRENT:.6e})"]
 
     # add the VBC servo on a replica of the whole stack
     lines += [f"vtgt_{k} tgt_{k} 0 {vdd - target:.6f}",
