@@ -1,10 +1,11 @@
 """Magic Tcl writer"""
 
-import os
 import shutil
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from diomat.kit import kit_file
 
 GRID = 0.005
 
@@ -100,13 +101,7 @@ class Layout:
 
 
 def magicrc() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MagicError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not path.is_file():
-        raise MagicError(f"no Magic setup for the kit at {path}")
-    return path
+    return kit_file("magic", "sky130A.magicrc")
 
 
 def build(layout: Layout, folder: Path) -> dict:

@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from diomat import sizes
+from diomat.kit import kit_file
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC_DIR = ROOT / "xschem"
@@ -234,13 +235,7 @@ def write_schematics(folder: Path = SCHEMATIC_DIR, unit: sizes.UnitSizes = sizes
 
 
 def kit_rcfile() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SchematicError("PDK_ROOT is not set")
-    rcfile = Path(root) / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
-    if not rcfile.is_file():
-        raise SchematicError(f"no xschemrc in the kit at {rcfile}")
-    return rcfile
+    return kit_file("xschem", "xschemrc")
 
 
 def check_version(log: str) -> None:

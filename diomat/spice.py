@@ -8,6 +8,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from diomat.kit import kit_file
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dac10.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.\[\]]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$")
@@ -25,18 +27,8 @@ class Corner:
     temp: float
 
 
-def pdk_root() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SpiceError("PDK_ROOT is not set")
-    return Path(root)
-
-
 def model_lib(kit: str = "sky130A") -> Path:
-    path = pdk_root() / kit / "libs.tech" / "combined" / "sky130.lib.spice"
-    if not path.is_file():
-        raise SpiceError(f"no combined model library for kit {kit} at {path}")
-    return path
+    return kit_file("combined", "sky130.lib.spice", kit=kit)
 
 
 def corners(limits: Path = LIMITS) -> list[Corner]:
@@ -77,9 +69,7 @@ def run(deck: str, folder: Path, name: str = "run", timeout: int = 600) -> dict[
     folder.mkdir(parents=True, exist_ok=True)
 
     # copy the kit's init so that model checks are skipped
-    init = pdk_root() / "sky130A" / "libs.tech" / "combined" / "spinit"
-    if init.is_file():
-        shutil.copyfile(init, folder / ".spiceinit")
+    shutil.copyfile(kit_file("combined", "spinit"), folder / ".spiceinit")
 
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)

@@ -53,7 +53,7 @@ A second reading of the plan added case S1. It was read against the plan only an
      - The cascode_min_length fault was expected to fail the impedance row at fs 125 C alone.
      - medium
      - The sizing runs the minimum-L cascode at all five corners and prints the corners that catch it, with the margin.
-     - ``make sizing``. With the chosen sizes the cut cascode fails at tt, ss_hot and fs_hot, by 57.5 % at fs_hot. The fault entry itself comes with the zout bench.
+     - ``make sizing``, and the fault ``cascode_min_length_cell``, which fails the extracted unit_cell_msb (3.83 MOhm at fs_hot). The cut cascode fails at tt, ss_hot and fs_hot. The fault on dac10 comes with the zout bench.
    * - B1
      - The CI budget came to 90 min to 165 min on 2 cores.
      - high

@@ -51,6 +51,8 @@ The stand-alone cell `unit_cell_KIND` contains the tails, the cascode and the sw
 | SW, SWB | input | switch gates, SW at 0 V steers the cell to IOUTP |
 | IOUTP, IOUTN | output | current outputs |
 
+Besides the locked rows, `signoff/dac10.toml` holds one row of the project's own, `unit_zout_msb`. It simulates the extracted `unit_cell_msb` with `benches/unit_zout.sp` at all five corners and holds 1/Re(Y) at 1 kHz to the same 9.60 MOhm. The fault `cascode_min_length_cell` (`tests/faults/cascode_min_length_cell.patch`) cuts the cascode to L 0.5 um and must fail that row.
+
 Each device is drawn as one finger a unit. The rows are stacked from the top: VDD bus, tail row, tail bus, cascode row, cascode drain bus, the interleaved switch pair, then the IOUTP and IOUTN buses. Every m1 column strip reaches its m2 bus through a via, and n-tap strips sit above and below each tall row so that every p-diffusion is within 15 um of a tap.
 
 ## Sizing
@@ -78,15 +80,41 @@ The figures in `doc/sizing.txt` name the run and the commit that made them.
 | tests/ | pytest, `tests/cases` (own inputs), `tests/fixtures` (inputs from elsewhere), `tests/faults` (planted bugs) |
 | doc/ | plan review table, sizing report |
 
+## Results
+
+The unit figures below come from `make sizing` at commit 2c6432e (lumped MSB cell, ideal bias from the testbench) and from `signoff run signoff/dac10.toml` at the same commit (the extracted `unit_cell_msb` in `benches/unit_zout.sp`). The impedance limit is 9.60 MOhm.
+
+| Corner | 1/Re(Y), lumped (MOhm) | 1/Re(Y), extracted (MOhm) | Tail margin, lumped (V) | Cascode margin, lumped (V) | Switch margin, lumped (V) |
+|---|---|---|---|---|---|
+| tt | 41.32 | 41.32 | 0.198 | 0.476 | 0.297 |
+| ss_hot | 21.94 | 21.94 | 0.197 | 0.306 | 0.170 |
+| ff_cold | 51.65 | 51.65 | 0.198 | 0.634 | 0.370 |
+| fs_hot | 17.42 | 17.42 | 0.198 | 0.471 | 0.042 |
+| sf_cold | 56.75 | 56.75 | 0.198 | 0.474 | 0.500 |
+
+A margin is VSD minus VDSsat. The testbench sets VBC so that the tail sits 0.2 V into saturation, as the bias must. The extracted cell carries capacitance only, so at 1 kHz it agrees with the lumped cell to four digits. The on switch has only 42 mV of margin at fs_hot, and most of the impedance there comes from the switch acting as a second cascode. Note that the headroom left at ss_hot is 108 mV after the three devices take their share of the 2.3 V.
+
+| Figure | Value |
+|---|---|
+| A_VT of pfet_g5v0d10v5 (pair, tt_mm) | 19.29 mV um |
+| sigma(I)/I of one tail unit | 1.024 % (200 instances) |
+| largest unit sigma for 99 % linearity yield | 1.745 % (10,000 draws, seed 1023) |
+| least tail W times L by equation (2) | 2.33 um2, against 7.5 um2 drawn |
+| MSB cell with the cascode at L 0.5 um | 3.83 MOhm at fs_hot, 5.51 at ss_hot, 8.30 at tt |
+
+The kit models the mismatch of pfet_g5v0d10v5 as a threshold shift only, so the fit gives no A_beta. The area floor leaves a margin of 3.2 for the current-factor mismatch that silicon adds.
+
 ## Run times
 
-CI stage times are listed below for the run noted under each table.
+The stages of CI were timed in a clean clone at commit 2c6432e, once on all 8 cores and once under `taskset -c 0,1`.
 
-| Stage | 8 cores | 2 cores (taskset -c 0,1) |
+| Stage | 8 cores | 2 cores |
 |---|---|---|
-| install | | |
-| netlist | | |
-| layout | | |
-| pytest | | |
-| signoff | | |
-| total | | |
+| pip install (packages present) | 3.8 s | 3.2 s |
+| make netlist | 0.9 s | 0.9 s |
+| make layout | 3.1 s | 2.9 s |
+| make pytest | 29.1 s | 26.4 s |
+| signoff run | 22.1 s | 22.4 s |
+| total | 59.1 s | 55.8 s |
+
+Within the sign-off run, DRC takes 11 s, the faults check 10 s, the testbenches 3 s (11 s on 2 cores), and LVS and extraction 2 s each. `make sizing` takes about 35 s.
