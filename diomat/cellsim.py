@@ -459,7 +459,7 @@ def estimate_table(cell: CellResult) -> str:
     return "\n".join(rows)
 
 
-# candidates around the plan's starting sizes, tail W/L held
+# candidates around the starting sizes, tail W/L held
 START = Candidate("start", tail=Device(3.75, 2.0), cascode=Device(20.0, 2.0), switch=Device(5.0, 0.5))
 CANDIDATES = [
     START,
@@ -491,8 +491,9 @@ def sweep(folder: Path, workers: int = WORKERS, target: float | None = None) -> 
     print(f"running {len(candidates)} cells at every corner in {shown}", flush=True)
     began = time.monotonic()
     results = run_corners(candidates, folder, workers=workers, target=target,
-                          progress=lambda line: print(line, flush=True))
-    print(f"all corners done in {time.monotonic() - began:.1f} s\n")
+                          progress=lambda line: print(line, file=sys.stderr, flush=True))
+    print(f"all corners done in {time.monotonic() - began:.1f} s", file=sys.stderr)
+    print()
 
     # print each candidate
     for candidate in CANDIDATES:

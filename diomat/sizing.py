@@ -108,7 +108,8 @@ def main(argv=None) -> int:
         device = getattr(sizes.UNIT, name)
         print(f"{name:8} {device.width:7g} {device.length:7g} {device.fingers:8d}")
     print(f"unit current {sizes.UNIT_CURRENT * 1e6:.2f} uA, full scale {sizes.FULL_SCALE_CURRENT * 1e3:.3f} mA")
-    print(f"figures from {run}, {time.monotonic() - began:.0f} s")
+    print(f"figures from {run}")
+    print(f"sizing took {time.monotonic() - began:.0f} s", file=sys.stderr)
     return 0
 
 

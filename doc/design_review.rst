@@ -1,7 +1,7 @@
 Plan review of dac10
 ====================
 
-The plan of dac10 was reviewed before design work started. Each row below is a case that broke the plan, worked through at a real corner with real loads. The fix is now part of the design or of a part still to be built. Where the covering test belongs to a part that is not built yet, the row says so, and that part stands in ``signoff/pending``.
+The plan of dac10 was checked against concrete cases before design work started. Each row below is a case that broke the plan, worked through at a real corner with real loads. The fix is now part of the design or of a part still to be built. Where the covering test belongs to a part that is not built yet, the row says so, and that part stands in ``signoff/pending``.
 
 A second reading of the plan added case S1. It was read against the plan only and has not been simulated here, because the bias is not built yet.
 

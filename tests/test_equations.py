@@ -23,7 +23,7 @@ def test_sfdr_round_trip_and_6_db_form():
     assert equations.r_cell_for_sfdr(sfdr, 10, 37.5) == pytest.approx(r_cell, rel=1e-12)
 
 
-# check equation (2) by hand and round trip
+# check equation (2) against a hand value and round trip
 def test_least_area_hand_value():
     assert equations.least_area(0.01, 10.0, 0.2) == pytest.approx(50.0, rel=1e-12)
     assert equations.least_area(0.01, 10.0, 0.2, a_beta_pct_um=1.0) == pytest.approx(50.5, rel=1e-12)

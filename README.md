@@ -29,7 +29,7 @@ The PDK is sky130A under `$PDK_ROOT`. The models are loaded from `libs.tech/comb
 
 `signoff run signoff/dac10.toml` runs the kit's DRC and LVS, extracts parasitics, runs the testbenches on the extracted netlists at every corner and holds each figure against the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row and part that is not met or not built yet. No release is cut while that list holds a row.
 
-The files `signoff/dac10.limits.toml` (corners and limits) and the locked pending list come from the project's lock. You refresh them with `rsync -rl --exclude pending ../shared/lock/ .` and never edit the limits.
+The file `signoff/dac10.limits.toml` (corners and limits) is a copy of the team's locked file, and `signoff run` compares it with the lock. The limits are never edited. `signoff/pending` may only drop or narrow rows of the locked pending list.
 
 ## Unit cell
 
