@@ -82,7 +82,7 @@ The figures in `doc/sizing.txt` name the run and the commit that made them.
 
 ## Results
 
-The unit figures below come from `make sizing` at commit 2c6432e (lumped MSB cell, ideal bias from the testbench) and from `signoff run signoff/dac10.toml` at the same commit (the extracted `unit_cell_msb` in `benches/unit_zout.sp`). The impedance limit is 9.60 MOhm.
+The unit figures below come from `make sizing` at commit 8158f18 (lumped MSB cell, ideal bias from the testbench) and from `signoff run signoff/dac10.toml` at the same commit (the extracted `unit_cell_msb` in `benches/unit_zout.sp`). The impedance limit is 9.60 MOhm.
 
 | Corner | 1/Re(Y), lumped (MOhm) | 1/Re(Y), extracted (MOhm) | Tail margin, lumped (V) | Cascode margin, lumped (V) | Switch margin, lumped (V) |
 |---|---|---|---|---|---|
