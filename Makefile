@@ -3,13 +3,17 @@
 PYTHON ?= python3
 export OMP_NUM_THREADS := 1
 
-.PHONY: all schematic netlist layout sizing test pytest signoff pending clean
+.PHONY: all schematic bench netlist layout sizing test pytest signoff pending clean
 
 all: netlist layout sizing signoff
 
 # redraw the committed schematics from the unit sizes
 schematic:
 	$(PYTHON) -m diomat.schematic
+
+# write the sign-off testbench from the unit sizes
+bench:
+	$(PYTHON) -m diomat.cellsim --bench benches/unit_zout.sp
 
 # netlist the schematics, which must match the sizes
 netlist:

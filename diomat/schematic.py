@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from diomat import sizes
-from diomat.kit import kit_file
+from diomat.kit import KitError, kit_file
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC_DIR = ROOT / "xschem"
@@ -452,7 +452,7 @@ def main(argv: list[str] | None = None) -> int:
             target = netlist(schematic, args.netlist, lvs=args.lvs)
             devices = check_netlist(target, cell, units)
             print(f"netlisted {target}, {len(devices)} devices match the sizes", flush=True)
-    except SchematicError as error:
+    except (SchematicError, KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

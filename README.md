@@ -51,7 +51,7 @@ The stand-alone cell `unit_cell_KIND` contains the tails, the cascode and the sw
 | SW, SWB | input | switch gates, SW at 0 V steers the cell to IOUTP |
 | IOUTP, IOUTN | output | current outputs |
 
-Besides the locked rows, `signoff/dac10.toml` holds one row of the project's own, `unit_zout_msb`. It simulates the extracted `unit_cell_msb` with `benches/unit_zout.sp` at all five corners and holds 1/Re(Y) at 1 kHz to the same 9.60 MOhm. The fault `cascode_min_length_cell` (`tests/faults/cascode_min_length_cell.patch`) cuts the cascode to L 0.5 um and must fail that row.
+Besides the locked rows, `signoff/dac10.toml` holds one row of the project's own, `unit_zout_msb`. It simulates the extracted `unit_cell_msb` with `benches/unit_zout.sp`, which `make bench` writes from the unit sizes with the same bias as the sizing decks, at all five corners and holds 1/Re(Y) at 1 kHz to the same 9.60 MOhm. The fault `cascode_min_length_cell` (`tests/faults/cascode_min_length_cell.patch`) cuts the cascode to L 0.5 um and must fail that row.
 
 Each device is drawn as one finger a unit. The rows are stacked from the top: VDD bus, tail row, tail bus, cascode row, cascode drain bus, the interleaved switch pair, then the IOUTP and IOUTN buses. Every m1 column strip reaches its m2 bus through a via, and n-tap strips sit above and below each tall row so that every p-diffusion is within 15 um of a tap.
 
@@ -66,6 +66,7 @@ The figures in `doc/sizing.txt` name the run and the commit that made them.
 | Command | Result |
 |---|---|
 | `make schematic` | redraws `xschem/*.sch` and `*.sym` from the sizes (generated files, committed) |
+| `make bench` | writes `benches/unit_zout.sp` from the sizes (generated, committed) |
 | `make netlist` | netlists them into `build/xschem/` with xschem in batch |
 | `make layout` | draws every layout through Magic into `build/mag/` and `build/gds/` |
 | `make sizing` | prints and keeps the sizing report |
@@ -82,7 +83,7 @@ The figures in `doc/sizing.txt` name the run and the commit that made them.
 
 ## Results
 
-The unit figures below come from `make sizing` at commit 8158f18 (lumped MSB cell, ideal bias from the testbench) and from `signoff run signoff/dac10.toml` at the same commit (the extracted `unit_cell_msb` in `benches/unit_zout.sp`). The impedance limit is 9.60 MOhm.
+The unit figures below come from `make sizing` at commit 8158f18 (lumped MSB cell, ideal bias from the testbench) and from `signoff run signoff/dac10.toml` at commit 2c6432e (the extracted `unit_cell_msb` in `benches/unit_zout.sp`). The impedance limit is 9.60 MOhm.
 
 | Corner | 1/Re(Y), lumped (MOhm) | 1/Re(Y), extracted (MOhm) | Tail margin, lumped (V) | Cascode margin, lumped (V) | Switch margin, lumped (V) |
 |---|---|---|---|---|---|
