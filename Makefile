@@ -1,30 +1,49 @@
 # Diomat build and sign-off
 
-PYTHON ?= python3
+# find the host Python before the environment's bin goes first on PATH
+HOST_PYTHON := $(shell command -v python3)
+VENV := build/venv
+READY := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
+PYTHON := python3
 
-.PHONY: all schematic bench netlist layout sizing test pytest signoff pending clean
+.PHONY: all env schematic bench netlist layout sizing sizing-report test pytest signoff pending clean distclean
 
 all: netlist layout sizing signoff
 
+# create the Python environment on first use, and again when pyproject.toml changes
+env: $(READY)
+
+$(READY): pyproject.toml
+	@test -n "$(HOST_PYTHON)" || { echo "error: python3 is not on PATH" >&2; exit 1; }
+	@echo "creating the Python environment in $(VENV) with $(HOST_PYTHON)"
+	$(HOST_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e '.[test]'
+	@touch $@
+
 # redraw the committed schematics from the unit sizes
-schematic:
+schematic: $(READY)
 	$(PYTHON) -m diomat.schematic
 
 # write the sign-off testbench from the unit sizes
-bench:
+bench: $(READY)
 	$(PYTHON) -m diomat.cellsim --bench benches/unit_zout.sp
 
 # netlist the schematics, which must match the sizes
-netlist:
+netlist: $(READY)
 	$(PYTHON) -m diomat.schematic --netlist build/xschem
 
 # draw every layout through Magic
-layout:
+layout: $(READY)
 	$(PYTHON) -m diomat.build
 
-# print the chosen unit sizes with their figures, and keep the report
-sizing:
+# print the chosen unit sizes with their figures, and keep the report under build/
+sizing: $(READY)
+	$(PYTHON) -m diomat.sizing --report build/sizing.txt
+
+# refresh the committed sizing report
+sizing-report: $(READY)
 	$(PYTHON) -m diomat.sizing --report doc/sizing.txt
 
 # run the sign-off on what was just built
@@ -35,11 +54,16 @@ pending:
 	@echo "open rows in signoff/pending:"
 	@cat signoff/pending
 
-pytest:
+pytest: $(READY)
 	$(PYTHON) -m pytest
 
+# print the pending list ahead of the sign-off, so that its verdict is the last line
 test: netlist layout pytest
-	signoff run signoff/dac10.toml; status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+	@$(MAKE) --no-print-directory pending
+	signoff run signoff/dac10.toml
 
 clean:
+	find build -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} + 2>/dev/null || true
+
+distclean:
 	rm -rf build

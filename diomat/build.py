@@ -5,8 +5,8 @@ import sys
 import time
 from pathlib import Path
 
-from diomat import sizes
-from diomat.magic import build
+from diomat import cli, sizes
+from diomat.magic import build, require
 from diomat.primitives.unit_cell import cell_name, unit_cell
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,7 +18,7 @@ def layouts() -> dict:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(description="Draw the layouts through Magic")
+    parser = argparse.ArgumentParser(prog="python3 -m diomat.build", description="Draw the layouts through Magic")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--out", default=str(ROOT / "build"), help="build folder")
     args = parser.parse_args(argv)
@@ -29,6 +29,7 @@ def main(argv=None) -> int:
     if unknown:
         print(f"unknown cell: {' '.join(unknown)}", file=sys.stderr)
         return 2
+    require()
 
     # draw each cell in its own Magic run
     for name in names:
@@ -40,4 +41,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run(main))

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from diomat import sizes, spice
+from diomat import cli, files, sizes, spice
 from diomat.equations import r_cell_for_sfdr
 from diomat.sizes import Device
 
@@ -587,12 +587,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--bench", type=Path, help="only write the sign-off deck of unit_cell_msb here")
     options = parser.parse_args(argv)
     if options.bench:
-        options.bench.write_text(unit_bench())
+        files.write_text(options.bench, unit_bench())
         print(f"wrote {options.bench}")
         return 0
+    spice.require()
     chosen = sweep(options.folder, options.workers, options.target)
     return 0 if chosen is not None else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run(main))

@@ -3,10 +3,12 @@
 import os
 from pathlib import Path
 
+from diomat.cli import FlowError
+
 KIT = "sky130A"
 
 
-class KitError(RuntimeError):
+class KitError(FlowError):
     pass
 
 

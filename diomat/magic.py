@@ -5,12 +5,14 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from diomat import files
+from diomat.cli import FlowError
 from diomat.kit import kit_file
 
 GRID = 0.005
 
 
-class MagicError(RuntimeError):
+class MagicError(FlowError):
     pass
 
 
@@ -104,35 +106,44 @@ def magicrc() -> Path:
     return kit_file("magic", "sky130A.magicrc")
 
 
-def build(layout: Layout, folder: Path) -> dict:
-    """Write the cell's Tcl, run Magic in batch, and save the .mag and the GDS."""
+def require() -> Path:
+    """Check that Magic and the kit's setup are there, and return the setup file."""
     if shutil.which("magic") is None:
         raise MagicError("magic is not on PATH")
+    return magicrc()
+
+
+def build(layout: Layout, folder: Path, timeout: int = 900) -> dict:
+    """Write the cell's Tcl, run Magic in batch, and save the .mag and the GDS."""
+    rcfile = require()
     folder = Path(folder).resolve()
-    mag_dir = folder / "mag"
-    gds_dir = folder / "gds"
+    mag = folder / "mag" / f"{layout.name}.mag"
+    gds = folder / "gds" / f"{layout.name}.gds"
     tcl_dir = folder / "tcl"
-    for path in (mag_dir, gds_dir, tcl_dir):
-        path.mkdir(parents=True, exist_ok=True)
+    tcl_dir.mkdir(parents=True, exist_ok=True)
 
-    # remove the old views, because Magic loads a .mag it finds and paints over it
-    mag = mag_dir / f"{layout.name}.mag"
-    gds = gds_dir / f"{layout.name}.gds"
-    for old in (mag, gds):
-        old.unlink(missing_ok=True)
-
+    # save into an empty scratch folder, because Magic loads a .mag it finds and paints over it
     script = layout.tcl() + "\n".join([
         f"save {layout.name}",
         "gds compress 0",
-        f"gds write {gds}",
+        f"gds write {layout.name}.gds",
         "quit -noprompt",
     ]) + "\n"
     tcl_path = tcl_dir / f"{layout.name}.tcl"
     tcl_path.write_text(script)
 
-    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(tcl_path)],
-                            cwd=mag_dir, capture_output=True, text=True, timeout=900)
-    (tcl_dir / f"{layout.name}.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not gds.is_file() or not mag.is_file():
-        raise MagicError(f"Magic failed on {tcl_path} (exit {result.returncode})")
+    # keep the old views until both new ones are complete
+    with files.scratch(mag.parent) as work:
+        try:
+            result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(tcl_path)],
+                                    cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                    timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise MagicError(f"Magic took over {timeout} s on {tcl_path}") from error
+        (tcl_dir / f"{layout.name}.out").write_text(result.stdout + result.stderr)
+        built = {"mag": work / mag.name, "gds": work / gds.name}
+        if result.returncode != 0 or not all(path.is_file() for path in built.values()):
+            raise MagicError(f"Magic failed on {tcl_path} (exit {result.returncode})")
+        files.publish(built["gds"], gds)
+        files.publish(built["mag"], mag)
     return {"gds": gds, "mag": mag}

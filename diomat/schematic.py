@@ -6,12 +6,12 @@ import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from diomat import sizes
-from diomat.kit import KitError, kit_file
+from diomat import cli, files, sizes
+from diomat.cli import FlowError
+from diomat.kit import kit_file
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC_DIR = ROOT / "xschem"
@@ -27,7 +27,7 @@ PARAMETER = re.compile(r"\s*([A-Za-z_]\w*)=('[^']*'|\"[^\"]*\"|[^\s'\"]+)")
 NAME = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
 
 
-class SchematicError(RuntimeError):
+class SchematicError(FlowError):
     pass
 
 
@@ -227,9 +227,8 @@ def write_schematics(folder: Path = SCHEMATIC_DIR, unit: sizes.UnitSizes = sizes
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for cell, units in cells.items():
-        schematic = folder / f"{cell_name(cell)}.sch"
-        schematic.write_text(schematic_text(cell, units, unit, model))
-        (folder / f"{cell_name(cell)}.sym").write_text(symbol_text(cell, units))
+        schematic = files.write_text(folder / f"{cell_name(cell)}.sch", schematic_text(cell, units, unit, model))
+        files.write_text(folder / f"{cell_name(cell)}.sym", symbol_text(cell, units))
         written.append(schematic)
     return written
 
@@ -252,6 +251,7 @@ def run_xschem(schematic: Path, folder: Path, options: list[str], settings: list
     xschem = shutil.which("xschem")
     if xschem is None:
         raise SchematicError("xschem is not on PATH")
+    rcfile = rcfile or kit_rcfile()
     schematic = Path(schematic).resolve()
     if not schematic.is_file():
         raise SchematicError(f"no schematic at {schematic}")
@@ -263,31 +263,28 @@ def run_xschem(schematic: Path, folder: Path, options: list[str], settings: list
 
     # give every run its own scratch folder and no TCP listener, because xschem names its
     # /tmp/xschem_web_* folder the same in every run and the kit's xschemrc opens the bespice port
-    scratch = Path(tempfile.mkdtemp(prefix=".xschem-", dir=folder))
-    setup = [
-        f"set XSCHEM_TMP_DIR {{{scratch}}}",
-        "set bespice_listen_port {}",
-        "set undo_type memory",
-        f"set XSCHEM_LIBRARY_PATH [join [list {{{schematic.parent}}} $XSCHEM_LIBRARY_PATH] :]",
-        *settings,
-    ]
-    start = [xschem, "-x", "-q", "-r", "--rcfile", str(rcfile or kit_rcfile()), "--tcl", "; ".join(setup)]
-    env = {key: value for key, value in os.environ.items() if key != "DISPLAY"}
-    env["TMPDIR"] = str(scratch)
+    with files.scratch(folder) as scratch:
+        setup = [
+            f"set XSCHEM_TMP_DIR {{{scratch}}}",
+            "set bespice_listen_port {}",
+            "set undo_type memory",
+            f"set XSCHEM_LIBRARY_PATH [join [list {{{schematic.parent}}} $XSCHEM_LIBRARY_PATH] :]",
+            *settings,
+        ]
+        start = [xschem, "-x", "-q", "-r", "--rcfile", str(rcfile), "--tcl", "; ".join(setup)]
+        env = {key: value for key, value in os.environ.items() if key != "DISPLAY"}
+        env["TMPDIR"] = str(scratch)
 
-    def call(arguments: list[str]) -> subprocess.CompletedProcess:
-        try:
-            return subprocess.run(start + arguments, cwd=folder, env=env, stdin=subprocess.DEVNULL,
-                                  capture_output=True, text=True, timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise SchematicError(f"xschem took over {timeout} s on {schematic.name}") from error
+        def call(arguments: list[str]) -> subprocess.CompletedProcess:
+            try:
+                return subprocess.run(start + arguments, cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                                      capture_output=True, text=True, timeout=timeout)
+            except subprocess.TimeoutExpired as error:
+                raise SchematicError(f"xschem took over {timeout} s on {schematic.name}") from error
 
-    try:
         version = call(["-v"])
         check_version(version.stdout + version.stderr)
         result = call([*options, str(schematic)])
-    finally:
-        shutil.rmtree(scratch, ignore_errors=True)
 
     # fail on what xschem only reports, because some of its problems still exit 0
     log = result.stdout + result.stderr
@@ -299,18 +296,21 @@ def run_xschem(schematic: Path, folder: Path, options: list[str], settings: list
 
 
 def netlist(schematic: Path, folder: Path = NETLIST_DIR, lvs: bool = False,
-            rcfile: Path | None = None) -> Path:
-    """Netlist one schematic as a SPICE subcircuit into folder and return the netlist."""
+            rcfile: Path | None = None, check=None) -> Path:
+    """Netlist one schematic as a SPICE subcircuit into folder and return the netlist.
+
+    The old netlist stays in place until the new one is written and has passed check.
+    """
     target = Path(folder).resolve() / f"{Path(schematic).stem}.spice"
-    target.unlink(missing_ok=True)
     settings = [f"set lvs_netlist {int(lvs)}", "set top_is_subckt 1"]
-    try:
-        run_xschem(schematic, folder, ["-n", "-s", "-o", str(Path(folder).resolve())], settings, rcfile)
-    except SchematicError:
-        target.unlink(missing_ok=True)
-        raise
-    if not target.is_file():
-        raise SchematicError(f"xschem wrote no {target}")
+    with files.scratch(target.parent) as work:
+        run_xschem(schematic, work, ["-n", "-s", "-o", str(work)], settings, rcfile)
+        built = work / target.name
+        if not built.is_file():
+            raise SchematicError(f"xschem wrote no {target.name}")
+        if check is not None:
+            check(built)
+        files.publish(built, target)
     return target
 
 
@@ -437,26 +437,23 @@ def main(argv: list[str] | None = None) -> int:
                         help=f"netlist the cells into OUTDIR (default {NETLIST_DIR.relative_to(ROOT)})")
     parser.add_argument("--lvs", action="store_true", help="netlist with the kit's LVS device format")
     args = parser.parse_args(argv)
-    try:
-        check_sizes()
+    check_sizes()
 
-        # write the schematics and symbols
-        if args.netlist is None:
-            for schematic in write_schematics(args.folder):
-                print(f"wrote {schematic} and its symbol", flush=True)
-            return 0
+    # write the schematics and symbols
+    if args.netlist is None:
+        for schematic in write_schematics(args.folder):
+            print(f"wrote {schematic} and its symbol", flush=True)
+        return 0
 
-        # netlist and check every cell
-        for cell, units in sizes.CELLS.items():
-            schematic = check_current(args.folder, cell, units)
-            target = netlist(schematic, args.netlist, lvs=args.lvs)
-            devices = check_netlist(target, cell, units)
-            print(f"netlisted {target}, {len(devices)} devices match the sizes", flush=True)
-    except (SchematicError, KitError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+    # netlist and check every cell
+    for cell, units in sizes.CELLS.items():
+        schematic = check_current(args.folder, cell, units)
+        devices = []
+        target = netlist(schematic, args.netlist, lvs=args.lvs,
+                         check=lambda path: devices.extend(check_netlist(path, cell, units)))
+        print(f"netlisted {target}, {len(devices)} devices match the sizes", flush=True)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cli.run(main))

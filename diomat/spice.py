@@ -8,6 +8,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from diomat.cli import FlowError
 from diomat.kit import kit_file
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -15,7 +16,7 @@ LIMITS = ROOT / "signoff" / "dac10.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.\[\]]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$")
 
 
-class SpiceError(RuntimeError):
+class SpiceError(FlowError):
     pass
 
 
@@ -29,6 +30,13 @@ class Corner:
 
 def model_lib(kit: str = "sky130A") -> Path:
     return kit_file("combined", "sky130.lib.spice", kit=kit)
+
+
+def require(kit: str = "sky130A") -> Path:
+    """Check that ngspice and the kit's models are there, and return the model library."""
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
+    return model_lib(kit)
 
 
 def corners(limits: Path = LIMITS) -> list[Corner]:
@@ -63,8 +71,7 @@ def parse_figures(text: str) -> dict[str, float]:
 
 def run(deck: str, folder: Path, name: str = "run", timeout: int = 600) -> dict[str, float]:
     """Run one deck in batch in its own folder on one thread and return its figures."""
-    if shutil.which("ngspice") is None:
-        raise SpiceError("ngspice is not on PATH")
+    require()
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
 

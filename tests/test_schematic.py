@@ -20,20 +20,6 @@ CELLS = list(sizes.CELLS.items())
 SAVE_SETTINGS = ["set simulate_bg white", "proc .menubar args {}"]
 
 
-@pytest.fixture
-def report(capsys):
-    started = []
-
-    def write(message: str) -> None:
-        with capsys.disabled():
-            if not started:
-                print()
-            print(f"  {message}", flush=True)
-        started.append(message)
-
-    return write
-
-
 @pytest.fixture(scope="module")
 def generated(tmp_path_factory):
     folder = tmp_path_factory.mktemp("schematics")
