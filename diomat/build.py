@@ -6,6 +6,7 @@ import time
 from pathlib import Path
 
 from diomat import cli, sizes
+from diomat.cli import FlowError
 from diomat.magic import build, require
 from diomat.primitives.unit_cell import cell_name, unit_cell
 
@@ -27,8 +28,7 @@ def main(argv=None) -> int:
     names = args.cells or list(known)
     unknown = [name for name in names if name not in known]
     if unknown:
-        print(f"unknown cell: {' '.join(unknown)}", file=sys.stderr)
-        return 2
+        raise FlowError(f"unknown cell: {' '.join(unknown)}")
     require()
 
     # draw each cell in its own Magic run

@@ -109,6 +109,15 @@ def test_command_gives_one_line(command, case, tmp_path, report):
     assert not any(path.is_file() for path in tmp_path.rglob("*")), "a failed command left files behind"
 
 
+def test_unknown_cell_gives_one_line(tmp_path, report):
+    report("building a cell that the project does not draw")
+    result = subprocess.run([sys.executable, "-m", "diomat.build", "nocell", "--out", str(tmp_path)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1
+    assert result.stderr.splitlines() == ["error: unknown cell: nocell"]
+    assert list(tmp_path.iterdir()) == []
+
+
 # old views stay until new ones are complete
 
 def test_failed_layout_keeps_old_views(tmp_path, monkeypatch, report):
