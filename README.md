@@ -6,34 +6,49 @@ Each cell is a tail source, a cascode and a switch pair, all pfet_g5v0d10v5 in o
 
 ## Quick start
 
-On a fresh machine with the tools below, run from the top of the repository:
+From the top of a clone, you run the main job and the tests with:
 
 ```
 make          # build every netlist and layout, print the sizing, run the sign-off
-make test     # run pytest and `signoff run signoff/dac10.toml`, then print signoff/pending
+make test     # run pytest, print signoff/pending, then run `signoff run signoff/dac10.toml`
 ```
 
-`.ci/run` installs the Python packages (numpy, scipy, matplotlib, pytest), creates `~/.xschem` and calls `make test`. Every package named in the requirements is served, so no substitute is used.
+The first `make` creates a Python environment in `build/venv` and installs the packages that `pyproject.toml` declares (numpy, scipy, matplotlib, klayout and pytest). It takes about a minute and needs PyPI. Every command that make starts, including the post scripts of `signoff`, finds that environment's `python3` first on PATH. The environment is made again when `pyproject.toml` changes. `make clean` keeps it and `make distclean` removes it.
 
-## Tools
+`.ci/run` installs `make`, and `python3-venv` where Debian's `python3` lacks it, creates `~/.xschem`, runs `make env` and ends in `make test`.
 
-| Tool | Use |
+## What a new machine needs
+
+| Item | Use |
 |---|---|
+| python3 3.11 or newer with its venv module (on Debian, package python3-venv) | the environment in `build/venv` |
+| make, git | the flow, and the commit that a report names |
 | ngspice 45 | sizing, mismatch fit and testbenches |
 | xschem 3.4 | schematics, netlisted in batch for LVS |
 | Magic 8.3 | layout, drawn from Tcl that Python writes |
 | Netgen, KLayout 0.30 | LVS and the kit's DRC deck, run through `signoff` |
-| `signoff` | the project's sign-off command, installed on the machine (`signoff help`) |
+| `signoff` | the project's sign-off command (`signoff help`) |
+| sky130A under `$PDK_ROOT` | models from `libs.tech/combined/sky130.lib.spice`, and the kit's setup for each tool |
+| `~/.xschem` | xschem in batch stops without it |
 
-The PDK is sky130A under `$PDK_ROOT`. The models are loaded from `libs.tech/combined/sky130.lib.spice`.
+At commit 0d16bb4, `.ci/run` passed with an empty HOME both with this machine's Python 3.11 and with Debian's `/usr/bin/python3` (3.13) first on PATH, and `git status` was clean after `make` in the second clone.
 
-`signoff run signoff/dac10.toml` runs the kit's DRC and LVS, extracts parasitics, runs the testbenches on the extracted netlists at every corner and holds each figure against the specification. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row and part that is not met or not built yet. No release is cut while that list holds a row.
+A command that misses a tool or the kit prints one line and exits with status 1, for example:
 
-The file `signoff/dac10.limits.toml` (corners and limits) is a copy of the team's locked file, and `signoff run` compares it with the lock. The limits are never edited. `signoff/pending` may only drop or narrow rows of the locked pending list.
+```
+error: magic is not on PATH
+error: kit sky130A has no /opt/nokit/sky130A/libs.tech/magic/sky130A.magicrc
+```
+
+## Sign-off
+
+`signoff run signoff/dac10.toml` runs the kit's DRC and LVS, extracts parasitics, runs the testbenches on the extracted netlists at every corner and holds each figure against the specification. Its last line is the verdict, and `make test` keeps it last. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row and part that is not met or not built yet. No release is cut while that list holds a row.
+
+The file `signoff/dac10.limits.toml` (corners and limits) is a copy of the team's locked file in `../shared/lock`, the folder beside the clone that `signoff run` compares it with. When your clone has no such sibling folder, the lock check reads N/A. The limits are never edited. `signoff/pending` may only drop or narrow rows of the locked pending list.
 
 ## Unit cell
 
-The unit sizes live in `diomat/sizes.py` and are justified by `make sizing`, which writes `doc/sizing.txt`. The schematic and the layout are both drawn from these sizes.
+The unit sizes live in `diomat/sizes.py` and are justified by `make sizing`. The schematic and the layout are both drawn from these sizes.
 
 | Device | W (um) | L (um) | Role |
 |---|---|---|---|
@@ -57,24 +72,26 @@ Each device is drawn as one finger a unit. The rows are stacked from the top: VD
 
 ## Sizing
 
-`make sizing` reproduces equation (1) of the paper (215.9 MOhm at 75 dB, 12 bits and 37.5 ohm, and the 9.60 MOhm limit at 60 dB and 10 bits), fits A_VT from the committed mismatch table, finds the largest unit sigma for 99 % linearity yield, turns it into the least tail area by equation (2), and simulates one lumped MSB cell at all five corners. `python3 -m diomat.mismatch` reruns the 1000-instance mismatch deck (about 50 s) and rewrites `tests/cases/avt_fit.csv`.
-
-The figures in `doc/sizing.txt` name the run and the commit that made them.
+`make sizing` reproduces equation (1) of the paper (215.9 MOhm at 75 dB, 12 bits and 37.5 ohm, and the 9.60 MOhm limit at 60 dB and 10 bits), fits A_VT from the committed mismatch table, finds the largest unit sigma for 99 % linearity yield, turns it into the least tail area by equation (2), and simulates one lumped MSB cell at all five corners. It prints the report and keeps it in `build/sizing.txt`. To refresh the committed copy in `doc/sizing.txt`, run `make sizing-report` after you commit, so that the report names a commit that holds the code. `python3 -m diomat.mismatch` reruns the 1000-instance mismatch deck (about 50 s) and rewrites `tests/cases/avt_fit.csv`.
 
 ## Layout and flow
 
 | Command | Result |
 |---|---|
+| `make env` | creates the Python environment in `build/venv` |
 | `make schematic` | redraws `xschem/*.sch` and `*.sym` from the sizes (generated files, committed) |
 | `make bench` | writes `benches/unit_zout.sp` from the sizes (generated, committed) |
 | `make netlist` | netlists them into `build/xschem/` with xschem in batch |
 | `make layout` | draws every layout through Magic into `build/mag/` and `build/gds/` |
-| `make sizing` | prints and keeps the sizing report |
-| `make test` | pytest, then the whole sign-off |
+| `make sizing` | prints the sizing report and keeps it in `build/sizing.txt` |
+| `make sizing-report` | refreshes the committed `doc/sizing.txt` |
+| `make test` | pytest, the pending list, then the whole sign-off |
+
+Every netlist, .mag, GDS and generated file is written under a temporary name in a scratch folder and moved into place only when it is complete. A netlist must also match the sizes before it replaces the old one. A build that fails or is stopped leaves the old views as they were and removes its scratch folder. The scratch folder of a run that was killed outright is removed by the next run in the same folder.
 
 | Folder | Contents |
 |---|---|
-| diomat/ | sizes, sizing, equations, mismatch fit, linearity loop, cell testbench, Magic writer, primitives |
+| diomat/ | sizes, sizing, equations, mismatch fit, linearity loop, cell testbench, Magic writer, primitives, file and command helpers |
 | xschem/ | generated schematics and symbols |
 | benches/ | ngspice decks |
 | signoff/ | `dac10.toml`, the locked limits and the pending list |
@@ -107,15 +124,17 @@ The kit models the mismatch of pfet_g5v0d10v5 as a threshold shift only, so the 
 
 ## Run times
 
-The stages of CI were timed in a clean clone at commit 2c6432e, once on all 8 cores and once under `taskset -c 0,1`.
+The stages of CI were timed in clean clones at commit 0d16bb4, with an empty HOME, once on all 8 cores and once under `taskset -c 0,1`. A first run downloads the packages into a new `build/venv`, and a second run in the same clone finds the environment in place. The stage times of `make netlist`, `make layout` and `signoff run` come from a separate run of each at commit ad1bfe6, with the environment in place.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| pip install (packages present) | 3.8 s | 3.2 s |
-| make netlist | 0.9 s | 0.9 s |
-| make layout | 3.1 s | 2.9 s |
-| make pytest | 29.1 s | 26.4 s |
-| signoff run | 22.1 s | 22.4 s |
-| total | 59.1 s | 55.8 s |
+| `make env`, first run | 49 s | 50 s |
+| `make env`, second run | 0 s | 0 s |
+| `make netlist` | 0.8 s | 0.9 s |
+| `make layout` | 2.8 s | 3.0 s |
+| pytest (143 tests) | 38 s | 37 s |
+| `signoff run` | 24 s | 26 s |
+| `.ci/run`, first run | 118 s | 118 s |
+| `.ci/run`, second run | 63 s | 67 s |
 
-Within the sign-off run, DRC takes 11 s, the faults check 10 s, the testbenches 3 s (11 s on 2 cores), and LVS and extraction 2 s each. `make sizing` takes about 35 s.
+Within the sign-off run, DRC and the faults check take 10 s to 13 s each, the testbenches 4 s (13 s on 2 cores), and LVS and extraction 2 s to 3 s each. `make sizing` takes about 35 s.
