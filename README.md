@@ -100,7 +100,7 @@ Every netlist, .mag, GDS and generated file is written under a temporary name in
 
 ## Results
 
-The unit figures below come from `make sizing` at commit 8158f18 (lumped MSB cell, ideal bias from the testbench) and from `signoff run signoff/dac10.toml` at commit 2c6432e (the extracted `unit_cell_msb` in `benches/unit_zout.sp`). The impedance limit is 9.60 MOhm.
+The unit figures below come from `make sizing-report` at commit f7df29b, which wrote `doc/sizing.txt` (lumped MSB cell, ideal bias from the testbench) and from `signoff run signoff/dac10.toml` at commit 2c6432e (the extracted `unit_cell_msb` in `benches/unit_zout.sp`). The impedance limit is 9.60 MOhm.
 
 | Corner | 1/Re(Y), lumped (MOhm) | 1/Re(Y), extracted (MOhm) | Tail margin, lumped (V) | Cascode margin, lumped (V) | Switch margin, lumped (V) |
 |---|---|---|---|---|---|
@@ -137,4 +137,4 @@ The stages of CI were timed in clean clones at commit 0d16bb4, with an empty HOM
 | `.ci/run`, first run | 118 s | 118 s |
 | `.ci/run`, second run | 63 s | 67 s |
 
-Within the sign-off run, DRC and the faults check take 10 s to 13 s each, the testbenches 4 s (13 s on 2 cores), and LVS and extraction 2 s to 3 s each. `make sizing` takes about 35 s.
+Within the sign-off run, DRC and the faults check take 10 s to 13 s each, the testbenches 4 s (13 s on 2 cores), and LVS and extraction 2 s to 3 s each. `make sizing` takes about 40 s.
