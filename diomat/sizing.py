@@ -13,7 +13,7 @@ DRAWS = 10000
 TARGET_YIELD = 0.99
 
 
-def run_name(command: str = "python3 -m diomat.sizing") -> str:
+def run_name() -> str:
     """Name the command and the commit of this run."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT,
@@ -22,7 +22,7 @@ def run_name(command: str = "python3 -m diomat.sizing") -> str:
                                capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "unknown", ""
-    return f"{command} at commit {commit}" + (" with uncommitted changes" if dirty else "")
+    return f"python3 -m diomat.sizing at commit {commit}" + (" with uncommitted changes" if dirty else "")
 
 
 class Tee:
