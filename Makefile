@@ -8,9 +8,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 PYTHON := python3
 
-.PHONY: all env schematic bench netlist layout sizing sizing-report test pytest signoff pending clean distclean
+.PHONY: all env schematic bench netlist layout layout-check sizing sizing-report test pytest signoff pending clean distclean
 
-all: netlist layout sizing signoff
+all: netlist layout layout-check sizing signoff
 
 # create the Python environment on first use, and again when pyproject.toml changes
 env: $(READY)
@@ -22,9 +22,10 @@ $(READY): pyproject.toml
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e '.[test]'
 	@touch $@
 
-# redraw the committed schematics from the unit sizes
+# redraw the committed schematics from the unit sizes and the slot list
 schematic: $(READY)
 	$(PYTHON) -m diomat.schematic
+	$(PYTHON) -m diomat.tail_array --schematic
 
 # write the sign-off testbench from the unit sizes
 bench: $(READY)
@@ -34,9 +35,13 @@ bench: $(READY)
 netlist: $(READY)
 	$(PYTHON) -m diomat.schematic --netlist build/xschem
 
-# draw every layout through Magic
+# draw every layout through Magic, or only those named in CELLS
 layout: $(READY)
-	$(PYTHON) -m diomat.build
+	$(PYTHON) -m diomat.build $(CELLS)
+
+# hold the built tail array's dummy ring and guard-ring taps to the generator's description
+layout-check: $(READY)
+	$(PYTHON) -m diomat.layout_check build/gds/tail_array.gds
 
 # print the chosen unit sizes with their figures, and keep the report under build/
 sizing: $(READY)
@@ -58,7 +63,7 @@ pytest: $(READY)
 	$(PYTHON) -m pytest
 
 # print the pending list ahead of the sign-off, so that its verdict is the last line
-test: netlist layout pytest
+test: netlist layout pytest layout-check
 	@$(MAKE) --no-print-directory pending
 	signoff run signoff/dac10.toml
 

@@ -9,13 +9,29 @@ from diomat import cli, sizes
 from diomat.cli import FlowError
 from diomat.magic import build, require
 from diomat.primitives.unit_cell import cell_name, unit_cell
+from diomat.tail_array import NAME as TAIL_ARRAY, tail_array
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def layouts() -> dict:
     """Every layout that the project draws, by cell name."""
-    return {cell_name(kind): (lambda kind=kind: unit_cell(kind)) for kind in sizes.CELLS}
+    cells = {cell_name(kind): (lambda kind=kind: unit_cell(kind)) for kind in sizes.CELLS}
+    cells[TAIL_ARRAY] = tail_array
+    return cells
+
+
+def gds_size(gds: Path, cell: str) -> tuple[float, float]:
+    """Width and height of a cell's bounding box in the GDS that Magic wrote, implants included."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell(cell)
+    if top is None:
+        raise FlowError(f"{gds} has no cell {cell}")
+    box = top.dbbox()
+    return box.width(), box.height()
 
 
 def main(argv=None) -> int:
@@ -35,8 +51,10 @@ def main(argv=None) -> int:
     for name in names:
         start = time.monotonic()
         views = build(known[name](), Path(args.out))
+        width, height = gds_size(views["gds"], name)
         print(f"built {name}: {views['gds'].relative_to(Path(args.out).parent)} "
-              f"in {time.monotonic() - start:.1f} s")
+              f"in {time.monotonic() - start:.1f} s, {width:.3f} um by {height:.3f} um, "
+              f"{width * height:.0f} um2", flush=True)
     return 0
 
 

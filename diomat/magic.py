@@ -1,5 +1,6 @@
 """Magic Tcl writer"""
 
+import json
 import shutil
 import subprocess
 from dataclasses import dataclass, field
@@ -64,6 +65,7 @@ class Layout:
     name: str
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    description: dict | None = None   # what the layout check reads beside the GDS
 
     def paint(self, layer: str, x1: float, y1: float, x2: float, y2: float) -> Rect:
         rect = Rect(round(x1, 3), round(y1, 3), round(x2, 3), round(y2, 3))
@@ -72,6 +74,15 @@ class Layout:
 
     def label(self, text: str, layer: str, rect: Rect, port: bool = True):
         self.labels.append(Label(text, layer, rect, port))
+
+    def add(self, other: "Layout", dx: float = 0.0, dy: float = 0.0):
+        """Copy another cell's shapes and labels into this one, moved by dx and dy."""
+        for layer, rect in other.shapes:
+            self.paint(layer, rect.x1 + dx, rect.y1 + dy, rect.x2 + dx, rect.y2 + dy)
+        for item in other.labels:
+            moved = item.rect.moved(dx, dy)
+            self.label(item.text, item.layer, Rect(*(round(value, 3) for value in
+                                                     (moved.x1, moved.y1, moved.x2, moved.y2))), item.port)
 
     def bbox(self, layers=None) -> Rect:
         rects = [rect for layer, rect in self.shapes if layers is None or layer in layers]
@@ -144,6 +155,12 @@ def build(layout: Layout, folder: Path, timeout: int = 900) -> dict:
         built = {"mag": work / mag.name, "gds": work / gds.name}
         if result.returncode != 0 or not all(path.is_file() for path in built.values()):
             raise MagicError(f"Magic failed on {tcl_path} (exit {result.returncode})")
+        views = {"gds": gds, "mag": mag}
+        if layout.description is not None:
+            views["description"] = gds.with_suffix(".json")
+            draft = work / views["description"].name
+            draft.write_text(json.dumps(layout.description, indent=1) + "\n")
+            files.publish(draft, views["description"])
         files.publish(built["gds"], gds)
         files.publish(built["mag"], mag)
-    return {"gds": gds, "mag": mag}
+    return views

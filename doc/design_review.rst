@@ -43,7 +43,7 @@ A second reading of the plan added case S1. It was read against the plan only an
      - Swapping two entries of a shifted sequence only relabels two MSB cells, so the sequence_swap fault cannot be caught.
      - high
      - The sequence is an explicit slot list, and the fault exchanges a centre pair and a corner pair between two cells. The library's own gradient DNL limit is 0.1 LSB.
-     - Not covered yet. The placer, the study and the fault are not built yet.
+     - The placer (``diomat/primitives/placer.py``) takes an explicit list of pair slots for each quadrant, and ``tests/test_placer.py`` holds both generators to it. The study and the sequence_swap fault are not built yet.
    * - L2
      - A "last exit from the band" measure never triggers on a monotonic edge, and a band centred on 1.0 V reports 2.74 ns for an edge that settles at 4.74 ns.
      - medium
@@ -63,7 +63,7 @@ A second reading of the plan added case S1. It was read against the plan only an
      - Four faults rebuild the whole layout, and the 3 % wide fault reruns 40 samples.
      - high
      - The layout is one Magic cell a primitive. msb_unit_wide fails the carry DNL row in CI, and its yield twin runs only at a release. The layout faults are planted in the stand-alone tail array cell.
-     - ``diomat/build.py`` builds each cell in its own Magic run. The faults are not built yet.
+     - ``diomat/build.py`` builds each cell in its own Magic run. The faults dummy_column and guard_tap rebuild only ``tail_array`` (``make layout CELLS=tail_array``) and run ``make layout-check``, which they fail in ``signoff run``'s faults check. msb_unit_wide is not built yet.
    * - B3
      - Benches at five corners would take about 67 min on 2 cores.
      - medium
@@ -73,7 +73,7 @@ A second reading of the plan added case S1. It was read against the plan only an
      - Straps sized for current density alone drop 17 mV across the tail array and move full scale by about 3.8 %.
      - high
      - Straps are sized for density and for 1 mV each of drop, and the layout check holds the computed drop to 2 mV.
-     - Not covered yet. The strap generator and the layout check are not built yet.
+     - Not covered yet. The strap generator and the strap part of the layout check are not built yet.
    * - B5
      - One copy of IREF slews about 40 pF of cascode gates in 1.7 us, against 1 us.
      - medium

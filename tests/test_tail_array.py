@@ -1,0 +1,117 @@
+"""Tail array test cell, its dummy ring and its guard ring, as drawn in Python"""
+
+from collections import Counter
+
+import pytest
+
+from diomat import tail_array as array
+from diomat.magic import Rect
+from diomat.primitives import placer
+from diomat.primitives.dummy_ring import dummy_ring, ring_slots
+from diomat.primitives.guard_ring import TAP, TAP_PITCH, guard_ring, plan
+from diomat.primitives.tail_slot import GEOMETRY
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return array.tail_array()
+
+
+def inside(inner: Rect, outer: Rect) -> bool:
+    return outer.x1 <= inner.x1 and outer.y1 <= inner.y1 and inner.x2 <= outer.x2 and inner.y2 <= outer.y2
+
+
+def test_committed_schematic_is_current(report):
+    report("checking that spice/tail_array.spice is what the generator writes")
+    assert array.SCHEMATIC.read_text() == array.schematic_text()
+
+
+def test_schematic_lists_every_cell_with_its_units(report):
+    report("checking one tail device a cell, its units as m")
+    lines = [line for line in array.schematic_text().splitlines() if line.startswith("XM")]
+    assert len(lines) == 37
+    units = {line.split()[0][2:]: int(line.split("m=")[1]) for line in lines}
+    assert units == {name: count for name, count in placer.UNITS.items() if name != placer.SPARE}
+    assert sum(units.values()) == 1023
+
+
+def test_column_pitch_follows_the_tracks(report):
+    report("checking the pair column pitch of both sequences")
+    assert array.column_pitch(placer.generate("split and shift")) == 6.0
+    # row order needs 32 tracks in every column
+    assert array.column_pitch(placer.generate("row order")) == pytest.approx(31 * 0.35 + 0.4)
+
+
+def test_every_unit_is_drawn(cell, report):
+    report("checking 1024 slots and 200 dummy fingers on the diffusions")
+    diffusions = [rect for layer, rect in cell.shapes if layer == "mvpdiff"]
+    assert len(diffusions) == 512 + len(ring_slots(32, 16))
+    assert len(ring_slots(32, 16)) == 2 * 18 + 2 * 32
+    assert all(abs(rect.width - GEOMETRY.span) < 1e-9 and abs(rect.height - GEOMETRY.width) < 1e-9
+               for rect in diffusions)
+
+
+def test_every_cell_reaches_its_port(cell, report):
+    report("checking one labelled channel bus for each of the 37 cells")
+    labels = Counter(item.text for item in cell.labels)
+    assert set(labels) == set(array.PORTS)
+    assert all(count == 1 for count in labels.values())
+
+
+def test_drain_vias_match_the_pairs(cell, report):
+    report("checking one via1 in a jog for every pair that has a drain, and one at each channel bus")
+    placement = placer.generate("split and shift")
+    drains = sum(1 for slot in placement.slots.values() for owner in {slot.left, slot.right}
+                 if owner != placer.SPARE)
+    tracks = sum(len(placement.cells_in_column(column)) for column in range(16))
+    vias = [rect for layer, rect in cell.shapes if layer == "via1"]
+    assert len(vias) == drains + tracks
+
+
+def test_guard_ring_taps_at_their_pitch(report):
+    report("checking that the tap path's sides are whole pitches with a tap at every pitch")
+    ring = plan(Rect(0.0, 0.0, 10.1, 21.0))
+    assert ring.path.width % TAP_PITCH == pytest.approx(0.0, abs=1e-9)
+    assert ring.path.height % TAP_PITCH == pytest.approx(0.0, abs=1e-9)
+    centres = ring.tap_centres()
+    assert len(centres) == len(set(centres)) == 2 * (ring.path.width + ring.path.height) / TAP_PITCH
+    for (x1, y1), (x2, y2) in zip(centres, centres[1:] + centres[:1]):
+        assert abs(x2 - x1) + abs(y2 - y1) == pytest.approx(TAP_PITCH)
+
+
+def test_guard_ring_encloses_its_content(report):
+    report("checking the n-well over the taps and the p+ ring outside it")
+    inner = Rect(0.0, 0.0, 10.1, 21.0)
+    ring = plan(inner)
+    assert inside(inner.grown(1.5), ring.path.grown(-TAP / 2))
+    assert inside(ring.path.grown(TAP / 2), ring.well)
+    assert inside(ring.well, ring.outer.grown(-0.6))
+    cell = guard_ring(ring)
+    labels = {item.text for item in cell.labels}
+    assert labels == {"VDD", "VSS"}
+
+
+def test_dummy_ring_cell(report):
+    report("checking the dummy ring on its own: two fingers a slot, all tied")
+    cell = dummy_ring(4, 3, 6.0, 0.325)
+    assert len([1 for layer, _ in cell.shapes if layer == "mvpdiff"]) == len(ring_slots(4, 3)) == 2 * 5 + 2 * 4
+    # no drain goes to a track: nothing but m1, li and the device layers
+    assert not any(layer in ("metal2", "via1") for layer, _ in cell.shapes)
+
+
+def test_description(cell, report):
+    report("checking the description that the layout check reads")
+    described = cell.description
+    assert described["slots"]["rows"] == 32 and described["slots"]["columns"] == 16
+    assert described["slots"]["origin"] == [6.0, GEOMETRY.row_pitch]
+    assert described["slots"]["pitch"] == [6.0, GEOMETRY.row_pitch]
+    assert described["guard_ring"]["tap_pitch"] == TAP_PITCH
+    box = cell.bbox()
+    assert box.width * box.height < 0.25e6
+
+
+def test_row_order_can_be_drawn(report):
+    report("checking that the placer's other sequence draws as well")
+    cell = array.tail_array(placer.generate("row order"))
+    assert len([1 for layer, _ in cell.shapes if layer == "mvpdiff"]) == 612
+    assert cell.description["sequence"] == "row order"
