@@ -59,6 +59,7 @@ def via(cell: Layout, x: float, y: float):
 
 
 def tail_array(placement: placer.Placement | None = None) -> Layout:
+    """Draw the test cell from a placement, split and shift unless another is given."""
     placement = placement or placer.generate("split and shift")
     rows, columns = placement.rows, placement.columns
     pitch = column_pitch(placement)

@@ -158,17 +158,16 @@ The kit models the mismatch of pfet_g5v0d10v5 as a threshold shift only, so the 
 
 ## Run times
 
-The stages of CI were timed in clean clones at commit 0d16bb4, with an empty HOME, once on all 8 cores and once under `taskset -c 0,1`. A first run downloads the packages into a new `build/venv`, and a second run in the same clone finds the environment in place. The stage times of `make netlist`, `make layout` and `signoff run` come from a separate run of each at commit ad1bfe6, with the environment in place.
+The stages of CI were timed at commit bf94a0b in clean clones beside `../shared`, with an empty HOME, one on all 8 cores and one under `taskset -c 0,1`. `.ci/run` downloads the packages into a new `build/venv` there. The times of `make netlist`, `make layout`, `make layout-check` and `signoff run` come from a second run of each in the same clones, with the environment in place.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| `make env`, first run | 49 s | 50 s |
-| `make env`, second run | 0 s | 0 s |
-| `make netlist` | 0.8 s | 0.9 s |
-| `make layout` | 2.8 s | 3.0 s |
-| pytest (143 tests) | 38 s | 37 s |
-| `signoff run` | 24 s | 26 s |
-| `.ci/run`, first run | 118 s | 118 s |
-| `.ci/run`, second run | 63 s | 67 s |
+| `make env`, first run | 45 s | 48 s |
+| `make netlist` | 0.9 s | 1.0 s |
+| `make layout` (4 cells, tail_array 3.6 s to 3.8 s) | 7.8 s | 7.8 s |
+| pytest (209 tests) | 44 s | 46 s |
+| `make layout-check` | 0.5 s | 0.5 s |
+| `signoff run` | 47 s | 64 s |
+| `.ci/run`, first run | 134 s | 162 s |
 
-Within the sign-off run, DRC and the faults check take 10 s to 13 s each, the testbenches 4 s (13 s on 2 cores), and LVS and extraction 2 s to 3 s each. `make sizing` takes about 40 s.
+`signoff run` runs its checks side by side, so the time of each check below is its own wall time inside that run: DRC 24 s (25 s on 2 cores), LVS 18 s (40 s), extraction 17 s (39 s), faults 21 s (22 s) and the testbenches 4 s (31 s). Run on `tail_array` alone, with a configuration that lists only that cell, DRC took 18 s on 8 cores and 19 s on 2, LVS 15 s and 16 s, and extraction 14 s on both. The faults dummy_column and guard_tap take 7 s each on 8 and on 2 cores, their build and the clean run of the layout check included. `make sizing`, which is not part of CI, took 41 s on 8 cores and 106 s on 2 in the same clones.
