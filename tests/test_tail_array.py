@@ -5,11 +5,11 @@ from collections import Counter
 import pytest
 
 from diomat import tail_array as array
-from diomat.magic import Rect
+from diomat.magic import Layout, Rect
 from diomat.primitives import placer
 from diomat.primitives.dummy_ring import dummy_ring, ring_slots
 from diomat.primitives.guard_ring import TAP, TAP_PITCH, guard_ring, plan
-from diomat.primitives.tail_slot import GEOMETRY
+from diomat.primitives.tail_slot import GEOMETRY, draw_pair
 
 
 @pytest.fixture(scope="module")
@@ -115,3 +115,11 @@ def test_row_order_can_be_drawn(report):
     cell = array.tail_array(placer.generate("row order"))
     assert len([1 for layer, _ in cell.shapes if layer == "mvpdiff"]) == 612
     assert cell.description["sequence"] == "row order"
+
+
+def test_pair_of_two_cells_is_refused(report):
+    report("checking that a pair of two cells, whose drains would share the jog band, is not drawn")
+    with pytest.raises(ValueError, match="one unit must be a spare"):
+        draw_pair(Layout("pair"), 0.0, 0.0, "b1", "b2")
+    assert set(draw_pair(Layout("pair"), 0.0, 0.0, "b1", placer.SPARE)) == {"b1"}
+    assert set(draw_pair(Layout("pair"), 0.0, 0.0, "m0", "m0")) == {"m0"}

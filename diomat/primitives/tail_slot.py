@@ -112,6 +112,9 @@ def draw_pair(cell: Layout, x: float, y: float, left: str, right: str,
     Returns the x of each drain contact that needs a track, by owner.
     """
     tied = {"spare", "dummy"}
+    if left != right and left not in tied and right not in tied:
+        # two drains would turn into the same jog band and could touch
+        raise ValueError(f"a pair of two cells ({left}, {right}) cannot be drawn; one unit must be a spare")
     cell.paint("mvpdiff", x, y + DIFF_Y, x + geometry.span, y + geometry.diffusion_top)
     if left == right:
         columns = ["VDD", left, "VDD"]
