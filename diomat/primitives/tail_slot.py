@@ -142,7 +142,7 @@ def draw_pair(cell: Layout, x: float, y: float, left: str, right: str,
             _gate(cell, geometry, gate_x, y, up=True)
             continue
         middle = _gate(cell, geometry, gate_x, y, up=False)
-        # tie to the nearer VDD column (the source for a dummy's left gate, the spare's drain)
+        # tie the gate to a VDD column beside it
         column = index + 1 if left != right else index
         contact = contacts[column]
         low_x = min(contact, middle - CONTACT / 2 - LI_OVER)
