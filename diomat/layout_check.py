@@ -81,7 +81,9 @@ def load_description(path: Path) -> dict:
         raise CheckError("description: grid must be positive")
     slots = _section(data, "slots")
     ring = _section(data, "guard_ring")
-    _section(data, "dummy_ring")
+    rings = _count(_section(data, "dummy_ring").get("rings"), "dummy_ring.rings")
+    if rings != 1:
+        raise CheckError(f"description: the check knows one dummy ring, not {rings}")
     described = {
         "cell": data["cell"],
         "grid": grid,

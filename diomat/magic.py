@@ -75,14 +75,10 @@ class Layout:
     def label(self, text: str, layer: str, rect: Rect, port: bool = True):
         self.labels.append(Label(text, layer, rect, port))
 
-    def add(self, other: "Layout", dx: float = 0.0, dy: float = 0.0):
-        """Copy another cell's shapes and labels into this one, moved by dx and dy."""
-        for layer, rect in other.shapes:
-            self.paint(layer, rect.x1 + dx, rect.y1 + dy, rect.x2 + dx, rect.y2 + dy)
-        for item in other.labels:
-            moved = item.rect.moved(dx, dy)
-            self.label(item.text, item.layer, Rect(*(round(value, 3) for value in
-                                                     (moved.x1, moved.y1, moved.x2, moved.y2))), item.port)
+    def add(self, other: "Layout"):
+        """Copy another cell's shapes and labels into this one, in place."""
+        self.shapes.extend(other.shapes)
+        self.labels.extend(other.labels)
 
     def bbox(self, layers=None) -> Rect:
         rects = [rect for layer, rect in self.shapes if layers is None or layer in layers]

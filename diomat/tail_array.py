@@ -16,7 +16,7 @@ from diomat import cli, files, sizes
 from diomat.magic import GRID, Layout, Rect
 from diomat.primitives import placer
 from diomat.primitives.dummy_ring import dummy_ring
-from diomat.primitives.fingers import CONTACT, GATE_BAR, LI_OVER, VIA
+from diomat.primitives.fingers import CONTACT, GATE_BAR, LI_OVER, M1_OVER, VIA
 from diomat.primitives.guard_ring import guard_ring, plan
 from diomat.primitives.tail_slot import DIFF_SPACE, DIFF_Y, GEOMETRY, JOG, draw_pair, rail
 
@@ -87,14 +87,13 @@ def tail_array(placement: placer.Placement | None = None) -> Layout:
         for index, owner in enumerate(placement.cells_in_column(column)):
             x0, _ = slot_origin(0, column)
             track_x = round(x0 + TRACK_FIRST + index * TRACK_PITCH, 3)
-            top = None
             for row, drain_x in drains[(column, owner)]:
                 _, y = slot_origin(row, column)
-                left = min(drain_x - CONTACT / 2 - 0.06, track_x - VIA / 2)
-                right = max(drain_x + CONTACT / 2 + 0.06, track_x + VIA / 2)
+                left = min(drain_x - CONTACT / 2 - M1_OVER, track_x - VIA / 2)
+                right = max(drain_x + CONTACT / 2 + M1_OVER, track_x + VIA / 2)
                 cell.paint("metal1", left, y, right, y + JOG)
                 via(cell, track_x, y)
-                top = max(top or y + JOG, y + JOG)
+            top = max(slot_origin(row, column)[1] for row, _ in drains[(column, owner)]) + JOG
             tracks.setdefault(owner, []).append((track_x, top))
 
     # join each active row's VBP gates with one li bar, out to the VBP bus on the left

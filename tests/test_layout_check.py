@@ -211,6 +211,7 @@ GARBLED = [
     ("a text pitch", lambda data: data["guard_ring"].update(tap_pitch="4"), "tap_pitch must be a number"),
     ("no rows", lambda data: data["slots"].pop("rows"), "slots.rows must be a positive integer"),
     ("a short origin", lambda data: data["slots"].update(origin=[1.0]), "slots.origin must be a list of 2"),
+    ("two dummy rings", lambda data: data["dummy_ring"].update(rings=2), "knows one dummy ring, not 2"),
     ("an empty path", lambda data: data["guard_ring"].update(path=[0, 0, 0, 5]), "path is empty"),
 ]
 

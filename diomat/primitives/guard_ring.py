@@ -9,7 +9,7 @@ continuous p+ ring carries VSS on its own m1 ring.
 import math
 from dataclasses import dataclass
 
-from diomat.magic import GRID, Layout, Rect
+from diomat.magic import Layout, Rect
 from diomat.primitives.fingers import CONTACT, LI_OVER
 
 TAP_PITCH = 4.0
@@ -38,10 +38,6 @@ class GuardRing:
         centres += [(path.x2 - index * self.pitch, path.y2) for index in range(along_x)]
         centres += [(path.x1, path.y2 - index * self.pitch) for index in range(along_y)]
         return [(round(x, 3), round(y, 3)) for x, y in centres]
-
-
-def snap_up(value: float) -> float:
-    return round(math.ceil(round(value / GRID, 6)) * GRID, 3)
 
 
 def plan(inner: Rect, pitch: float = TAP_PITCH) -> GuardRing:
