@@ -1,9 +1,10 @@
-"""Layout check: dummy ring and guard-ring taps of a built GDS
+"""Layout check of built GDS files
 
-Reads only the GDS and the small description that the generator writes beside it. The
-description says where the slots are and what the guard ring's tap pitch and path are;
-what is drawn is found in the GDS alone. Any miss exits 1, and so does an input that is
-missing or cannot be read.
+Reads only each GDS and the small description that its generator writes beside it. The
+description says where things should be (the slot grid, the tap path and pitch); what is
+drawn is found in the GDS alone. Each cell has a fixed list of checks in EXPECTED, and a
+description that lacks the section of one of them is refused. Any miss exits 1, and so
+does an input that is missing or cannot be read.
 """
 
 import argparse
@@ -21,7 +22,28 @@ DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
 NSDM = (93, 44)
+PSDM = (94, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
+LAYERS = {"diff": DIFF, "tap": TAP, "poly": POLY, "nsdm": NSDM, "psdm": PSDM, "licon": LICON, "li": LI,
+          "mcon": MCON, "met1": MET1, "via1": VIA1, "met2": MET2, "via2": VIA2, "met3": MET3, "via3": VIA3,
+          "met4": MET4, "via4": VIA4, "met5": MET5}
 SIDES = ("bottom", "top", "left", "right")
+
+# checks that each built cell must pass
+EXPECTED = {
+    "tail_array": ("dummy_ring", "guard_taps"),
+}
 
 
 class CheckError(FlowError):
@@ -63,8 +85,44 @@ def _section(data: dict, key: str) -> dict:
     return value
 
 
+def _dummy_ring_section(data: dict) -> dict:
+    slots = _section(data, "slots")
+    rings = _count(_section(data, "dummy_ring").get("rings"), "dummy_ring.rings")
+    if rings != 1:
+        raise CheckError(f"description: the check knows one dummy ring, not {rings}")
+    section = {
+        "rows": _count(slots.get("rows"), "slots.rows"),
+        "columns": _count(slots.get("columns"), "slots.columns"),
+        "origin": _numbers(slots.get("origin"), 2, "slots.origin"),
+        "pitch": _numbers(slots.get("pitch"), 2, "slots.pitch"),
+        "diffusion": _numbers(slots.get("diffusion"), 4, "slots.diffusion"),
+        "gate_length": _number(slots.get("gate_length"), "slots.gate_length"),
+    }
+    if min(section["pitch"]) <= 0:
+        raise CheckError("description: pitches must be positive")
+    return section
+
+
+def _guard_taps_section(data: dict) -> dict:
+    ring = _section(data, "guard_ring")
+    section = {
+        "tap_pitch": _number(ring.get("tap_pitch"), "guard_ring.tap_pitch"),
+        "path": _numbers(ring.get("path"), 4, "guard_ring.path"),
+    }
+    x1, y1, x2, y2 = section["path"]
+    if x2 <= x1 or y2 <= y1:
+        raise CheckError("description: guard_ring.path is empty")
+    if section["tap_pitch"] <= 0:
+        raise CheckError("description: pitches must be positive")
+    return section
+
+
 def load_description(path: Path) -> dict:
-    """Read and check the generator's description; refuse a missing or garbled one."""
+    """Read and check the generator's description; refuse a missing or garbled one.
+
+    Returns the cell name, the grid, and the parsed section of every check that the
+    cell must pass, under the check's name.
+    """
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"no description at {path}; build the cell first")
@@ -76,36 +134,42 @@ def load_description(path: Path) -> dict:
         raise CheckError(f"description {path} is not a table")
     if not isinstance(data.get("cell"), str) or not data["cell"]:
         raise CheckError("description: no cell name")
+    cell = data["cell"]
+    if cell not in EXPECTED:
+        raise CheckError(f"description: no checks are known for cell {cell}")
     grid = _number(data.get("grid"), "grid")
     if grid <= 0:
         raise CheckError("description: grid must be positive")
-    slots = _section(data, "slots")
-    ring = _section(data, "guard_ring")
-    rings = _count(_section(data, "dummy_ring").get("rings"), "dummy_ring.rings")
-    if rings != 1:
-        raise CheckError(f"description: the check knows one dummy ring, not {rings}")
-    described = {
-        "cell": data["cell"],
-        "grid": grid,
-        "rows": _count(slots.get("rows"), "slots.rows"),
-        "columns": _count(slots.get("columns"), "slots.columns"),
-        "origin": _numbers(slots.get("origin"), 2, "slots.origin"),
-        "pitch": _numbers(slots.get("pitch"), 2, "slots.pitch"),
-        "diffusion": _numbers(slots.get("diffusion"), 4, "slots.diffusion"),
-        "gate_length": _number(slots.get("gate_length"), "slots.gate_length"),
-        "tap_pitch": _number(ring.get("tap_pitch"), "guard_ring.tap_pitch"),
-        "path": _numbers(ring.get("path"), 4, "guard_ring.path"),
-    }
-    x1, y1, x2, y2 = described["path"]
-    if x2 <= x1 or y2 <= y1:
-        raise CheckError("description: guard_ring.path is empty")
-    if described["tap_pitch"] <= 0 or min(described["pitch"]) <= 0:
-        raise CheckError("description: pitches must be positive")
+    described = {"cell": cell, "grid": grid}
+    for name in EXPECTED[cell]:
+        described[name] = CHECKS[name][0](data)
     return described
 
 
-def load_layers(path: Path, cell: str) -> tuple:
-    """Read the GDS and return the top cell's flattened layers as merged regions, and the dbu."""
+class Drawing:
+    """The flattened top cell of a GDS, with merged regions of its layers on demand."""
+
+    def __init__(self, layout, top):
+        self.layout = layout
+        self.top = top
+        self.dbu = layout.dbu
+        self._regions = {}
+
+    def __getitem__(self, name: str):
+        import klayout.db as db
+
+        if name not in self._regions:
+            index = self.layout.find_layer(*LAYERS[name])
+            region = db.Region() if index is None else db.Region(self.top.begin_shapes_rec(index))
+            self._regions[name] = region.merged()
+        return self._regions[name]
+
+    def units(self, value: float) -> int:
+        return round(value / self.dbu)
+
+
+def load_layers(path: Path, cell: str) -> Drawing:
+    """Read the GDS and return the drawing of its cell."""
     import klayout.db as db
 
     path = Path(path)
@@ -119,12 +183,7 @@ def load_layers(path: Path, cell: str) -> tuple:
     top = layout.cell(cell)
     if top is None:
         raise CheckError(f"the GDS {path} has no cell {cell}")
-    regions = {}
-    for name, (layer, datatype) in {"diff": DIFF, "tap": TAP, "poly": POLY, "nsdm": NSDM}.items():
-        index = layout.find_layer(layer, datatype)
-        region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
-        regions[name] = region.merged()
-    return regions, layout.dbu
+    return Drawing(layout, top)
 
 
 def ring_slots(rows: int, columns: int) -> dict:
@@ -137,15 +196,13 @@ def ring_slots(rows: int, columns: int) -> dict:
     }
 
 
-def check_dummy_ring(regions: dict, dbu: float, described: dict) -> list[Finding]:
+def check_dummy_ring(drawing: Drawing, described: dict, grid: float) -> list[Finding]:
     """Every ring slot holds a diffusion of the slot's size with its two gates across it."""
     import klayout.db as db
 
-    def units(value: float) -> int:
-        return round(value / dbu)
-
+    units = drawing.units
     islands = {}
-    for polygon in regions["diff"].each():
+    for polygon in drawing["diff"].each():
         box = polygon.bbox()
         islands[(box.left, box.bottom, box.right, box.top)] = polygon
     origin_x, origin_y = described["origin"]
@@ -165,7 +222,7 @@ def check_dummy_ring(regions: dict, dbu: float, described: dict) -> list[Finding
                 missing.append((row, column, "no diffusion"))
                 continue
             # count the poly fingers that cross the diffusion from bottom to top
-            crossing = (regions["poly"] & db.Region(polygon)).merged()
+            crossing = (drawing["poly"] & db.Region(polygon)).merged()
             fingers = [item for item in crossing.each()
                        if item.bbox().height() == key[3] - key[1] and item.bbox().width() == gate]
             if len(fingers) != 2:
@@ -218,13 +275,14 @@ def along_path(x: int, y: int, path: tuple, tolerance: int) -> float | None:
     return None
 
 
-def check_guard_taps(regions: dict, dbu: float, described: dict) -> list[Finding]:
+def check_guard_taps(drawing: Drawing, described: dict, grid: float) -> list[Finding]:
     """Every n+ tap of the guard ring stands on its path, no further than one pitch from the next."""
-    path = tuple(round(value / dbu) for value in described["path"])
-    pitch = round(described["tap_pitch"] / dbu)
-    grid = round(described["grid"] / dbu)
+    dbu = drawing.dbu
+    path = tuple(drawing.units(value) for value in described["path"])
+    pitch = drawing.units(described["tap_pitch"])
+    grid = drawing.units(grid)
     perimeter = 2 * ((path[2] - path[0]) + (path[3] - path[1]))
-    taps = (regions["tap"] & regions["nsdm"]).merged()
+    taps = (drawing["tap"] & drawing["nsdm"]).merged()
     positions, centres = [], []
     for polygon in taps.each():
         centre = polygon.bbox().center()
@@ -241,27 +299,43 @@ def check_guard_taps(regions: dict, dbu: float, described: dict) -> list[Finding
     return [Finding("guard ring taps", worst <= pitch, message)]
 
 
+# each check: the loader of its description section, and the check itself
+CHECKS = {
+    "dummy_ring": (_dummy_ring_section, check_dummy_ring),
+    "guard_taps": (_guard_taps_section, check_guard_taps),
+}
+
+
 def check(gds: Path, description: Path) -> list[Finding]:
+    """Run every check that the described cell must pass on its GDS."""
     described = load_description(description)
-    regions, dbu = load_layers(gds, described["cell"])
-    return check_dummy_ring(regions, dbu, described) + check_guard_taps(regions, dbu, described)
+    drawing = load_layers(gds, described["cell"])
+    findings = []
+    for name in EXPECTED[described["cell"]]:
+        findings += CHECKS[name][1](drawing, described[name], described["grid"])
+    return findings
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m diomat.layout_check",
-                                     description="Check a built GDS's dummy ring and guard-ring taps")
-    parser.add_argument("gds", type=Path, help="the built GDS")
+                                     description="Check built GDS files against their generators' descriptions")
+    parser.add_argument("gds", type=Path, nargs="+", help="built GDS files")
     parser.add_argument("--description", type=Path,
-                        help="the generator's description (default: the GDS's name with .json)")
+                        help="the generator's description of a single GDS (default: the GDS's name with .json)")
     args = parser.parse_args(argv)
-    description = args.description or args.gds.with_suffix(".json")
-    findings = check(args.gds, description)
-    for finding in findings:
-        print(finding.line())
-    misses = [finding for finding in findings if not finding.passed]
-    verdict = "PASS" if not misses else f"FAIL, {len(misses)} of {len(findings)} checks missed"
-    print(f"layout check of {args.gds}: {verdict}")
-    return 1 if misses else 0
+    if args.description and len(args.gds) > 1:
+        parser.error("--description goes with one GDS only")
+
+    failed = 0
+    for gds in args.gds:
+        findings = check(gds, args.description or gds.with_suffix(".json"))
+        for finding in findings:
+            print(finding.line())
+        misses = [finding for finding in findings if not finding.passed]
+        verdict = "PASS" if not misses else f"FAIL, {len(misses)} of {len(findings)} checks missed"
+        print(f"layout check of {gds}: {verdict}", flush=True)
+        failed += bool(misses)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -195,11 +195,18 @@ def test_garbled_gds_fails(built, tmp_path, report):
 
 def test_gds_without_the_cell_fails(built, tmp_path, report):
     report("checking that a GDS without the described cell fails")
+    gds, description = edit(built, tmp_path, lambda layout, top: top.__setattr__("name", "other_array"))
+    with pytest.raises(CheckError, match="has no cell tail_array"):
+        check(gds, description)
+
+
+def test_cell_without_known_checks_fails(built, tmp_path, report):
+    report("checking that a description of a cell with no known checks fails")
     description = tmp_path / "other.json"
     data = described(built)
     data["cell"] = "other_array"
     description.write_text(json.dumps(data))
-    with pytest.raises(CheckError, match="has no cell other_array"):
+    with pytest.raises(CheckError, match="no checks are known for cell other_array"):
         check(built["gds"], description)
 
 
