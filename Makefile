@@ -8,9 +8,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 PYTHON := python3
 
-.PHONY: all env schematic bench netlist layout layout-check sizing sizing-report test pytest signoff pending clean distclean
+.PHONY: all env schematic bench netlist layout layout-check sizing sizing-report study study-limit supply-drop test pytest signoff pending clean distclean
 
-all: netlist layout layout-check sizing signoff
+all: netlist layout layout-check sizing study signoff
 
 # create the Python environment on first use, and again when pyproject.toml changes
 env: $(READY)
@@ -26,6 +26,7 @@ $(READY): pyproject.toml
 schematic: $(READY)
 	$(PYTHON) -m diomat.schematic
 	$(PYTHON) -m diomat.tail_array --schematic
+	$(PYTHON) -m diomat.primitives.mirror --schematic
 
 # write the sign-off testbench from the unit sizes
 bench: $(READY)
@@ -39,13 +40,25 @@ netlist: $(READY)
 layout: $(READY)
 	$(PYTHON) -m diomat.build $(CELLS)
 
-# hold the built tail array's dummy ring and guard-ring taps to the generator's description
+# hold the built cells to their generators' descriptions: rings, taps, straps and centroids
 layout-check: $(READY)
-	$(PYTHON) -m diomat.layout_check build/gds/tail_array.gds
+	$(PYTHON) -m diomat.layout_check build/gds/tail_array.gds build/gds/mirror_n.gds
 
 # print the chosen unit sizes with their figures, and keep the report under build/
 sizing: $(READY)
 	$(PYTHON) -m diomat.sizing --report build/sizing.txt
+
+# print the gradient DNL and INL of both sequences, and save the plots in build/study
+study: $(READY)
+	$(PYTHON) -m diomat.study
+
+# hold split and shift to the study's own gradient DNL limit
+study-limit: $(READY)
+	$(PYTHON) -m pytest tests/test_study.py::test_split_and_shift_holds_own_limit
+
+# extract the built tail array with resistance and solve its VDD network against the strap model
+supply-drop: $(READY)
+	$(PYTHON) -m diomat.supply_drop build/gds/tail_array.gds
 
 # refresh the committed sizing report
 sizing-report: $(READY)

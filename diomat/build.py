@@ -8,6 +8,7 @@ from pathlib import Path
 from diomat import cli, sizes
 from diomat.cli import FlowError
 from diomat.magic import build, require
+from diomat.primitives.mirror import NAME as MIRROR, mirror_n
 from diomat.primitives.unit_cell import cell_name, unit_cell
 from diomat.tail_array import NAME as TAIL_ARRAY, tail_array
 
@@ -18,6 +19,7 @@ def layouts() -> dict:
     """Every layout that the project draws, by cell name."""
     cells = {cell_name(kind): (lambda kind=kind: unit_cell(kind)) for kind in sizes.CELLS}
     cells[TAIL_ARRAY] = tail_array
+    cells[MIRROR] = mirror_n
     return cells
 
 
@@ -46,13 +48,14 @@ def main(argv=None) -> int:
     if unknown:
         raise FlowError(f"unknown cell: {' '.join(unknown)}")
     require()
+    out = Path(args.out).resolve()
 
     # draw each cell in its own Magic run
     for name in names:
         start = time.monotonic()
-        views = build(known[name](), Path(args.out))
+        views = build(known[name](), out)
         width, height = gds_size(views["gds"], name)
-        print(f"built {name}: {views['gds'].relative_to(Path(args.out).parent)} "
+        print(f"built {name}: {views['gds'].relative_to(out.parent)} "
               f"in {time.monotonic() - start:.1f} s, {width:.3f} um by {height:.3f} um, "
               f"{width * height:.0f} um2", flush=True)
     return 0

@@ -12,10 +12,12 @@ import json
 import math
 import sys
 from dataclasses import dataclass
+from fractions import Fraction
 from pathlib import Path
 
 from diomat import cli
 from diomat.cli import FlowError
+from diomat.primitives import straps
 
 # sky130 GDS layers
 DIFF = (65, 20)
@@ -39,10 +41,14 @@ LAYERS = {"diff": DIFF, "tap": TAP, "poly": POLY, "nsdm": NSDM, "psdm": PSDM, "l
           "mcon": MCON, "met1": MET1, "via1": VIA1, "met2": MET2, "via2": VIA2, "met3": MET3, "via3": VIA3,
           "met4": MET4, "via4": VIA4, "met5": MET5}
 SIDES = ("bottom", "top", "left", "right")
+METAL_NAMES = {"metal1": "met1", "metal2": "met2", "metal3": "met3", "metal4": "met4", "metal5": "met5"}
+# text layers of the labels that Magic writes on li, met1 and met2
+LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 
 # checks that each built cell must pass
 EXPECTED = {
-    "tail_array": ("dummy_ring", "guard_taps"),
+    "tail_array": ("dummy_ring", "guard_taps", "straps"),
+    "mirror_n": ("centroid",),
 }
 
 
@@ -115,6 +121,87 @@ def _guard_taps_section(data: dict) -> dict:
     if section["tap_pitch"] <= 0:
         raise CheckError("description: pitches must be positive")
     return section
+
+
+def _text(value, where: str) -> str:
+    if not isinstance(value, str) or not value.strip() or value != value.strip():
+        raise CheckError(f"description: {where} must be a net or device name, not {value!r}")
+    return value
+
+
+def _centroid_section(data: dict) -> dict:
+    groups = _section(data, "centroid").get("groups")
+    if not isinstance(groups, list) or not groups:
+        raise CheckError("description: centroid.groups must be a list of groups")
+    parsed, names = [], set()
+    for index, group in enumerate(groups):
+        where = f"centroid.groups[{index}]"
+        if not isinstance(group, dict):
+            raise CheckError(f"description: {where} is not a table")
+        name = _text(group.get("name"), f"{where}.name")
+        gate = _text(group.get("gate"), f"{where}.gate")
+        devices = group.get("devices")
+        if not isinstance(devices, dict) or len(devices) < 2:
+            raise CheckError(f"description: {where}.devices must map at least two devices to their drain nets")
+        drains = {_text(device, f"{where}.devices"): _text(net, f"{where}.devices.{device}")
+                  for device, net in devices.items()}
+        if len(set(drains.values())) != len(drains) or gate in drains.values():
+            raise CheckError(f"description: {where} names one net twice")
+        if name in names:
+            raise CheckError(f"description: group {name} is named twice")
+        names.add(name)
+        parsed.append({"name": name, "gate": gate, "devices": drains})
+    return {"groups": parsed}
+
+
+def _metal(value, where: str) -> str:
+    if value not in METAL_NAMES:
+        raise CheckError(f"description: {where} must be one of {', '.join(METAL_NAMES)}, not {value!r}")
+    return value
+
+
+def _positions(value, where: str) -> list[float]:
+    if not isinstance(value, list) or not value:
+        raise CheckError(f"description: {where} must be a list of numbers, not {value!r}")
+    return [_number(item, where) for item in value]
+
+
+def _straps_section(data: dict) -> dict:
+    section = _section(data, "straps")
+    layers = section.get("column_layers")
+    if not isinstance(layers, list) or not layers:
+        raise CheckError("description: straps.column_layers must be a list of metals")
+    parsed = {
+        "celsius": _number(section.get("celsius"), "straps.celsius"),
+        "drop_limit": _number(section.get("drop_limit"), "straps.drop_limit"),
+        "columns": _positions(section.get("columns"), "straps.columns"),
+        "rows": _positions(section.get("rows"), "straps.rows"),
+        "row_current": _number(section.get("row_current"), "straps.row_current"),
+        "column_feed": _number(section.get("column_feed"), "straps.column_feed"),
+        "column_layers": [_metal(layer, "straps.column_layers") for layer in layers],
+        "top_layer": _metal(section.get("top_layer"), "straps.top_layer"),
+        "top_y": _number(section.get("top_y"), "straps.top_y"),
+        "buses": [],
+    }
+    if parsed["drop_limit"] <= 0 or parsed["row_current"] <= 0:
+        raise CheckError("description: straps.drop_limit and straps.row_current must be positive")
+    buses = section.get("buses")
+    if not isinstance(buses, list) or not buses:
+        raise CheckError("description: straps.buses must be a list of buses")
+    for index, bus in enumerate(buses):
+        where = f"straps.buses[{index}]"
+        if not isinstance(bus, dict):
+            raise CheckError(f"description: {where} is not a table")
+        if bus.get("direction") not in ("horizontal", "vertical"):
+            raise CheckError(f"description: {where}.direction must be horizontal or vertical")
+        current = _number(bus.get("current"), f"{where}.current")
+        if current < 0:
+            raise CheckError(f"description: {where}.current must not be negative")
+        parsed["buses"].append({"name": _text(bus.get("name"), f"{where}.name"),
+                                "layer": _metal(bus.get("layer"), f"{where}.layer"),
+                                "direction": bus["direction"], "current": current,
+                                "point": _numbers(bus.get("point"), 2, f"{where}.point")})
+    return parsed
 
 
 def load_description(path: Path) -> dict:
@@ -299,10 +386,259 @@ def check_guard_taps(drawing: Drawing, described: dict, grid: float) -> list[Fin
     return [Finding("guard ring taps", worst <= pitch, message)]
 
 
+@dataclass(frozen=True)
+class MosFinger:
+    """One extracted gate: its centre in half database units, its gate net and its two diffusion nets."""
+    x: int
+    y: int
+    gate: str
+    nets: tuple
+
+
+def extract_fingers(drawing: Drawing) -> tuple[list[MosFinger], set[str]]:
+    """Extract every MOS gate of the drawing with KLayout, and the names of the labelled nets.
+
+    The nets are joined through diffusion, taps, li, met1 and met2 and named by the labels on
+    them. Each gate over n+ or p+ diffusion is one device, which the check takes as one finger.
+    """
+    import klayout.db as db
+
+    layout, top = drawing.layout, drawing.top
+    try:
+        l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        layers = {}
+        for name in ("diff", "tap", "poly", "nsdm", "psdm", "licon", "li", "mcon", "met1", "via1", "met2"):
+            index = layout.find_layer(*LAYERS[name])
+            layers[name] = l2n.make_layer(name) if index is None else l2n.make_layer(index, name)
+        texts = {}
+        for name, spec in LABELS.items():
+            index = layout.find_layer(*spec)
+            if index is not None:
+                texts[name] = l2n.make_text_layer(index, f"{name}_label")
+
+        # find the gates and the source and drain diffusion of each flavour
+        poly = layers["poly"]
+        gates = {}
+        for kind, implant in (("NMOS", "nsdm"), ("PMOS", "psdm")):
+            diffusion = layers["diff"] & layers[implant]
+            gate = poly & diffusion
+            source_drain = diffusion - poly
+            l2n.register(gate, f"gate_{kind}")
+            l2n.register(source_drain, f"sd_{kind}")
+            l2n.extract_devices(db.DeviceExtractorMOS3Transistor(kind),
+                                {"SD": source_drain, "G": gate, "P": poly})
+            gates[kind] = list(gate.merged().each())
+            l2n.connect(source_drain)
+            l2n.connect(source_drain, layers["licon"])
+
+        # join the conductors and name the nets by their labels
+        stack = ["licon", "li", "mcon", "met1", "via1", "met2"]
+        for name in ["poly", "tap"] + stack:
+            l2n.connect(layers[name])
+        l2n.connect(layers["poly"], layers["licon"])
+        l2n.connect(layers["tap"], layers["licon"])
+        for lower, upper in zip(stack, stack[1:]):
+            l2n.connect(layers[lower], layers[upper])
+        for name, text in texts.items():
+            l2n.connect(layers[name], text)
+        l2n.extract_netlist()
+    except RuntimeError as error:
+        raise CheckError(f"cannot extract the devices of {top.name}: {str(error).splitlines()[0]}") from error
+
+    circuit = l2n.netlist().circuit_by_name(top.name)
+    if circuit is None:
+        raise CheckError(f"the extracted netlist has no circuit {top.name}")
+    labelled = {net.name for net in circuit.each_net() if net.name}
+
+    # place each device at the centre of the gate that holds its location
+    fingers = []
+    for device in circuit.each_device():
+        kind = device.device_class().name
+        where = device.trans.disp
+        point = db.Point(drawing.units(where.x), drawing.units(where.y))
+        found = [polygon for polygon in gates[kind] if polygon.inside(point)]
+        if len(found) != 1:
+            raise CheckError(f"the {kind} device at ({where.x:.3f}, {where.y:.3f}) lies on {len(found)} gates")
+        box = found[0].bbox()
+
+        def net(terminal: str) -> str:
+            item = device.net_for_terminal(terminal)
+            return item.name if item is not None and item.name else ""
+
+        fingers.append(MosFinger(box.left + box.right, box.bottom + box.top, net("G"), (net("S"), net("D"))))
+    return fingers, labelled
+
+
+def centroid_offsets(points: dict) -> dict:
+    """Offset of each device's centroid from the centre of all its group's points, exactly.
+
+    points maps each device to a list of (x, y) integer pairs.
+    """
+    if not points or any(not items for items in points.values()):
+        raise CheckError("every device needs at least one finger")
+    every = [point for items in points.values() for point in items]
+    centre_x = Fraction(sum(x for x, _ in every), len(every))
+    centre_y = Fraction(sum(y for _, y in every), len(every))
+    return {device: (Fraction(sum(x for x, _ in items), len(items)) - centre_x,
+                     Fraction(sum(y for _, y in items), len(items)) - centre_y)
+            for device, items in points.items()}
+
+
+def worst_offset(offsets: dict) -> tuple:
+    """The key of the largest offset and its squared length; the first one wins a tie."""
+    if not offsets:
+        raise CheckError("no offsets to compare")
+    worst, largest = None, Fraction(-1)
+    for key, (dx, dy) in offsets.items():
+        size = dx * dx + dy * dy
+        if size > largest:
+            worst, largest = key, size
+    return worst, largest
+
+
+def check_centroid(drawing: Drawing, described: dict, grid: float) -> list[Finding]:
+    """Each device's fingers have their centroid on the centre of its group's fingers, within the grid."""
+    fingers, labelled = extract_fingers(drawing)
+    half = drawing.dbu / 2
+    limit = Fraction(drawing.units(grid) * 2) ** 2
+
+    # find each group's fingers by gate net, and their owners by drain net
+    findings, every = [], {}
+    for group in described["groups"]:
+        wanted = [group["gate"]] + list(group["devices"].values())
+        missing = [net for net in wanted if net not in labelled]
+        if missing:
+            raise CheckError(f"group {group['name']}: no net labelled {', '.join(missing)} in the GDS "
+                             f"(labelled nets: {'; '.join(sorted(labelled)) or 'none'})")
+        owners = {net: device for device, net in group["devices"].items()}
+        points = {device: [] for device in group["devices"]}
+        for finger in fingers:
+            if finger.gate != group["gate"]:
+                continue
+            found = {owners[net] for net in finger.nets if net in owners}
+            if len(found) != 1:
+                x, y = finger.x * half, finger.y * half
+                raise CheckError(f"group {group['name']}: the finger at ({x:.3f}, {y:.3f}) on {group['gate']} "
+                                 f"joins {len(found)} of the drains {', '.join(owners)}")
+            points[found.pop()].append((finger.x, finger.y))
+        empty = [device for device, items in points.items() if not items]
+        if empty:
+            raise CheckError(f"group {group['name']}: no finger found for {', '.join(empty)}")
+
+        # hold every device's centroid to the group's centre
+        offsets = centroid_offsets(points)
+        parts = []
+        for device, (dx, dy) in offsets.items():
+            size = math.sqrt(dx * dx + dy * dy) * half
+            parts.append(f"{device} {size:.4f} um (dx {float(dx) * half:+.4f}, dy {float(dy) * half:+.4f}, "
+                         f"{len(points[device])} fingers)")
+            every[(group["name"], device)] = (dx, dy)
+        device, largest = worst_offset(offsets)
+        message = (f"{'; '.join(parts)}; worst {math.sqrt(largest) * half:.4f} um at {device}, "
+                   f"limit {grid:g} um")
+        findings.append(Finding(f"centroid {group['name']}", largest <= limit, message))
+
+    # name the worst device of the cell
+    (name, device), largest = worst_offset(every)
+    findings.append(Finding("centroid worst", largest <= limit,
+                            f"{math.sqrt(largest) * half:.4f} um at {name} {device}, limit {grid:g} um"))
+    return findings
+
+
+def extent(drawing: Drawing, layer: str, x: float, y: float, across: bool) -> tuple[float, float] | None:
+    """Ends in um of the piece of a layer through (x, y): along x when across, else along y; None off it."""
+    import klayout.db as db
+
+    region = drawing[METAL_NAMES.get(layer, layer)]
+    box = drawing.top.bbox()
+    xi, yi = drawing.units(x), drawing.units(y)
+    line = db.Box(box.left, yi, box.right, yi + 1) if across else db.Box(xi, box.bottom, xi + 1, box.top)
+    for polygon in (region & db.Region(line)).merged().each():
+        piece = polygon.bbox()
+        if across and piece.left <= xi <= piece.right:
+            return piece.left * drawing.dbu, piece.right * drawing.dbu
+        if not across and piece.bottom <= yi <= piece.top:
+            return piece.bottom * drawing.dbu, piece.top * drawing.dbu
+    return None
+
+
+def check_straps(drawing: Drawing, described: dict, grid: float) -> list[Finding]:
+    """The drop over the VDD straps, computed from their drawn widths, and each strap and bus against its density width."""
+    celsius = described["celsius"]
+    column_layers = tuple(described["column_layers"])
+    findings, missing = [], []
+
+    # measure each column strap on every layer at every row tap, and keep its narrowest
+    widths = []
+    for x in described["columns"]:
+        narrowest = math.inf
+        for layer in column_layers:
+            for y in described["rows"]:
+                ends = extent(drawing, layer, x, y, across=True)
+                if ends is None:
+                    missing.append(f"no {layer} at ({x:.3f}, {y:.3f})")
+                else:
+                    narrowest = min(narrowest, round(ends[1] - ends[0], 6))
+        widths.append(narrowest)
+
+    # measure the top strap at every column, and find its two ends
+    top_layer, top_y = described["top_layer"], described["top_y"]
+    top_width, feeds = math.inf, None
+    for x in described["columns"]:
+        ends = extent(drawing, top_layer, x, top_y, across=False)
+        row = extent(drawing, top_layer, x, top_y, across=True)
+        if ends is None or row is None:
+            missing.append(f"no {top_layer} top strap at ({x:.3f}, {top_y:.3f})")
+            continue
+        top_width = min(top_width, round(ends[1] - ends[0], 6))
+        feeds = feeds or row
+    if missing:
+        return [Finding("strap drop", False, f"{len(missing)} strap pieces missing, the first: {missing[0]}")]
+
+    # compute the drop from the drawn widths
+    mesh = straps.Mesh(tuple(described["columns"]), tuple(described["rows"]), described["row_current"],
+                       described["column_feed"], tuple(feeds), column_layers, top_layer)
+    top = mesh.top_drops(top_width)
+    totals = [top[index] + mesh.column_drop(width) for index, width in enumerate(widths)]
+    worst = max(range(len(totals)), key=lambda index: totals[index])
+    limit = described["drop_limit"]
+    findings.append(Finding("strap drop", totals[worst] <= limit,
+                            f"worst {totals[worst] * 1e3:.3f} mV at column strap {worst} "
+                            f"({mesh.column_drop(widths[worst]) * 1e3:.3f} mV down the column, "
+                            f"{top[worst] * 1e3:.3f} mV along the top strap), limit {limit * 1e3:.3f} mV"))
+
+    # hold every strap to its density width at the hot corner
+    needed = straps.density_width(column_layers, mesh.column_current, celsius)
+    narrow = min(range(len(widths)), key=lambda index: widths[index])
+    top_needed = straps.density_width((top_layer,), mesh.total_current / 2, celsius)
+    passed = widths[narrow] >= needed and top_width >= top_needed
+    findings.append(Finding("strap density", passed,
+                            f"narrowest column strap {narrow} is {widths[narrow]:.3f} um against {needed:.3f} um, "
+                            f"top strap {top_width:.3f} um against {top_needed:.3f} um, at {celsius:g} C"))
+
+    # hold every bus to its density width
+    short, worst_bus, worst_margin = [], None, math.inf
+    for bus in described["buses"]:
+        x, y = bus["point"]
+        ends = extent(drawing, bus["layer"], x, y, across=bus["direction"] == "vertical")
+        width = 0.0 if ends is None else round(ends[1] - ends[0], 6)
+        bus_needed = straps.density_width((bus["layer"],), bus["current"], celsius)
+        if width < bus_needed:
+            short.append(f"{bus['name']} {width:.3f} um against {bus_needed:.3f} um")
+        if width - bus_needed < worst_margin:
+            worst_bus, worst_margin = f"{bus['name']} {width:.3f} um against {bus_needed:.3f} um", width - bus_needed
+    message = (f"{len(short)} of {len(described['buses'])} buses too narrow, the first {short[0]}" if short
+               else f"{len(described['buses'])} buses, the least margin {worst_bus}")
+    findings.append(Finding("bus density", not short, message))
+    return findings
+
+
 # each check: the loader of its description section, and the check itself
 CHECKS = {
     "dummy_ring": (_dummy_ring_section, check_dummy_ring),
     "guard_taps": (_guard_taps_section, check_guard_taps),
+    "centroid": (_centroid_section, check_centroid),
+    "straps": (_straps_section, check_straps),
 }
 
 

@@ -1,10 +1,14 @@
-"""Tail array test cell: 32 by 32 tail slots, the dummy ring and the guard ring
+"""Tail array test cell: 32 by 32 tail slots, the dummy ring, the guard ring and the VDD straps
 
 The slots are placed by split and shift. Each cell's drains run down on met2 tracks, one
 track for each cell in each pair column, past the bottom of the array and the guard ring
 into a channel of m1 buses, one bus for each cell, where the test cell joins them. The
-VBP gates of a row share one li bar, joined on the left to the VBP bus. The VDD rails of
-the rows end on the guard ring's VDD ring on the right.
+VBP gates of a row share one li bar, joined on the left to the VBP bus.
+
+VDD comes in at both ends of a met5 top strap over the top dummy row. Each pair column has
+a column strap on met3 and met4 that drops from the top strap to every row's VDD rail
+through a via stack in a lane of its own at the column's right edge. The rails also end on
+the guard ring's VDD ring on the right.
 """
 
 import argparse
@@ -18,7 +22,8 @@ from diomat.primitives import placer
 from diomat.primitives.dummy_ring import dummy_ring
 from diomat.primitives.fingers import CONTACT, GATE_BAR, LI_OVER, M1_OVER, VIA
 from diomat.primitives.guard_ring import guard_ring, plan
-from diomat.primitives.tail_slot import DIFF_SPACE, DIFF_Y, GEOMETRY, JOG, draw_pair, rail
+from diomat.primitives.straps import Mesh, density_width, round_up, vias_needed
+from diomat.primitives.tail_slot import DIFF_SPACE, DIFF_Y, GEOMETRY, JOG, RAIL, draw_pair, rail
 
 NAME = "tail_array"
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,13 +32,23 @@ COMMAND = "python3 -m diomat.tail_array"
 TRACK_PITCH = 0.35
 TRACK = 0.14
 TRACK_FIRST = 0.2     # first track's centre from the column's left edge
-COLUMN_EDGE = 0.4     # last track of one column to the first of the next
+M2_SPACE = 0.14
+LANE_PAD = 0.32       # met2 pad of a VDD via stack
+LANE_EDGE = TRACK / 2 + M2_SPACE + LANE_PAD + M2_SPACE + TRACK / 2   # last track to the next column's first
+VIA2 = 0.28
+VIA3 = 0.32
+VIA4 = 1.18
+VIA4_GAP = 0.45
+M5_OVER = 0.12        # met5 past a drawn via4
+TOP_GAP = 0.5         # top strap's lower edge to the first via4
 VBP_BUS = 0.6
 VBP_GAP = 0.6         # VBP bus to the dummy column's slot edge
-BUS = JOG             # height of a channel bus
-BUS_PITCH = 0.46
+VIA_STEP = 0.36       # between stacked via1s on a track's end
+BUS_SPACE = 0.14
 BUS_MIN = 1.0
 CHANNEL_GAP = 1.0     # p+ ring to the first channel bus
+SHARE = 1e-3          # drop given to the column straps, and again to the top strap
+DROP_LIMIT = 2e-3
 PORTS = ["VDD", "VSS", "VBP"] + [f"D_{name}" for name in placer.CELLS]
 
 
@@ -48,14 +63,36 @@ def snap(value: float) -> float:
 def column_pitch(placement: placer.Placement) -> float:
     """Pitch of the pair columns: the wider of the pair with its spacing and the tracks."""
     tracks = max(len(placement.cells_in_column(column)) for column in range(placement.columns))
-    return snap_up(max(GEOMETRY.span + DIFF_SPACE, (tracks - 1) * TRACK_PITCH + COLUMN_EDGE))
+    return snap_up(max(GEOMETRY.span + DIFF_SPACE, (tracks - 1) * TRACK_PITCH + LANE_EDGE))
 
 
-def via(cell: Layout, x: float, y: float):
-    """Paint a via1 centred at x in a band of JOG from y, with its met2 pad as tall as the band."""
-    middle = y + JOG / 2
-    cell.paint("via1", x - VIA / 2, middle - VIA / 2, x + VIA / 2, middle + VIA / 2)
-    cell.paint("metal2", x - VIA / 2, y, x + VIA / 2, y + JOG)
+def lane_offset(pitch: float) -> float:
+    """Centre of a column's VDD lane from the column's left edge, just short of the next column's tracks."""
+    return round(pitch + TRACK_FIRST - TRACK / 2 - M2_SPACE - LANE_PAD / 2, 3)
+
+
+def via(cell: Layout, x: float, y: float, count: int = 1):
+    """Paint count via1s centred at x, stacked up from a band of JOG at y, under one met2 pad."""
+    for index in range(count):
+        middle = y + JOG / 2 + index * VIA_STEP
+        cell.paint("via1", x - VIA / 2, middle - VIA / 2, x + VIA / 2, middle + VIA / 2)
+    cell.paint("metal2", x - VIA / 2, y, x + VIA / 2, y + JOG + (count - 1) * VIA_STEP)
+
+
+def via_band(count: int) -> float:
+    return round(JOG + (count - 1) * VIA_STEP, 3)
+
+
+def square(cell: Layout, layer: str, x: float, y: float, size: float):
+    cell.paint(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def vdd_stack(cell: Layout, x: float, y: float):
+    """Join a row's VDD rail to the column strap above it: via1, met2 pad, via2 and via3 stacked at (x, y)."""
+    square(cell, "via1", x, y, VIA)
+    cell.paint("metal2", x - LANE_PAD / 2, y - RAIL / 2 + 0.1, x + LANE_PAD / 2, y + RAIL / 2 - 0.1)
+    square(cell, "via2", x, y, VIA2)
+    square(cell, "via3", x, y, VIA3)
 
 
 def tail_array(placement: placer.Placement | None = None) -> Layout:
@@ -71,6 +108,7 @@ def tail_array(placement: placer.Placement | None = None) -> Layout:
         return round((column + 1) * pitch, 3), round((row + 1) * row_pitch, 3)
 
     # draw the cell pairs and collect each drain that needs a track
+    unit = sizes.UNIT_CURRENT
     drains = {}   # (column, owner) -> [(row, drain x)]
     for (row, column), slot in sorted(placement.slots.items()):
         x, y = slot_origin(row, column)
@@ -82,7 +120,9 @@ def tail_array(placement: placer.Placement | None = None) -> Layout:
     cell.add(dummy_ring(rows, columns, pitch, pair_x))
 
     # run each cell's drains to its track in the column through a jog and a via
-    tracks = {}   # owner -> [(track x, top y)]
+    if vias_needed("via1", 2 * unit) != 1:
+        raise ValueError("a pair's drain current needs more than the one via1 of its jog")
+    tracks = {}   # owner -> [(track x, top y, track current)]
     for column in range(columns):
         for index, owner in enumerate(placement.cells_in_column(column)):
             x0, _ = slot_origin(0, column)
@@ -94,7 +134,9 @@ def tail_array(placement: placer.Placement | None = None) -> Layout:
                 cell.paint("metal1", left, y, right, y + JOG)
                 via(cell, track_x, y)
             top = max(slot_origin(row, column)[1] for row, _ in drains[(column, owner)]) + JOG
-            tracks.setdefault(owner, []).append((track_x, top))
+            slots = [placement.slot(row, column) for row, _ in drains[(column, owner)]]
+            track_units = sum((slot.left == owner) + (slot.right == owner) for slot in slots)
+            tracks.setdefault(owner, []).append((track_x, top, track_units * unit))
 
     # join each active row's VBP gates with one li bar, out to the VBP bus on the left
     bus_x2 = round(-VBP_GAP, 3)
@@ -121,20 +163,60 @@ def tail_array(placement: placer.Placement | None = None) -> Layout:
         _, y = slot_origin(row, 0)
         rail(cell, bus_x2 + 0.2, ring.path.x2, y, bus_x2 + 0.5, slots_box.x2)
 
-    # bring the tracks down past the guard ring into one m1 bus for each cell
+    # feed every row's VDD rail from a column strap through a via stack in the column's lane
+    lane = lane_offset(pitch)
+    lanes = [round(slot_origin(0, column)[0] + lane, 3) for column in range(columns)]
+    taps = [round(slot_origin(row, 0)[1] + GEOMETRY.rail_y + RAIL / 2, 3) for row in range(rows)]
+    for x in lanes:
+        for y in taps:
+            vdd_stack(cell, x, y)
+
+    # size the column straps and the top strap over the top dummy row for their drop and density
+    top_y1 = slot_origin(rows, 0)[1]
+    first_via4 = round(top_y1 + TOP_GAP + VIA4 / 2, 3)
+    top_x1, top_x2 = ring.outer.x1, ring.outer.x2
+    mesh = Mesh(tuple(lanes), tuple(taps), 2 * unit, first_via4, (top_x1, top_x2))
+    column_width = mesh.column_width(SHARE)
+    top_width = mesh.top_width(SHARE)
+    via4_count = vias_needed("via4", mesh.column_current)
+    via4_top = round(first_via4 - VIA4 / 2 + via4_count * VIA4 + (via4_count - 1) * VIA4_GAP, 3)
+    top_y2 = round(max(top_y1 + top_width, via4_top + M5_OVER), 3)
+    strap_y1 = round(taps[0] - RAIL / 2, 3)
+    for x in lanes:
+        for layer in ("metal3", "metal4"):
+            cell.paint(layer, x - column_width / 2, strap_y1, x + column_width / 2, via4_top)
+        for index in range(via4_count):
+            square(cell, "via4", x, first_via4 + index * (VIA4 + VIA4_GAP), VIA4)
+    top = cell.paint("metal5", top_x1, top_y1, top_x2, top_y2)
+    for x in (top_x1, top_x2 - 2.0):
+        cell.label("VDD", "metal5", Rect(x, top_y1, x + 2.0, top_y2))
+
+    # bring the tracks down past the guard ring into one m1 bus for each cell, wide enough
+    # for the cell's current and for the vias of its busiest track
     channel_top = round(ring.outer.y1 - CHANNEL_GAP, 3)
     owners = [name for name in placer.CELLS if name in tracks]
-    for index, owner in enumerate(owners):
-        bus_y = round(channel_top - BUS - index * BUS_PITCH, 3)
-        xs = [track_x for track_x, _ in tracks[owner]]
+    buses = []
+    bus_top = channel_top
+    for owner in owners:
+        current = placer.UNITS[owner] * unit
+        count = max(vias_needed("via1", track_current) for _, _, track_current in tracks[owner])
+        height = max(round_up(density_width(("metal1",), current)), via_band(count))
+        bus_y = round(bus_top - height, 3)
+        bus_top = round(bus_y - BUS_SPACE, 3)
+        xs = [track_x for track_x, _, _ in tracks[owner]]
         left, right = min(xs) - VIA / 2, max(xs) + VIA / 2
         if right - left < BUS_MIN:
             right = left + BUS_MIN
-        bus = cell.paint("metal1", left, bus_y, right, bus_y + BUS)
+        bus = cell.paint("metal1", left, bus_y, right, bus_y + height)
         cell.label(f"D_{owner}", "metal1", bus)
-        for track_x, top in tracks[owner]:
-            cell.paint("metal2", track_x - TRACK / 2, bus_y, track_x + TRACK / 2, top)
-            via(cell, track_x, bus_y)
+        buses.append({"name": f"D_{owner}", "layer": "metal1", "direction": "horizontal", "current": current,
+                      "point": [round((left + right) / 2, 3), round(bus_y + height / 2, 3)]})
+        band_y = round(bus_y + (height - via_band(count)) / 2, 3)
+        for track_x, track_top, _ in tracks[owner]:
+            cell.paint("metal2", track_x - TRACK / 2, bus_y, track_x + TRACK / 2, track_top)
+            via(cell, track_x, band_y, count)
+    buses.append({"name": "VBP", "layer": "metal1", "direction": "vertical", "current": 0.0,
+                  "point": [round((vbp.x1 + vbp.x2) / 2, 3), round((vbp.y1 + vbp.y2) / 2, 3)]})
 
     # describe what the layout check holds the drawing to
     slot_x, slot_y = slot_origin(0, 0)
@@ -155,6 +237,21 @@ def tail_array(placement: placer.Placement | None = None) -> Layout:
         "guard_ring": {
             "tap_pitch": ring.pitch,
             "path": [ring.path.x1, ring.path.y1, ring.path.x2, ring.path.y2],
+        },
+        "straps": {
+            "celsius": 125.0,
+            "drop_limit": DROP_LIMIT,
+            "columns": lanes,
+            "rows": taps,
+            "row_current": 2 * unit,
+            "column_feed": first_via4,
+            "column_layers": list(mesh.column_layers),
+            "column_width": column_width,
+            "top_layer": mesh.top_layer,
+            "top_width": round(top_y2 - top_y1, 3),
+            "top_feeds": [top_x1, top_x2],
+            "top_y": round((top.y1 + top.y2) / 2, 3),
+            "buses": buses,
         },
     }
     return cell

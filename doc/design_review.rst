@@ -43,7 +43,7 @@ A second reading of the plan added case S1. It was read against the plan only an
      - Swapping two entries of a shifted sequence only relabels two MSB cells, so the sequence_swap fault cannot be caught.
      - high
      - The sequence is an explicit slot list, and the fault exchanges a centre pair and a corner pair between two cells. The library's own gradient DNL limit is 0.1 LSB.
-     - The placer (``diomat/primitives/placer.py``) takes an explicit list of pair slots for each quadrant, and ``tests/test_placer.py`` holds both generators to it. The study and the sequence_swap fault are not built yet.
+     - The placer (``diomat/primitives/placer.py``) takes an explicit list of pair slots for each quadrant, and ``tests/test_placer.py`` holds both generators to it. ``make study`` holds split and shift to 0.1 LSB under all three gradients (worst 0.057 LSB). The fault sequence_swap exchanges the pair of m1 beside the centre with the corner pair of m0 in every quadrant, and fails ``make study-limit`` at 0.162 LSB and 0.184 LSB. ``tests/test_study.py`` checks that the sorted cell currents change after the patch. The same swap in one quadrant only reaches 0.068 LSB and is not caught.
    * - L2
      - A "last exit from the band" measure never triggers on a monotonic edge, and a band centred on 1.0 V reports 2.74 ns for an edge that settles at 4.74 ns.
      - medium
@@ -73,7 +73,7 @@ A second reading of the plan added case S1. It was read against the plan only an
      - Straps sized for current density alone drop 17 mV across the tail array and move full scale by about 3.8 %.
      - high
      - Straps are sized for density and for 1 mV each of drop, and the layout check holds the computed drop to 2 mV.
-     - Not covered yet. The strap generator and the strap part of the layout check are not built yet.
+     - ``diomat/primitives/straps.py`` sizes the met3 and met4 column straps and the met5 top strap of ``tail_array`` to 3.95 um and 14.15 um. ``make layout-check`` computes 1.991 mV from the drawn widths, and ``tests/test_layout_check.py`` fails a column or the top strap cut just past 2 mV. ``make supply-drop`` solves Magic's resistance extraction, which gives a spread of 0.79 mV over the tail sources against the model's 1.64 mV.
    * - B5
      - One copy of IREF slews about 40 pF of cascode gates in 1.7 us, against 1 us.
      - medium

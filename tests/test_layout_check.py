@@ -89,7 +89,9 @@ def test_clean_cell_passes(built, report, capsys):
     status = layout_check.main([str(built["gds"])])
     out = capsys.readouterr().out
     assert status == 0, out
-    assert "168 taps, worst gap 4.000 um" in out
+    assert "170 taps, worst gap 4.000 um" in out
+    assert "PASS  strap drop: worst 1.991 mV at column strap 7" in out
+    assert "PASS  strap density" in out and "PASS  bus density: 38 buses" in out
     for side, count in (("bottom", 18), ("top", 18), ("left", 32), ("right", 32)):
         assert f"PASS  dummy ring {side}: {count} of {count} slots" in out
 
@@ -108,7 +110,7 @@ def test_dropped_tap_fails(built, tmp_path, report):
     gds, description = edit(built, tmp_path, drop_tap(described(built), 7))
     found = findings_by_name(gds, description)["guard ring taps"]
     assert not found.passed
-    assert "167 taps, worst gap 8.000 um" in found.message
+    assert "169 taps, worst gap 8.000 um" in found.message
 
 
 @pytest.mark.parametrize("dropped,after", [((3, 20, 21), 19), ((3, 4, 20), 2)], ids=["larger later", "larger first"])
@@ -210,6 +212,79 @@ def test_cell_without_known_checks_fails(built, tmp_path, report):
         check(built["gds"], description)
 
 
+def carve(layer: tuple, box: tuple):
+    """Return a change that removes box (x1, y1, x2, y2 in um) from one layer of the top cell."""
+    def change(layout, top):
+        index = layout.find_layer(*layer)
+        region = db.Region(top.begin_shapes_rec(index))
+        region -= db.Region(db.DBox(*box).to_itype(layout.dbu))
+        top.clear(index)
+        top.shapes(index).insert(region)
+    return change
+
+
+def narrow_column(description: dict, column: int, by: float):
+    """Cut by um off the right edge of one column strap on met3 and met4."""
+    straps = description["straps"]
+    x = straps["columns"][column] + straps["column_width"] / 2
+    box = (x - by, straps["rows"][0] - 1.0, x, straps["column_feed"] + 10.0)
+
+    def change(layout, top):
+        carve(layout_check.MET3, box)(layout, top)
+        carve(layout_check.MET4, box)(layout, top)
+    return change
+
+
+def test_column_strap_just_too_narrow_fails(built, tmp_path, report):
+    report("checking that the centre column strap cut 50 nm narrower puts the drop just past 2 mV")
+    gds, path = edit(built, tmp_path, narrow_column(described(built), 7, 0.05))
+    found = findings_by_name(gds, path)
+    assert not found["strap drop"].passed
+    assert "worst 2.00" in found["strap drop"].message and "column strap 7" in found["strap drop"].message
+    assert found["strap density"].passed
+
+
+@pytest.mark.parametrize("cuts,worst", [({7: 0.05, 8: 0.1}, 8), ({7: 0.1, 8: 0.05}, 7)],
+                         ids=["larger later", "larger first"])
+def test_worst_of_two_narrow_columns_is_reported(built, tmp_path, cuts, worst, report):
+    report(f"checking that columns cut by {cuts} report column strap {worst}")
+    description = described(built)
+
+    def change(layout, top):
+        for column, by in cuts.items():
+            narrow_column(description, column, by)(layout, top)
+
+    gds, path = edit(built, tmp_path, change)
+    assert f"column strap {worst} " in findings_by_name(gds, path)["strap drop"].message
+
+
+def test_top_strap_just_too_narrow_fails(built, tmp_path, report):
+    report("checking that the top strap cut from 14.15 um to 14.0 um puts the drop just past 2 mV")
+    straps = described(built)["straps"]
+    top = straps["top_y"] + straps["top_width"] / 2
+    gds, path = edit(built, tmp_path, carve(layout_check.MET5, (-20.0, top - 0.15, 200.0, top + 1.0)))
+    found = findings_by_name(gds, path)["strap drop"]
+    assert not found.passed and "worst 2.00" in found.message
+
+
+def test_missing_column_strap_fails(built, tmp_path, report):
+    report("checking that a column strap removed from met3 is reported missing")
+    straps = described(built)["straps"]
+    x = straps["columns"][3]
+    gds, path = edit(built, tmp_path, carve(layout_check.MET3, (x - 3.0, -50.0, x + 3.0, 300.0)))
+    found = findings_by_name(gds, path)["strap drop"]
+    assert not found.passed and "strap pieces missing, the first: no metal3" in found.message
+
+
+def test_bus_just_under_its_density_width_fails(built, tmp_path, report):
+    report("checking that the D_m0 bus cut from 1.1 um to 1.04 um fails its 1.055 um density width")
+    bus = next(item for item in described(built)["straps"]["buses"] if item["name"] == "D_m0")
+    x, y = bus["point"]
+    gds, path = edit(built, tmp_path, carve(layout_check.MET1, (x - 200.0, y + 0.49, x + 200.0, y + 0.6)))
+    found = findings_by_name(gds, path)["bus density"]
+    assert not found.passed and "D_m0 1.040 um against 1.055 um" in found.message
+
+
 GARBLED = [
     ("missing", None, "no description"),
     ("not JSON", "{slots: 1", "cannot read the description"),
@@ -220,6 +295,11 @@ GARBLED = [
     ("a short origin", lambda data: data["slots"].update(origin=[1.0]), "slots.origin must be a list of 2"),
     ("two dummy rings", lambda data: data["dummy_ring"].update(rings=2), "knows one dummy ring, not 2"),
     ("an empty path", lambda data: data["guard_ring"].update(path=[0, 0, 0, 5]), "path is empty"),
+    ("no straps", lambda data: data.pop("straps"), "no straps section"),
+    ("a text row current", lambda data: data["straps"].update(row_current="5e-5"), "row_current must be a number"),
+    ("an unknown metal", lambda data: data["straps"].update(column_layers=["metal9"]), "must be one of"),
+    ("no buses", lambda data: data["straps"].update(buses=[]), "buses must be a list"),
+    ("no strap rows", lambda data: data["straps"].update(rows=[]), "straps.rows must be a list"),
 ]
 
 

@@ -9,7 +9,9 @@ from diomat.magic import Layout, Rect
 from diomat.primitives import placer
 from diomat.primitives.dummy_ring import dummy_ring, ring_slots
 from diomat.primitives.guard_ring import TAP, TAP_PITCH, guard_ring, plan
+from diomat.primitives.straps import Mesh, vias_needed
 from diomat.primitives.tail_slot import GEOMETRY, draw_pair
+from diomat.sizes import UNIT_CURRENT
 
 
 @pytest.fixture(scope="module")
@@ -37,9 +39,19 @@ def test_schematic_lists_every_cell_with_its_units(report):
 
 def test_column_pitch_follows_the_tracks(report):
     report("checking the pair column pitch of both sequences")
-    assert array.column_pitch(placer.generate("split and shift")) == 6.0
-    # row order needs 32 tracks in every column
-    assert array.column_pitch(placer.generate("row order")) == pytest.approx(31 * 0.35 + 0.4)
+    assert array.column_pitch(placer.generate("split and shift")) == 6.35
+    # row order needs 32 tracks in every column: 31 * 0.35 + 0.74 rounded up to 0.05
+    assert array.column_pitch(placer.generate("row order")) == 11.6
+
+
+def test_lane_clears_the_tracks_on_both_sides(report):
+    report("checking the VDD lane's met2 pad against the last track and the next column's first")
+    pitch = 6.35
+    lane = array.lane_offset(pitch)
+    last_track = array.TRACK_FIRST + 16 * array.TRACK_PITCH + array.TRACK / 2
+    next_track = pitch + array.TRACK_FIRST - array.TRACK / 2
+    assert lane - array.LANE_PAD / 2 - last_track >= array.M2_SPACE - 1e-9
+    assert next_track - (lane + array.LANE_PAD / 2) >= array.M2_SPACE - 1e-9
 
 
 def test_every_unit_is_drawn(cell, report):
@@ -55,17 +67,43 @@ def test_every_cell_reaches_its_port(cell, report):
     report("checking one labelled channel bus for each of the 37 cells")
     labels = Counter(item.text for item in cell.labels)
     assert set(labels) == set(array.PORTS)
+    # VDD is labelled at both ends of the top strap
+    assert labels.pop("VDD") == 2
     assert all(count == 1 for count in labels.values())
 
 
 def test_drain_vias_match_the_pairs(cell, report):
-    report("checking one via1 in a jog for every pair that has a drain, and one at each channel bus")
+    report("checking a via1 in a jog for every pair with a drain, enough at each channel bus, one in each VDD stack")
     placement = placer.generate("split and shift")
     drains = sum(1 for slot in placement.slots.values() for owner in {slot.left, slot.right}
                  if owner != placer.SPARE)
-    tracks = sum(len(placement.cells_in_column(column)) for column in range(16))
+    track_vias = 0
+    for column in range(16):
+        for owner in placement.cells_in_column(column):
+            units = sum((slot.left == owner) + (slot.right == owner)
+                        for (row, where), slot in placement.slots.items() if where == column)
+            track_vias += vias_needed("via1", units * UNIT_CURRENT)
+    # an MSB track carries two pairs, which is more than one via1 may carry at 125 C
+    assert track_vias > sum(len(placement.cells_in_column(column)) for column in range(16))
     vias = [rect for layer, rect in cell.shapes if layer == "via1"]
-    assert len(vias) == drains + tracks
+    assert len(vias) == drains + track_vias + 16 * 32
+
+
+def test_straps_follow_the_model(cell, report):
+    report("checking the drawn column and top straps against the strap model's widths")
+    straps = cell.description["straps"]
+    mesh = Mesh(tuple(straps["columns"]), tuple(straps["rows"]), straps["row_current"],
+                straps["column_feed"], tuple(straps["top_feeds"]))
+    assert straps["column_width"] == mesh.column_width(1e-3)
+    assert straps["top_width"] >= mesh.top_width(1e-3)
+    assert mesh.drop([straps["column_width"]] * 16, straps["top_width"]) <= 2e-3
+    assert mesh.total_current == pytest.approx(1024 * UNIT_CURRENT)
+    metal3 = [rect for layer, rect in cell.shapes if layer == "metal3"]
+    assert len(metal3) == 16 and all(abs(rect.width - straps["column_width"]) < 1e-9 for rect in metal3)
+    metal5 = [rect for layer, rect in cell.shapes if layer == "metal5"]
+    assert len(metal5) == 1 and abs(metal5[0].height - straps["top_width"]) < 1e-9
+    via4 = [rect for layer, rect in cell.shapes if layer == "via4"]
+    assert len(via4) == 16 * vias_needed("via4", mesh.column_current) == 16 * 3
 
 
 def test_guard_ring_taps_at_their_pitch(report):
@@ -88,7 +126,7 @@ def test_guard_ring_encloses_its_content(report):
     assert inside(ring.well, ring.outer.grown(-0.6))
     cell = guard_ring(ring)
     labels = {item.text for item in cell.labels}
-    assert labels == {"VDD", "VSS"}
+    assert labels == {"VSS"}
 
 
 def test_dummy_ring_cell(report):
@@ -103,8 +141,8 @@ def test_description(cell, report):
     report("checking the description that the layout check reads")
     described = cell.description
     assert described["slots"]["rows"] == 32 and described["slots"]["columns"] == 16
-    assert described["slots"]["origin"] == [6.0, GEOMETRY.row_pitch]
-    assert described["slots"]["pitch"] == [6.0, GEOMETRY.row_pitch]
+    assert described["slots"]["origin"] == [6.35, GEOMETRY.row_pitch]
+    assert described["slots"]["pitch"] == [6.35, GEOMETRY.row_pitch]
     assert described["guard_ring"]["tap_pitch"] == TAP_PITCH
     box = cell.bbox()
     assert box.width * box.height < 0.25e6

@@ -73,8 +73,7 @@ def guard_ring(ring: GuardRing) -> Layout:
         li = CONTACT / 2 + LI_OVER
         cell.paint("locali", x - li, y - li, x + li, y + li)
         cell.paint("viali", x - CONTACT / 2, y - CONTACT / 2, x + CONTACT / 2, y + CONTACT / 2)
-    vdd = _frame(cell, "metal1", ring.path.grown(RING_M1 / 2), RING_M1)
-    cell.label("VDD", "metal1", vdd[3])
+    _frame(cell, "metal1", ring.path.grown(RING_M1 / 2), RING_M1)
     cell.paint("nwell", ring.well.x1, ring.well.y1, ring.well.x2, ring.well.y2)
 
     # continuous p+ ring outside the well, contacted along every side

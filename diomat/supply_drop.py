@@ -1,0 +1,206 @@
+"""Supply drop of the tail array from Magic's resistance extraction
+
+Magic extracts the built GDS with resistance (extresist), which gives the supply net as a
+network of resistors between the port and every device terminal. Every labelled port of
+the supply is one node, so a strap labelled at both ends is fed at both. Each tail (a
+device whose gate is on the bias net and one of whose terminals is a drain net) draws one
+unit current from its source terminal, and the network is solved for the drop at every
+tail source. This is a second method beside the strap model of the layout check.
+"""
+
+import argparse
+import json
+import math
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from diomat import cli, sizes
+from diomat.cli import FlowError
+from diomat.magic import require
+from diomat.primitives.straps import Mesh
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class DropError(FlowError):
+    pass
+
+
+@dataclass(frozen=True)
+class Network:
+    resistors: list       # (node, node, ohm) inside the supply net
+    sources: list         # source node of every tail
+
+
+def _net(node: str) -> str:
+    return node.split(".")[0]
+
+
+def read_netlist(path: Path, supply: str = "VDD", gate: str = "VBP", drain_prefix: str = "D_") -> Network:
+    """Read the supply's resistors and the tails' source nodes from an extracted netlist."""
+    path = Path(path)
+    if not path.is_file():
+        raise DropError(f"no extracted netlist at {path}")
+    resistors, sources = [], []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields or fields[0].startswith(("*", ".", "+")) or fields[0][0] in "Cc":
+            continue
+        kind = fields[0][0].upper()
+        if kind == "R":
+            if len(fields) < 4:
+                raise DropError(f"{path}:{number}: resistor without a value: {line.strip()}")
+            try:
+                ohm = float(fields[3])
+            except ValueError as error:
+                raise DropError(f"{path}:{number}: resistor value {fields[3]!r} is not a number") from error
+            if not (math.isfinite(ohm) and ohm > 0):
+                raise DropError(f"{path}:{number}: resistor value {ohm!r} must be positive")
+            if _net(fields[1]) == supply and _net(fields[2]) == supply:
+                resistors.append((fields[1], fields[2], ohm))
+        elif kind in "XM":
+            if len(fields) < 6:
+                raise DropError(f"{path}:{number}: device with fewer than four terminals: {line.strip()}")
+            drain, gate_node, source = fields[1:4]
+            if _net(gate_node) != gate:
+                continue
+            if _net(drain).startswith(drain_prefix) and _net(source) == supply:
+                sources.append(source)
+            elif _net(source).startswith(drain_prefix) and _net(drain) == supply:
+                sources.append(drain)
+        else:
+            raise DropError(f"{path}:{number}: unknown line: {line.strip()}")
+    if not resistors:
+        raise DropError(f"{path} has no resistor inside net {supply}; was it extracted with resistance?")
+    if not sources:
+        raise DropError(f"{path} has no device gated by {gate} between {supply} and a {drain_prefix} net")
+    return Network(resistors, sources)
+
+
+def solve(network: Network, current: float, feed: str = "VDD") -> np.ndarray:
+    """Drop in V at every tail source, each drawing current in A, with the feed node held."""
+    import scipy.sparse as sparse
+    import scipy.sparse.linalg as linalg
+
+    nodes = {}
+    for first, second, _ in network.resistors:
+        nodes.setdefault(first, len(nodes))
+        nodes.setdefault(second, len(nodes))
+    if feed not in nodes:
+        raise DropError(f"the feed node {feed} has no resistor")
+    missing = [source for source in network.sources if source not in nodes]
+    if missing:
+        raise DropError(f"{len(missing)} tail sources have no resistor, the first {missing[0]}")
+
+    # assemble the conductance matrix
+    rows, columns, values = [], [], []
+    for first, second, ohm in network.resistors:
+        i, j, conductance = nodes[first], nodes[second], 1.0 / ohm
+        rows += [i, j, i, j]
+        columns += [i, j, j, i]
+        values += [conductance, conductance, -conductance, -conductance]
+    count = len(nodes)
+    matrix = sparse.csr_matrix((values, (rows, columns)), shape=(count, count))
+    sinks = np.zeros(count)
+    for source in network.sources:
+        sinks[nodes[source]] += current
+
+    # hold the feed and refuse a part of the net that the feed does not reach
+    free = np.array([index for index in range(count) if index != nodes[feed]])
+    reduced = matrix[free][:, free].tocsc()
+    parts, labels = sparse.csgraph.connected_components(matrix, directed=False)
+    if parts > 1:
+        reached = labels == labels[nodes[feed]]
+        cut = [name for name, index in nodes.items() if not reached[index]]
+        raise DropError(f"{len(cut)} nodes of the supply are not joined to {feed}, the first {cut[0]}")
+    drops = np.zeros(count)
+    drops[free] = linalg.spsolve(reduced, sinks[free])
+    if not np.all(np.isfinite(drops)):
+        raise DropError("the supply network could not be solved")
+    return np.array([drops[nodes[source]] for source in network.sources])
+
+
+def extract(gds: Path, cell: str, folder: Path, timeout: int = 900) -> Path:
+    """Run Magic's resistance extraction on a built GDS and return the netlist."""
+    rcfile = require()
+    gds = Path(gds).resolve()
+    if not gds.is_file():
+        raise DropError(f"no GDS at {gds}; build the cell first")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "extract.tcl"
+    script.write_text("\n".join([
+        "crashbackups stop",
+        "drc off",
+        f"gds read {gds}",
+        f"load {cell}",
+        "select top cell",
+        "extract do local",
+        "extract no capacitance",
+        "extract no coupling",
+        "extract all",
+        "extresist simplify off",
+        "extresist all",
+        "ext2spice lvs",
+        "ext2spice extresist on",
+        "ext2spice cthresh infinite",
+        f"ext2spice -o {cell}.spice",
+        "quit -noprompt",
+    ]) + "\n")
+    netlist = folder / f"{cell}.spice"
+    netlist.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                                cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise DropError(f"Magic took over {timeout} s to extract {gds}") from error
+    (folder / "extract.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not netlist.is_file():
+        raise DropError(f"Magic failed to extract {gds} (exit {result.returncode}), see {folder / 'extract.out'}")
+    return netlist
+
+
+def model_drops(description: Path) -> tuple[float, float]:
+    """Worst and least drop of the strap model at the row taps, from the widths that the generator chose."""
+    data = json.loads(Path(description).read_text())
+    straps = data["straps"]
+    mesh = Mesh(tuple(straps["columns"]), tuple(straps["rows"]), straps["row_current"],
+                straps["column_feed"], tuple(straps["top_feeds"]))
+    top = mesh.top_drops(straps["top_width"])
+    column = mesh.column_drops(straps["column_width"])
+    return float(top.max() + column.max()), float(top.min() + column.min())
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m diomat.supply_drop",
+                                     description="Solve the extracted VDD network of the tail array")
+    parser.add_argument("gds", type=Path, nargs="?", default=ROOT / "build" / "gds" / "tail_array.gds")
+    parser.add_argument("--cell", default="tail_array")
+    parser.add_argument("--netlist", type=Path, help="an extracted netlist to read instead of extracting")
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "supply_drop")
+    args = parser.parse_args(argv)
+
+    netlist = args.netlist
+    if netlist is None:
+        print(f"extracting {args.gds} with resistance in {args.work}", flush=True)
+        netlist = extract(args.gds, args.cell, args.work)
+    network = read_netlist(netlist)
+    drops = solve(network, sizes.UNIT_CURRENT)
+    print(f"{len(network.sources)} tail sources, {len(network.resistors)} resistors in VDD")
+    print(f"extracted drop at the tail sources: worst {drops.max() * 1e3:.3f} mV, mean {drops.mean() * 1e3:.3f} mV, "
+          f"least {drops.min() * 1e3:.3f} mV, spread {(drops.max() - drops.min()) * 1e3:.3f} mV")
+    description = args.gds.with_suffix(".json")
+    if args.netlist is None and description.is_file():
+        worst, least = model_drops(description)
+        print(f"strap model at the row taps: worst {worst * 1e3:.3f} mV, least {least * 1e3:.3f} mV, "
+              f"spread {(worst - least) * 1e3:.3f} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(cli.run(main))

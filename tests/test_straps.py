@@ -1,0 +1,247 @@
+"""Strap model against hand calculations"""
+
+import math
+
+import numpy as np
+import pytest
+
+from diomat.primitives.straps import Mesh, StrapError, density_width, derating, line_drops, vias_needed
+
+UNIT = 26.07e-6
+HOT = 0.2825
+
+# sheet resistance of metal3 and metal4 in parallel, and of metal5
+COLUMN_SHEET = 1.0 / (1.0 / 0.047 + 1.0 / 0.047)
+TOP_SHEET = 0.0285
+
+
+def test_derating_by_hand(report):
+    report("checking the 125 C derating against Black's law worked by hand")
+    boltzmann, activation, exponent = 8.617333e-5, 0.9, 2.0
+    hot, lef = 125.0 + 273.15, 90.0 + 273.15
+    by_hand = math.exp(activation / (exponent * boltzmann) * (1.0 / hot - 1.0 / lef))
+    assert derating(125) == pytest.approx(by_hand, rel=1e-12)
+    assert derating(125) == pytest.approx(HOT, abs=5e-4)
+    assert derating() == derating(125)
+    assert derating(90) == 1.0
+
+
+def test_msb_bus_width_by_hand(report):
+    current = 32 * UNIT
+    by_hand = current / (2.8e-3 * derating(125))
+    report(f"checking that {current * 1e6:.2f} uA on metal1 needs {by_hand:.4f} um")
+    assert by_hand == pytest.approx(1.055, abs=1e-3)
+    assert density_width(("metal1",), current) == pytest.approx(by_hand, rel=1e-12)
+
+
+def test_parallel_layers_share_the_current(report):
+    report("checking that metal1 and metal2 together need half the width of metal1 alone")
+    current = 32 * UNIT
+    alone = density_width(("metal1",), current)
+    assert density_width(("metal1", "metal2"), current) == pytest.approx(alone / 2, rel=1e-12)
+
+    # a mixed pair adds its densities
+    by_hand = current / ((2.8e-3 + 6.8e-3) * derating(125))
+    assert density_width(("metal2", "metal3"), 3 * current) == pytest.approx(3 * by_hand, rel=1e-12)
+
+
+@pytest.mark.parametrize("layers,least", [
+    (("metal1",), 0.14),
+    (("metal3", "metal4"), 0.3),
+    (("metal1", "metal3"), 0.3),
+    (("metal5",), 1.6),
+])
+def test_zero_current_gives_the_least_width(layers, least, report):
+    report(f"checking that no current on {'+'.join(layers)} gives the least width {least} um")
+    assert density_width(layers, 0.0) == least
+
+
+@pytest.mark.parametrize("current", [-1e-9, -1e-3, math.inf, -math.inf, math.nan])
+def test_bad_strap_current_fails(current, report):
+    report(f"checking that a strap current of {current!r} A fails")
+    with pytest.raises(StrapError, match="finite and not negative"):
+        density_width(("metal1",), current)
+
+
+@pytest.mark.parametrize("layers", [("metal6",), ("metal1", "poly"), ("Metal1",)])
+def test_unknown_metal_fails(layers, report):
+    report(f"checking that layers {layers} fail")
+    with pytest.raises(StrapError, match="unknown metal"):
+        density_width(layers, 1e-3)
+
+
+@pytest.mark.parametrize("via,limit", [("via1", 0.29), ("via2", 0.48), ("via3", 0.48), ("via4", 2.49)])
+def test_one_via_up_to_its_limit(via, limit, report):
+    derated = limit * 1e-3 * derating(125)
+    report(f"checking that {via} takes one via up to {derated * 1e6:.2f} uA and two just past it")
+    assert vias_needed(via, 0.0) == 1
+    assert vias_needed(via, derated * (1 - 1e-6)) == 1
+    assert vias_needed(via, derated) == 1
+    assert vias_needed(via, derated * (1 + 1e-6)) == 2
+    assert vias_needed(via, 2 * derated * (1 + 1e-6)) == 3
+
+
+@pytest.mark.parametrize("via", ["via5", "mcon", "Via1", ""])
+def test_unknown_via_fails(via, report):
+    report(f"checking that via {via!r} fails")
+    with pytest.raises(StrapError, match="unknown via"):
+        vias_needed(via, 1e-4)
+
+
+@pytest.mark.parametrize("current", [-1e-4, math.inf, math.nan])
+def test_bad_via_current_fails(current, report):
+    report(f"checking that a via current of {current!r} A fails as a strap error")
+    with pytest.raises(StrapError):
+        vias_needed("via1", current)
+
+
+def test_line_fed_at_one_end(report):
+    report("checking five equal taps 2 um apart, fed at one end, against the arithmetic sum")
+    current, ohm_per_um = 1e-3, 0.5
+    segment = ohm_per_um * 2.0
+    drops = line_drops([0.0], [2.0, 4.0, 6.0, 8.0, 10.0], [current] * 5, ohm_per_um)
+    assert drops[-1] == pytest.approx(segment * current * (1 + 2 + 3 + 4 + 5), rel=1e-12)
+
+    # each segment carries the taps beyond it
+    assert drops == pytest.approx(segment * current * np.array([5, 9, 12, 14, 15]), rel=1e-12)
+
+    # give taps out of order on segments of 2, 6 and 2 um
+    shuffled = line_drops([0.0], [8.0, 2.0, 10.0], [current] * 3, ohm_per_um)
+    near = 2.0 * 3
+    middle = near + 6.0 * 2
+    far = middle + 2.0 * 1
+    assert shuffled == pytest.approx(ohm_per_um * current * np.array([middle, near, far]), rel=1e-12)
+
+
+def test_line_fed_at_both_ends(report):
+    report("checking three equal taps between two feeds for mirrored drops and the centre by hand")
+    current, ohm_per_um = 1e-3, 0.5
+    segment = ohm_per_um * 2.0
+    drops = line_drops([0.0, 8.0], [2.0, 4.0, 6.0], [current] * 3, ohm_per_um)
+    assert drops[0] == pytest.approx(drops[2], rel=1e-12)
+
+    # each end feeds one and a half taps, so the middle segments carry half a tap
+    assert drops[0] == pytest.approx(segment * 1.5 * current, rel=1e-12)
+    assert drops[1] == pytest.approx(segment * (1.5 + 0.5) * current, rel=1e-12)
+
+
+def test_single_tap_sees_the_parallel_resistance(report):
+    report("checking one tap 3 um from one feed and 7 um from the other")
+    current, ohm_per_um = 2e-3, 0.4
+    near, far = 3.0 * ohm_per_um, 7.0 * ohm_per_um
+    drops = line_drops([0.0, 10.0], [3.0], [current], ohm_per_um)
+    assert drops == pytest.approx([current * near * far / (near + far)], rel=1e-12)
+
+
+@pytest.mark.parametrize("currents,worst", [((2e-3, 1e-3), 0), ((1e-3, 2e-3), 1)], ids=["first larger", "second larger"])
+def test_worst_tap_follows_the_larger_current(currents, worst, report):
+    report(f"checking taps at 3 and 7 um between feeds at 0 and 10 um drawing {currents} A")
+    ohm_per_um = 0.4
+    first, second = currents
+
+    # node equations of the two taps on segments of 3, 4 and 3 um, solved by hand
+    by_hand = ohm_per_um * np.array([2.1 * first + 0.9 * second, 0.9 * first + 2.1 * second])
+    drops = line_drops([0.0, 10.0], [3.0, 7.0], list(currents), ohm_per_um)
+    assert drops == pytest.approx(by_hand, rel=1e-12)
+    assert int(np.argmax(drops)) == worst
+    assert drops[worst] == pytest.approx(5.1 * ohm_per_um * 1e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("feeds,taps,currents,ohm_per_um,message", [
+    ([], [1.0], [1e-3], 1.0, "feed point"),
+    ([0.0], [1.0, 2.0], [1e-3], 1.0, "one current for each tap"),
+    ([0.0], [1.0], [1e-3, 1e-3], 1.0, "one current for each tap"),
+    ([0.0], [], [], 1.0, "at least one tap"),
+    ([0.0], [1.0], [1e-3], 0.0, "must be positive"),
+    ([0.0], [1.0], [1e-3], -0.5, "must be positive"),
+    ([0.0], [1.0], [1e-3], math.inf, "must be positive"),
+    ([0.0], [1.0], [1e-3], math.nan, "must be positive"),
+], ids=["no feed", "fewer currents", "more currents", "no tap", "zero ohm", "negative ohm", "infinite ohm", "nan ohm"])
+def test_bad_line_fails(feeds, taps, currents, ohm_per_um, message, report):
+    report(f"checking that feeds {feeds}, taps {taps}, currents {currents} at {ohm_per_um!r} ohm/um fail")
+    with pytest.raises(StrapError, match=message):
+        line_drops(feeds, taps, currents, ohm_per_um)
+
+
+def small_mesh(columns: tuple = (10.0, 20.0)) -> Mesh:
+    """Columns 10 um apart fed from a top strap at y 50, with four rows 10 um apart below it."""
+    return Mesh(columns, (10.0, 20.0, 30.0, 40.0), 2 * UNIT, 50.0, (0.0, columns[-1] + 10.0))
+
+
+def test_mesh_drops_by_hand(report):
+    report("checking the column and top strap drops of a two-column mesh by hand")
+    mesh = small_mesh()
+    row_current = 2 * UNIT
+    assert mesh.column_current == pytest.approx(4 * row_current)
+    assert mesh.total_current == pytest.approx(8 * row_current)
+
+    # the far row sees every row through the first segment
+    segment = COLUMN_SHEET * 10.0 / 1.5
+    assert mesh.column_drops(1.5) == pytest.approx(segment * row_current * np.array([10, 9, 7, 4]), rel=1e-12)
+    assert mesh.column_drop(1.5) == pytest.approx(segment * row_current * 10, rel=1e-12)
+
+    # each end feeds the column nearest to it alone
+    top = TOP_SHEET * 10.0 / 2.0 * mesh.column_current
+    assert mesh.top_drops(2.0) == pytest.approx([top, top], rel=1e-12)
+    assert mesh.drop((1.5, 1.5), 2.0) == pytest.approx(top + segment * row_current * 10, rel=1e-12)
+
+
+@pytest.mark.parametrize("share", [20e-6, 33.3e-6, 61.25e-6, None])
+def test_column_width_meets_its_share(share, report):
+    mesh = small_mesh()
+    if share is None:
+        share = mesh.column_drop(6.0)
+    width = mesh.column_width(share)
+    narrower = round(width - 0.05, 3)
+    report(f"checking that a {width:.2f} um column strap meets {share * 1e6:.3f} uV and {narrower:.2f} um does not")
+    assert narrower > density_width(mesh.column_layers, mesh.column_current)
+    assert mesh.column_drop(width) <= share
+    assert mesh.column_drop(narrower) > share
+
+
+@pytest.mark.parametrize("share", [20e-6, 27.7e-6, 35e-6, None])
+def test_top_width_meets_its_share(share, report):
+    mesh = small_mesh()
+    if share is None:
+        share = float(mesh.top_drops(3.0).max())
+    width = mesh.top_width(share)
+    narrower = round(width - 0.05, 3)
+    report(f"checking that a {width:.2f} um top strap meets {share * 1e6:.3f} uV and {narrower:.2f} um does not")
+    assert narrower > density_width((mesh.top_layer,), mesh.total_current / 2)
+    assert float(mesh.top_drops(width).max()) <= share
+    assert float(mesh.top_drops(narrower).max()) > share
+
+
+def test_widths_fall_back_to_density(report):
+    report("checking that a generous share leaves the least width of each strap")
+    mesh = small_mesh()
+    assert mesh.column_width(1.0) == 0.3
+    assert mesh.top_width(1.0) == 1.6
+
+
+@pytest.mark.parametrize("widths,worst", [
+    ((1.0, 2.0, 2.0), 0),
+    ((2.0, 2.0, 1.0), 2),
+    ((2.0, 1.0, 2.0), 1),
+    ((1.9, 2.0, 2.0), 1),
+    ((2.0, 2.0, 1.9), 1),
+], ids=["narrow first", "narrow last", "narrow middle", "slightly narrow first", "slightly narrow last"])
+def test_mesh_drop_takes_the_worst_column(widths, worst, report):
+    report(f"checking that column widths {widths} put the worst drop on column {worst}")
+    mesh = small_mesh((10.0, 20.0, 30.0))
+
+    # the ends feed one and a half columns each, so the middle segments carry half a column
+    segment = TOP_SHEET * 10.0 / 1.0 * mesh.column_current
+    top = [1.5 * segment, 2.0 * segment, 1.5 * segment]
+    column = [COLUMN_SHEET * 10.0 / width * 2 * UNIT * 10 for width in widths]
+    assert mesh.top_drops(1.0) == pytest.approx(top, rel=1e-12)
+    by_hand = [top[number] + column[number] for number in range(3)]
+    assert int(np.argmax(by_hand)) == worst
+    assert mesh.drop(widths, 1.0) == pytest.approx(by_hand[worst], rel=1e-12)
+
+
+@pytest.mark.parametrize("widths", [(), (1.0,), (1.0, 1.0, 1.0)])
+def test_wrong_number_of_widths_fails(widths, report):
+    report(f"checking that {len(widths)} widths for two columns fail")
+    with pytest.raises(StrapError, match="give 2 column widths"):
+        small_mesh().drop(widths, 2.0)

@@ -1,0 +1,137 @@
+"""Supply drop of hand-written extracted netlists"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from diomat import sizes
+from diomat.supply_drop import DropError, read_netlist, solve
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+LADDER = CASES / "supply_drop_ladder.spice"
+UNIT = sizes.UNIT_CURRENT
+
+
+def edited(tmp_path: Path, changes: dict) -> Path:
+    """Copy the ladder with whole lines replaced, or removed where the new line is None."""
+    lines = LADDER.read_text().splitlines()
+    for old, new in changes.items():
+        assert old in lines, old
+        lines = [line for line in (new if line == old else line for line in lines) if line is not None]
+    path = tmp_path / "edited.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_ladder_by_hand(report):
+    report("checking three tails on a 10 ohm ladder against 3, 5 and 6 steps of drop")
+    network = read_netlist(LADDER)
+    assert sorted(network.resistors) == [("VDD", "VDD.n1", 10.0), ("VDD.n1", "VDD.n2", 10.0),
+                                         ("VDD.n2", "VDD.n3", 10.0)]
+
+    # the dummy gated by VDD is not a tail
+    assert network.sources == ["VDD.n1", "VDD.n2", "VDD.n3"]
+
+    # each step carries the tails beyond it
+    step = 10.0 * UNIT
+    drops = solve(network, UNIT)
+    assert drops == pytest.approx([3 * step, (3 + 2) * step, (3 + 2 + 1) * step], rel=1e-9)
+
+
+def test_tail_with_source_first(tmp_path, report):
+    report("checking that a tail written source first draws from its source node")
+    old = "X2 D_m1.t0 VBP.t1 VDD.n2 VDD.n9 sky130_fd_pr__pfet_g5v0d10v5 w=3.75 l=2"
+    new = "X2 VDD.n2 VBP.t1 D_m1.t0 VDD.n9 sky130_fd_pr__pfet_g5v0d10v5 w=3.75 l=2"
+    network = read_netlist(edited(tmp_path, {old: new}))
+    assert network.sources == ["VDD.n1", "VDD.n2", "VDD.n3"]
+    assert solve(network, UNIT) == pytest.approx(solve(read_netlist(LADDER), UNIT), rel=1e-12)
+
+
+@pytest.mark.parametrize("name,first,last,worst", [
+    ("supply_drop_ring_short_first.spice", 10.0, 20.0, 1),
+    ("supply_drop_ring_short_last.spice", 20.0, 10.0, 0),
+])
+def test_worst_tail_follows_the_longer_path(name, first, last, worst, report):
+    report(f"checking a strap fed at both ends through {first:g} and {last:g} ohm for the worst tail")
+    middle = 10.0
+
+    # node equations of the two tails, solved by Cramer's rule
+    own_first = 1 / first + 1 / middle
+    own_last = 1 / last + 1 / middle
+    shared = 1 / middle
+    determinant = own_first * own_last - shared * shared
+    by_hand = UNIT * np.array([(own_last + shared) / determinant, (own_first + shared) / determinant])
+
+    drops = solve(read_netlist(CASES / name), UNIT)
+    assert drops == pytest.approx(by_hand, rel=1e-9)
+    assert drops[worst] == pytest.approx(15.0 * UNIT, rel=1e-9)
+    assert drops[1 - worst] == pytest.approx(12.5 * UNIT, rel=1e-9)
+
+
+R1 = "R1 VDD.n1 VDD.n2 10"
+X3 = "X3 D_m2.t0 VBP.t2 VDD.n3 VDD.n9 sky130_fd_pr__pfet_g5v0d10v5 w=3.75 l=2"
+TAILS = {f"X{number} D_m{number - 1}.t0 VBP.t{number - 1} VDD.n{number} VDD.n9 sky130_fd_pr__pfet_g5v0d10v5 w=3.75 l=2":
+         f"X{number} D_m{number - 1}.t0 VBN.t{number - 1} VDD.n{number} VDD.n9 sky130_fd_pr__pfet_g5v0d10v5 w=3.75 l=2"
+         for number in (1, 2, 3)}
+BROKEN = {
+    "no value": ({R1: "R1 VDD.n1 VDD.n2"}, "resistor without a value"),
+    "word value": ({R1: "R1 VDD.n1 VDD.n2 ten"}, "'ten' is not a number"),
+    "suffixed value": ({R1: "R1 VDD.n1 VDD.n2 10k"}, "'10k' is not a number"),
+    "negative value": ({R1: "R1 VDD.n1 VDD.n2 -10"}, "must be positive"),
+    "zero value": ({R1: "R1 VDD.n1 VDD.n2 0"}, "must be positive"),
+    "nan value": ({R1: "R1 VDD.n1 VDD.n2 nan"}, "must be positive"),
+    "infinite value": ({R1: "R1 VDD.n1 VDD.n2 inf"}, "must be positive"),
+    "inductor": ({R1: "L1 VDD.n1 VDD.n2 1n"}, "unknown line"),
+    "short device": ({X3: "X3 D_m2.t0 VBP.t2 VDD.n3 sky130_fd_pr__pfet_g5v0d10v5"}, "fewer than four terminals"),
+    "no supply resistor": ({"R0 VDD VDD.n1 10": None, R1: None, "R2 VDD.n2 VDD.n3 10": None},
+                           "no resistor inside net VDD"),
+    "no tail": (TAILS, "no device gated by VBP"),
+    "tail off the net": ({X3: X3.replace("VDD.n3", "VDD.n7", 1)}, "1 tail sources have no resistor, the first VDD.n7"),
+    "cut strap": ({R1: None}, "2 nodes of the supply are not joined to VDD"),
+    "no feed": ({"R0 VDD VDD.n1 10": "R0 VDD.n0 VDD.n1 10"}, "the feed node VDD has no resistor"),
+}
+
+
+@pytest.mark.parametrize("case", list(BROKEN))
+def test_broken_netlist_fails(case, tmp_path, report):
+    changes, message = BROKEN[case]
+    report(f"checking that a ladder with {case} fails")
+    path = edited(tmp_path, changes)
+    with pytest.raises(DropError, match=message):
+        solve(read_netlist(path), UNIT)
+
+
+def test_missing_netlist_fails(tmp_path, report):
+    report("checking that a missing netlist fails")
+    with pytest.raises(DropError, match="no extracted netlist"):
+        read_netlist(tmp_path / "none.spice")
+
+
+def run_command(*arguments: str) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "diomat.supply_drop", *arguments], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_command_line_on_the_ladder(report):
+    report("checking that the command reads the ladder and prints the tail count and the worst drop")
+    result = run_command("--netlist", str(LADDER))
+    assert result.returncode == 0, result.stderr
+    worst = 6 * 10.0 * UNIT * 1e3
+    lines = result.stdout.splitlines()
+    assert lines[0] == "3 tail sources, 3 resistors in VDD"
+    assert lines[1].startswith(f"extracted drop at the tail sources: worst {worst:.3f} mV,")
+    assert worst == pytest.approx(1.564, abs=5e-4)
+    assert len(lines) == 2
+
+
+def test_command_line_gives_one_error_line(tmp_path, report):
+    report("checking that the command prints one error line on a missing netlist")
+    missing = tmp_path / "none.spice"
+    result = run_command("--netlist", str(missing))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.splitlines() == [f"error: no extracted netlist at {missing}"]
