@@ -48,7 +48,7 @@ These are the three global variations of Fig. 8 of the paper, set by a 2 % curre
 Results
 -------
 
-The figures below come from ``make study`` at commit COMMIT_TO_FILL, with a unit pitch of 3.175 um across and 6.35 um up.
+The figures below come from ``make study`` at commit 48934d8, with a unit pitch of 3.175 um across and 6.35 um up.
 
 .. list-table::
    :header-rows: 1
@@ -141,4 +141,4 @@ The fault ``tests/faults/sequence_swap.patch`` exchanges two pair slots in the s
      - 0.037 at 2
      - passes
 
-The patched tree fails ``make study-limit`` under both symmetrical gradients, and its output contains ``split and shift misses the 0.1 LSB limit``. The directional gradient cannot see the swap, because a plane cancels over four mirrored quadrants. The same swap made in one quadrant only gives 0.055 LSB (symmetrical linear), 0.068 LSB (symmetrical square) and 0.049 LSB (directional linear), which the limit does not catch, so the patch makes it in all four.
+The patched figures come from ``python3 -m diomat.study`` in a copy of commit 48934d8 with the patch applied. The patched tree fails ``make study-limit`` under both symmetrical gradients, and its output contains ``split and shift misses the 0.1 LSB limit``. The directional gradient cannot see the swap, because a plane cancels over four mirrored quadrants. A scratch variant of the patch that makes the same swap in one quadrant only, which is not committed, gave 0.055 LSB (symmetrical linear), 0.068 LSB (symmetrical square) and 0.049 LSB (directional linear), which the limit does not catch, so the committed patch makes it in all four.

@@ -113,7 +113,7 @@ An MSB cell's track carries two pairs (0.10 mA), which is more than one via1 may
 
 The strap model is a line of resistors for each strap: a column strap is fed at its top and loaded by each row's two units, and the top strap is fed at both ends and loaded by the 16 column straps. It gives a worst drop of 1.991 mV at the centre column's bottom row (0.993 mV down the column and 0.997 mV along the top strap). The model leaves out the m1 rails, which join the columns row by row, and the series resistance of each unit's own via stack and source contact, which is the same for every unit.
 
-`make supply-drop` compares the model with Magic's resistance extraction. It extracts the built tail array with `extresist`, where both `VDD` labels are one node, puts one unit current (26.07 uA) at the source of each of the 1023 tails and solves the VDD network (`diomat/supply_drop.py`). At commit COMMIT_STRAPS it gave:
+`make supply-drop` compares the model with Magic's resistance extraction. It extracts the built tail array with `extresist`, where both `VDD` labels are one node, puts one unit current (26.07 uA) at the source of each of the 1023 tails and solves the VDD network (`diomat/supply_drop.py`). At commit 48934d8 it gave:
 
 | Figure | Strap model, at the row taps | Extracted, at the tail sources |
 |---|---|---|
