@@ -1,5 +1,6 @@
 """Build files"""
 
+import argparse
 import os
 import shutil
 import tempfile
@@ -58,3 +59,16 @@ def write_text(path: Path, text: str) -> Path:
         built = work / path.name
         built.write_text(text)
         return publish(built, path)
+
+
+def schematic_command(prog: str, description: str, default: Path, text, argv=None) -> int:
+    """Command line of a generated netlist: write text() to --schematic PATH, default the committed file."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
+    parser.add_argument("--schematic", type=Path, nargs="?", const=default, metavar="PATH",
+                        help=f"write the netlist (default {default.name} in {default.parent.name}/)")
+    args = parser.parse_args(argv)
+    if args.schematic is None:
+        parser.error("nothing to do: give --schematic")
+    write_text(args.schematic, text())
+    print(f"wrote {args.schematic}")
+    return 0

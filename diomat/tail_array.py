@@ -11,7 +11,6 @@ through a via stack in a lane of its own at the column's right edge. The rails a
 the guard ring's VDD ring on the right.
 """
 
-import argparse
 import math
 import sys
 from pathlib import Path
@@ -276,15 +275,7 @@ def schematic_text() -> str:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Write the tail array's schematic netlist")
-    parser.add_argument("--schematic", type=Path, nargs="?", const=SCHEMATIC, metavar="PATH",
-                        help=f"write the netlist (default {SCHEMATIC.relative_to(ROOT)})")
-    args = parser.parse_args(argv)
-    if args.schematic is None:
-        parser.error("nothing to do: give --schematic")
-    files.write_text(args.schematic, schematic_text())
-    print(f"wrote {args.schematic}")
-    return 0
+    return files.schematic_command(COMMAND, "Write the tail array's schematic netlist", SCHEMATIC, schematic_text, argv)
 
 
 if __name__ == "__main__":

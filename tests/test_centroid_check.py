@@ -8,6 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from gds_edit import edit
 
 from diomat import layout_check
 from diomat.layout_check import CheckError, centroid_offsets, check, worst_offset
@@ -32,18 +33,6 @@ def skewed(tmp_path_factory):
 
 def described(views) -> dict:
     return json.loads(Path(views["description"]).read_text())
-
-
-def edit(views, tmp_path: Path, change) -> tuple[Path, Path]:
-    """Copy the GDS with change(layout, top cell) applied, beside a copy of the description."""
-    layout = db.Layout()
-    layout.read(str(views["gds"]))
-    change(layout, layout.top_cell())
-    gds = tmp_path / "mirror_n.gds"
-    layout.write(str(gds))
-    description = tmp_path / "mirror_n.json"
-    description.write_text(Path(views["description"]).read_text())
-    return gds, description
 
 
 def finger(group: str, device: str, index: int = 0):

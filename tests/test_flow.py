@@ -68,8 +68,9 @@ def test_imports_are_declared(report):
                 used |= {alias.name.split(".")[0] for alias in node.names}
             elif isinstance(node, ast.ImportFrom) and node.level == 0:
                 used.add(node.module.split(".")[0])
+    helpers = {path.stem for path in ROOT.glob("tests/*.py")}
     foreign = {IMPORT_NAMES.get(name, name).lower() for name in used
-               if name not in sys.stdlib_module_names and name != "diomat"}
+               if name not in sys.stdlib_module_names and name != "diomat" and name not in helpers}
     report(f"the project imports {', '.join(sorted(foreign))} from outside the standard library")
     assert foreign <= packages, f"imported but not declared in pyproject.toml: {sorted(foreign - packages)}"
 

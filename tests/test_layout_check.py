@@ -7,6 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from gds_edit import edit
 
 from diomat import layout_check
 from diomat.layout_check import CheckError, check, worst_gap
@@ -26,18 +27,6 @@ def built(tmp_path_factory):
 
 def described(views) -> dict:
     return json.loads(Path(views["description"]).read_text())
-
-
-def edit(views, tmp_path: Path, change) -> tuple[Path, Path]:
-    """Copy the GDS with change(layout, top cell) applied, beside a copy of the description."""
-    layout = db.Layout()
-    layout.read(str(views["gds"]))
-    change(layout, layout.top_cell())
-    gds = tmp_path / "tail_array.gds"
-    layout.write(str(gds))
-    description = tmp_path / "tail_array.json"
-    description.write_text(Path(views["description"]).read_text())
-    return gds, description
 
 
 def shapes_at(layout, top, layer: tuple, centre: tuple) -> list:

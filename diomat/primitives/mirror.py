@@ -1,6 +1,5 @@
 """Common-centroid mirror pair"""
 
-import argparse
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -390,15 +389,7 @@ def schematic_text(mirror: Mirror = MIRROR_N) -> str:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Write the mirror pair's schematic netlist")
-    parser.add_argument("--schematic", type=Path, nargs="?", const=SCHEMATIC, metavar="PATH",
-                        help=f"write the netlist (default {SCHEMATIC.relative_to(ROOT)})")
-    args = parser.parse_args(argv)
-    if args.schematic is None:
-        parser.error("nothing to do: give --schematic")
-    files.write_text(args.schematic, schematic_text())
-    print(f"wrote {args.schematic}")
-    return 0
+    return files.schematic_command(COMMAND, "Write the mirror pair's schematic netlist", SCHEMATIC, schematic_text, argv)
 
 
 if __name__ == "__main__":

@@ -215,16 +215,17 @@ The kit models the mismatch of pfet_g5v0d10v5 as a threshold shift only, so the 
 
 ## Run times
 
-The stages of CI were timed at commit bf94a0b in clean clones beside `../shared`, with an empty HOME, one on all 8 cores and one under `taskset -c 0,1`. `.ci/run` downloads the packages into a new `build/venv` there. The times of `make netlist`, `make layout`, `make layout-check` and `signoff run` come from a second run of each in the same clones, with the environment in place.
+The stages of CI were timed at commit ad6e31e in clean clones beside `../shared`, with an empty HOME, one on all 8 cores and one under `taskset -c 0,1`. `.ci/run` downloads the packages into a new `build/venv` there. The times of `make netlist`, `make layout`, `make layout-check`, `make study` and `signoff run` come from a second run of each in the same clones, with the environment in place.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| `make env`, first run | 45 s | 48 s |
-| `make netlist` | 0.9 s | 1.0 s |
-| `make layout` (4 cells, tail_array 3.6 s to 3.8 s) | 7.8 s | 7.8 s |
-| pytest (209 tests) | 44 s | 46 s |
-| `make layout-check` | 0.5 s | 0.5 s |
-| `signoff run` | 47 s | 64 s |
-| `.ci/run`, first run | 134 s | 162 s |
+| `make env`, first run | 49 s | 50 s |
+| `make netlist` | 0.7 s | 0.8 s |
+| `make layout` (5 cells, tail_array 5 s) | 7.8 s | 9.0 s |
+| pytest (406 tests) | 73 s | 73 s |
+| `make layout-check` (tail_array and mirror_n) | 1.1 s | 1.1 s |
+| `signoff run` | 43 s | 60 s |
+| `.ci/run`, first run | 179 s | 197 s |
+| `make study`, not part of CI | 5.4 s | 4.1 s |
 
-`signoff run` runs its checks side by side, so the time of each check below is its own wall time inside that run: DRC 24 s (25 s on 2 cores), LVS 18 s (40 s), extraction 17 s (39 s), faults 21 s (22 s) and the testbenches 4 s (31 s). Run on `tail_array` alone, with a configuration that lists only that cell, DRC took 18 s on 8 cores and 19 s on 2, LVS 15 s and 16 s, and extraction 14 s on both. The faults dummy_column and guard_tap take 7 s each on 8 and on 2 cores, their build and the clean run of the layout check included. `make sizing`, which is not part of CI, took 41 s on 8 cores and 106 s on 2 in the same clones.
+`signoff run` runs its checks side by side, so the time of each check below is its own wall time inside that run: DRC 23 s (22 s on 2 cores), LVS 18 s (38 s), extraction 17 s (38 s) and faults 18 s (21 s). The faults check runs cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. On `mirror_n` alone, DRC took 7.4 s on 8 cores and 8.7 s on 2, LVS 2.3 s and 2.6 s, and extraction 1.8 s and 2.5 s. `make supply-drop`, which is not part of CI, took 41 s on 8 cores at commit 48934d8, most of it in Magic's resistance extraction. `make sizing`, also not part of CI, took 41 s on 8 cores and 106 s on 2 at commit bf94a0b.
