@@ -258,9 +258,6 @@ def run_xschem(schematic: Path, folder: Path, options: list[str], settings: list
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
 
-    # create ~/.xschem, where xschem keeps its list of recent files
-    (Path.home() / ".xschem").mkdir(exist_ok=True)
-
     # give every run its own scratch folder and no TCP listener, because xschem names its
     # /tmp/xschem_web_* folder the same in every run and the kit's xschemrc opens the bespice port
     with files.scratch(folder) as scratch:
@@ -274,6 +271,11 @@ def run_xschem(schematic: Path, folder: Path, options: list[str], settings: list
         start = [xschem, "-x", "-q", "-r", "--rcfile", str(rcfile), "--tcl", "; ".join(setup)]
         env = {key: value for key, value in os.environ.items() if key != "DISPLAY"}
         env["TMPDIR"] = str(scratch)
+
+        # give the run a home of its own, because xschem rewrites ~/.xschem/recent_files on every
+        # run and runs side by side in one home have left that file broken for all later runs
+        env["HOME"] = str(scratch)
+        (scratch / ".xschem").mkdir()
 
         def call(arguments: list[str]) -> subprocess.CompletedProcess:
             try:

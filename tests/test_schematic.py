@@ -254,3 +254,15 @@ def test_command_line_refuses_stale_schematic(tmp_path, report):
     result = run_command("--folder", str(folder), "--netlist", str(tmp_path / "spice"))
     assert result.returncode != 0
     assert "out of date" in result.stderr
+
+
+def test_broken_recent_files_in_home_is_ignored(generated, tmp_path, monkeypatch, report):
+    report("checking that a broken ~/.xschem/recent_files, as side-by-side runs leave it, does not stop a netlist")
+    home = tmp_path / "home"
+    (home / ".xschem").mkdir(parents=True)
+    (home / ".xschem" / "recent_files").write_text("set recentfile {/tmp/a.sch /tmp/b")
+    monkeypatch.setenv("HOME", str(home))
+    _, schematics = generated
+    target = schematic.netlist(schematics[0], tmp_path / "spice")
+    assert target.is_file()
+    assert (home / ".xschem" / "recent_files").read_text() == "set recentfile {/tmp/a.sch /tmp/b"

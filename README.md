@@ -228,4 +228,4 @@ The stages of CI were timed at commit ad6e31e in clean clones beside `../shared`
 | `.ci/run`, first run | 179 s | 197 s |
 | `make study`, not part of CI | 5.4 s | 4.1 s |
 
-`signoff run` runs its checks side by side, so the time of each check below is its own wall time inside that run: DRC 23 s (22 s on 2 cores), LVS 18 s (38 s), extraction 17 s (38 s) and faults 18 s (21 s). The faults check runs cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. On `mirror_n` alone, DRC took 7.4 s on 8 cores and 8.7 s on 2, LVS 2.3 s and 2.6 s, and extraction 1.8 s and 2.5 s. `make supply-drop`, which is not part of CI, took 41 s on 8 cores at commit 48934d8, most of it in Magic's resistance extraction. `make sizing`, also not part of CI, took 41 s on 8 cores and 106 s on 2 at commit bf94a0b.
+`signoff run` runs its checks side by side, so the time of each check below is its own wall time inside that run: DRC 23 s (22 s on 2 cores), LVS 18 s (38 s), extraction 17 s (38 s) and faults 18 s (21 s). The faults check runs cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. On `mirror_n` alone, with a configuration in `build/` that lists only that cell, at commit b86478e, DRC took 7 s on 8 cores and 8 s on 2, and LVS and extraction 1 s each. `make supply-drop`, which is not part of CI, took 41 s on 8 cores at commit 48934d8, most of it in Magic's resistance extraction. `make sizing`, also not part of CI, took 41 s on 8 cores and 106 s on 2 at commit bf94a0b.
