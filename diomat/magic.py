@@ -120,9 +120,20 @@ def require() -> Path:
     return magicrc()
 
 
+def run(script: Path, folder: Path, timeout: int = 900) -> subprocess.CompletedProcess:
+    """Run a Tcl script in Magic in batch with the kit's setup, in folder."""
+    rcfile = require()
+    try:
+        return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
+                              cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise MagicError(f"Magic took over {timeout} s on {script}") from error
+
+
 def build(layout: Layout, folder: Path, timeout: int = 900) -> dict:
     """Write the cell's Tcl, run Magic in batch, and save the .mag and the GDS."""
-    rcfile = require()
+    require()
     folder = Path(folder).resolve()
     mag = folder / "mag" / f"{layout.name}.mag"
     gds = folder / "gds" / f"{layout.name}.gds"
@@ -141,12 +152,7 @@ def build(layout: Layout, folder: Path, timeout: int = 900) -> dict:
 
     # keep the old views until both new ones are complete
     with files.scratch(mag.parent) as work:
-        try:
-            result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(tcl_path)],
-                                    cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                    timeout=timeout)
-        except subprocess.TimeoutExpired as error:
-            raise MagicError(f"Magic took over {timeout} s on {tcl_path}") from error
+        result = run(tcl_path, work, timeout)
         (tcl_dir / f"{layout.name}.out").write_text(result.stdout + result.stderr)
         built = {"mag": work / mag.name, "gds": work / gds.name}
         if result.returncode != 0 or not all(path.is_file() for path in built.values()):

@@ -11,16 +11,14 @@ tail source. This is a second method beside the strap model of the layout check.
 import argparse
 import json
 import math
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from diomat import cli, sizes
+from diomat import cli, magic, sizes
 from diomat.cli import FlowError
-from diomat.magic import require
 from diomat.primitives.straps import Mesh
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -126,7 +124,7 @@ def solve(network: Network, current: float, feed: str = "VDD") -> np.ndarray:
 
 def extract(gds: Path, cell: str, folder: Path, timeout: int = 900) -> Path:
     """Run Magic's resistance extraction on a built GDS and return the netlist."""
-    rcfile = require()
+    magic.require()
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise DropError(f"no GDS at {gds}; build the cell first")
@@ -153,12 +151,7 @@ def extract(gds: Path, cell: str, folder: Path, timeout: int = 900) -> Path:
     ]) + "\n")
     netlist = folder / f"{cell}.spice"
     netlist.unlink(missing_ok=True)
-    try:
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
-                                cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise DropError(f"Magic took over {timeout} s to extract {gds}") from error
+    result = magic.run(script, folder, timeout)
     (folder / "extract.out").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not netlist.is_file():
         raise DropError(f"Magic failed to extract {gds} (exit {result.returncode}), see {folder / 'extract.out'}")

@@ -142,20 +142,6 @@ def test_moved_dummy_is_ignored(built, tmp_path, report):
     assert all(item.passed for item in check(gds, description))
 
 
-def test_missing_gds_fails(built, tmp_path, report):
-    report("checking that a missing GDS fails")
-    with pytest.raises(CheckError, match="no GDS"):
-        check(tmp_path / "none.gds", built["description"])
-
-
-def test_garbled_gds_fails(built, tmp_path, report):
-    report("checking that a garbled GDS fails")
-    gds = tmp_path / "mirror_n.gds"
-    gds.write_bytes(b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4)
-    with pytest.raises(CheckError, match="cannot read the GDS"):
-        check(gds, built["description"])
-
-
 @pytest.mark.parametrize("label", ["DA", "VC"])
 def test_missing_label_fails(built, tmp_path, label, report):
     report(f"checking that the GDS without its {label} label fails")

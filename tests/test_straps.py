@@ -1,4 +1,4 @@
-"""Strap model against hand calculations"""
+"""Strap model against closed-form calculations"""
 
 import math
 
@@ -15,23 +15,23 @@ COLUMN_SHEET = 1.0 / (1.0 / 0.047 + 1.0 / 0.047)
 TOP_SHEET = 0.0285
 
 
-def test_derating_by_hand(report):
-    report("checking the 125 C derating against Black's law worked by hand")
+def test_derating_closed_form(report):
+    report("checking the 125 C derating against Black's law written out in the test")
     boltzmann, activation, exponent = 8.617333e-5, 0.9, 2.0
     hot, lef = 125.0 + 273.15, 90.0 + 273.15
-    by_hand = math.exp(activation / (exponent * boltzmann) * (1.0 / hot - 1.0 / lef))
-    assert derating(125) == pytest.approx(by_hand, rel=1e-12)
+    closed_form = math.exp(activation / (exponent * boltzmann) * (1.0 / hot - 1.0 / lef))
+    assert derating(125) == pytest.approx(closed_form, rel=1e-12)
     assert derating(125) == pytest.approx(HOT, abs=5e-4)
     assert derating() == derating(125)
     assert derating(90) == 1.0
 
 
-def test_msb_bus_width_by_hand(report):
+def test_msb_bus_width_closed_form(report):
     current = 32 * UNIT
-    by_hand = current / (2.8e-3 * derating(125))
-    report(f"checking that {current * 1e6:.2f} uA on metal1 needs {by_hand:.4f} um")
-    assert by_hand == pytest.approx(1.055, abs=1e-3)
-    assert density_width(("metal1",), current) == pytest.approx(by_hand, rel=1e-12)
+    closed_form = current / (2.8e-3 * derating(125))
+    report(f"checking that {current * 1e6:.2f} uA on metal1 needs {closed_form:.4f} um")
+    assert closed_form == pytest.approx(1.055, abs=1e-3)
+    assert density_width(("metal1",), current) == pytest.approx(closed_form, rel=1e-12)
 
 
 def test_parallel_layers_share_the_current(report):
@@ -41,8 +41,8 @@ def test_parallel_layers_share_the_current(report):
     assert density_width(("metal1", "metal2"), current) == pytest.approx(alone / 2, rel=1e-12)
 
     # a mixed pair adds its densities
-    by_hand = current / ((2.8e-3 + 6.8e-3) * derating(125))
-    assert density_width(("metal2", "metal3"), 3 * current) == pytest.approx(3 * by_hand, rel=1e-12)
+    closed_form = current / ((2.8e-3 + 6.8e-3) * derating(125))
+    assert density_width(("metal2", "metal3"), 3 * current) == pytest.approx(3 * closed_form, rel=1e-12)
 
 
 @pytest.mark.parametrize("layers,least", [
@@ -114,7 +114,7 @@ def test_line_fed_at_one_end(report):
 
 
 def test_line_fed_at_both_ends(report):
-    report("checking three equal taps between two feeds for mirrored drops and the centre by hand")
+    report("checking three equal taps between two feeds for mirrored drops and the centre in closed form")
     current, ohm_per_um = 1e-3, 0.5
     segment = ohm_per_um * 2.0
     drops = line_drops([0.0, 8.0], [2.0, 4.0, 6.0], [current] * 3, ohm_per_um)
@@ -139,10 +139,10 @@ def test_worst_tap_follows_the_larger_current(currents, worst, report):
     ohm_per_um = 0.4
     first, second = currents
 
-    # node equations of the two taps on segments of 3, 4 and 3 um, solved by hand
-    by_hand = ohm_per_um * np.array([2.1 * first + 0.9 * second, 0.9 * first + 2.1 * second])
+    # node equations of the two taps on segments of 3, 4 and 3 um, solved in closed form
+    closed_form = ohm_per_um * np.array([2.1 * first + 0.9 * second, 0.9 * first + 2.1 * second])
     drops = line_drops([0.0, 10.0], [3.0, 7.0], list(currents), ohm_per_um)
-    assert drops == pytest.approx(by_hand, rel=1e-12)
+    assert drops == pytest.approx(closed_form, rel=1e-12)
     assert int(np.argmax(drops)) == worst
     assert drops[worst] == pytest.approx(5.1 * ohm_per_um * 1e-3, rel=1e-12)
 
@@ -168,8 +168,8 @@ def small_mesh(columns: tuple = (10.0, 20.0)) -> Mesh:
     return Mesh(columns, (10.0, 20.0, 30.0, 40.0), 2 * UNIT, 50.0, (0.0, columns[-1] + 10.0))
 
 
-def test_mesh_drops_by_hand(report):
-    report("checking the column and top strap drops of a two-column mesh by hand")
+def test_mesh_drops_closed_form(report):
+    report("checking the column and top strap drops of a two-column mesh in closed form")
     mesh = small_mesh()
     row_current = 2 * UNIT
     assert mesh.column_current == pytest.approx(4 * row_current)
@@ -235,9 +235,9 @@ def test_mesh_drop_takes_the_worst_column(widths, worst, report):
     top = [1.5 * segment, 2.0 * segment, 1.5 * segment]
     column = [COLUMN_SHEET * 10.0 / width * 2 * UNIT * 10 for width in widths]
     assert mesh.top_drops(1.0) == pytest.approx(top, rel=1e-12)
-    by_hand = [top[number] + column[number] for number in range(3)]
-    assert int(np.argmax(by_hand)) == worst
-    assert mesh.drop(widths, 1.0) == pytest.approx(by_hand[worst], rel=1e-12)
+    closed_form = [top[number] + column[number] for number in range(3)]
+    assert int(np.argmax(closed_form)) == worst
+    assert mesh.drop(widths, 1.0) == pytest.approx(closed_form[worst], rel=1e-12)
 
 
 @pytest.mark.parametrize("widths", [(), (1.0,), (1.0, 1.0, 1.0)])

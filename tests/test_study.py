@@ -82,11 +82,11 @@ def test_gradient_matches_hand_values_at_named_slots(gradient, pitch, report):
     for (row, unit), error in hand_errors(pitch)[gradient].items():
         expected = UNIT_CURRENT * (1.0 + error)
         report(f"{gradient}, unit ({row}, {unit}): {currents[row, unit] * 1e6:.6f} uA, "
-               f"by hand {expected * 1e6:.6f} uA")
+               f"closed form {expected * 1e6:.6f} uA")
         assert currents[row, unit] == pytest.approx(expected, rel=1e-12, abs=0.0)
 
 
-def test_row_order_square_cell_current_by_hand(pitch, report):
+def test_row_order_square_cell_current_closed_form(pitch, report):
     # sum the squares over row 0, which m0 fills: 32 (32**2 - 1) / 12 unit pitches across
     across = 32 * (32**2 - 1) / 12 * pitch.across**2
     up = 32 * (HALF * pitch.up) ** 2
@@ -94,11 +94,11 @@ def test_row_order_square_cell_current_by_hand(pitch, report):
     expected = UNIT_CURRENT * (32 + PEAK * (across + up) / reach)
     owners = study.owners_of(placer.generate("row order"))
     currents = study.cell_currents(owners, study.unit_currents("symmetrical square", pitch))
-    report(f"row order m0 under symmetrical square: {currents[0] * 1e6:.4f} uA, by hand {expected * 1e6:.4f} uA")
+    report(f"row order m0 under symmetrical square: {currents[0] * 1e6:.4f} uA, closed form {expected * 1e6:.4f} uA")
     assert currents[0] == pytest.approx(expected, rel=1e-12, abs=0.0)
 
 
-def test_row_order_directional_dnl_by_hand(pitch, report):
+def test_row_order_directional_dnl_closed_form(pitch, report):
     corner_x, corner_y = HALF * pitch.across, HALF * pitch.up
     reach = corner_x**2 + corner_y**2
 
@@ -121,7 +121,7 @@ def test_row_order_directional_dnl_by_hand(pitch, report):
 
     case = study.run_case(owners, "row order", "directional linear", pitch)
     report(f"row order under directional linear: DNL at code 32 {case.result.dnl[31]:+.6f} LSB, "
-           f"by hand {expected:+.6f} LSB, worst at code {case.dnl_code}")
+           f"closed form {expected:+.6f} LSB, worst at code {case.dnl_code}")
     assert case.result.dnl[31] == pytest.approx(expected, abs=1e-9)
     assert case.dnl_code == 32
     assert case.dnl_lsb == pytest.approx(abs(expected), abs=1e-9)

@@ -27,7 +27,7 @@ def edited(tmp_path: Path, changes: dict) -> Path:
     return path
 
 
-def test_ladder_by_hand(report):
+def test_ladder_in_closed_form(report):
     report("checking three tails on a 10 ohm ladder against 3, 5 and 6 steps of drop")
     network = read_netlist(LADDER)
     assert sorted(network.resistors) == [("VDD", "VDD.n1", 10.0), ("VDD.n1", "VDD.n2", 10.0),
@@ -64,10 +64,10 @@ def test_worst_tail_follows_the_longer_path(name, first, last, worst, report):
     own_last = 1 / last + 1 / middle
     shared = 1 / middle
     determinant = own_first * own_last - shared * shared
-    by_hand = UNIT * np.array([(own_last + shared) / determinant, (own_first + shared) / determinant])
+    closed_form = UNIT * np.array([(own_last + shared) / determinant, (own_first + shared) / determinant])
 
     drops = solve(read_netlist(CASES / name), UNIT)
-    assert drops == pytest.approx(by_hand, rel=1e-9)
+    assert drops == pytest.approx(closed_form, rel=1e-9)
     assert drops[worst] == pytest.approx(15.0 * UNIT, rel=1e-9)
     assert drops[1 - worst] == pytest.approx(12.5 * UNIT, rel=1e-9)
 
