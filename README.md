@@ -121,7 +121,7 @@ The strap model is a line of resistors for each strap: a column strap is fed at 
 | least drop | 0.347 mV | 3.809 mV |
 | spread | 1.643 mV | 0.789 mV |
 
-The extracted drop holds about 3.8 mV that every tail shares. Most of it is the source contact of each unit (Magic counts 585 ohm for each p+ diffusion contact and about 10 contacts in a source column, so about 1.5 mV at 26 uA) and the via stack of each row. A drop that every tail shares moves the gain, not the linearity, and the replica of the bias is to be drawn like the tails so that it sees the same. The spread, which the straps set, is 0.79 mV in the extraction against 1.64 mV in the model. The model therefore errs high by about a factor of 2, and this comparison does not confirm it more tightly than that. The m1 rails, which the model leaves out, account for part of the difference. The rest was not traced, and Magic's extraction of wide metal is coarse (its network joins distant points of one strap by single resistors).
+The extracted drop holds about 3.8 mV that every tail shares. Most of it is the source contact of each unit (Magic counts 585 ohm for each p+ diffusion contact and about 10 contacts in a source column, so about 1.5 mV at 26 uA) and the via stack of each row. A drop that every tail shares moves the gain, not the linearity, and the replica of the bias is to be drawn like the tails so that it sees the same. The spread, which the straps set, is 0.79 mV in the extraction against 1.64 mV in the model. The model therefore errs high by about a factor of 2, and this comparison does not confirm it more tightly than that. The m1 rails, which the model leaves out, account for part of the difference. The rest was not traced, and Magic's extraction of wide metal is coarse (its network joins distant points of one strap by single resistors). Until a second method agrees with the model within a factor of 2, the comparison stands in `signoff/pending` as the listed miss `miss:strap_drop_extraction`.
 
 ### Layout check
 
