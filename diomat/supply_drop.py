@@ -158,15 +158,17 @@ def extract(gds: Path, cell: str, folder: Path, timeout: int = 900) -> Path:
     return netlist
 
 
-def model_drops(description: Path) -> tuple[float, float]:
-    """Worst and least drop of the strap model at the row taps, from the widths that the generator chose."""
-    data = json.loads(Path(description).read_text())
-    straps = data["straps"]
+def model_drops(description: Path) -> dict:
+    """Worst, least and spread of the strap model at the row taps, and of its grid form at the rails."""
+    straps = json.loads(Path(description).read_text())["straps"]
     mesh = Mesh(tuple(straps["columns"]), tuple(straps["rows"]), straps["row_current"],
                 straps["column_feed"], tuple(straps["top_feeds"]))
     top = mesh.top_drops(straps["top_width"])
     column = mesh.column_drops(straps["column_width"])
-    return float(top.max() + column.max()), float(top.min() + column.min())
+    grid = mesh.grid_drops(straps["column_width"], straps["top_width"], straps["rail_width"],
+                           straps["stack_ohm"], straps["join_ohm"], straps["feed_ohm"])
+    return {"strap model at the row taps": (float(top.max() + column.max()), float(top.min() + column.min())),
+            "grid model at the row rails": (float(grid.max()), float(grid.min()))}
 
 
 def main(argv=None) -> int:
@@ -189,9 +191,9 @@ def main(argv=None) -> int:
           f"least {drops.min() * 1e3:.3f} mV, spread {(drops.max() - drops.min()) * 1e3:.3f} mV")
     description = args.gds.with_suffix(".json")
     if args.netlist is None and description.is_file():
-        worst, least = model_drops(description)
-        print(f"strap model at the row taps: worst {worst * 1e3:.3f} mV, least {least * 1e3:.3f} mV, "
-              f"spread {(worst - least) * 1e3:.3f} mV")
+        for name, (worst, least) in model_drops(description).items():
+            print(f"{name}: worst {worst * 1e3:.3f} mV, least {least * 1e3:.3f} mV, "
+                  f"spread {(worst - least) * 1e3:.3f} mV")
     return 0
 
 

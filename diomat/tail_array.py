@@ -21,7 +21,7 @@ from diomat.primitives import placer
 from diomat.primitives.dummy_ring import dummy_ring
 from diomat.primitives.fingers import CONTACT, GATE_BAR, LI_OVER, M1_OVER, VIA
 from diomat.primitives.guard_ring import guard_ring, plan
-from diomat.primitives.straps import Mesh, density_width, round_up, vias_needed
+from diomat.primitives.straps import VIA_OHM, Mesh, density_width, round_up, vias_needed
 from diomat.primitives.tail_slot import DIFF_SPACE, DIFF_Y, GEOMETRY, JOG, RAIL, draw_pair, rail
 
 NAME = "tail_array"
@@ -249,6 +249,10 @@ def tail_array(placement: placer.Placement | None = None) -> Layout:
             "top_layer": mesh.top_layer,
             "top_width": round(top_y2 - top_y1, 3),
             "top_feeds": [top_x1, top_x2],
+            "rail_width": RAIL,
+            "stack_ohm": VIA_OHM["via1"] + VIA_OHM["via2"],
+            "join_ohm": VIA_OHM["via3"],
+            "feed_ohm": round(VIA_OHM["via4"] / via4_count, 6),
             "top_y": round((top.y1 + top.y2) / 2, 3),
             "buses": buses,
         },

@@ -245,3 +245,39 @@ def test_wrong_number_of_widths_fails(widths, report):
     report(f"checking that {len(widths)} widths for two columns fail")
     with pytest.raises(StrapError, match="give 2 column widths"):
         small_mesh().drop(widths, 2.0)
+
+
+def test_grid_without_rails_or_vias_is_the_strap_model(report):
+    report("checking that the grid with one layer, no rails and near-zero vias gives the strap model's drops")
+    mesh = Mesh((10.0, 20.0, 30.0), (5.0, 11.0, 17.0), 5e-5, 25.0, (0.0, 40.0), column_layers=("metal3",))
+    grid = mesh.grid_drops(2.0, 3.0, 1e-9, 1e-9, 1e-9, 1e-9)
+    top = mesh.top_drops(3.0)
+    column = mesh.column_drops(2.0)
+    expected = np.array([[top[index] + drop for drop in column] for index in range(3)])
+    assert grid == pytest.approx(expected, rel=1e-6)
+
+
+def test_grid_of_one_slot_in_closed_form(report):
+    report("checking one column and one row: top strap, feed via, column strap and via stack in series")
+    current = 1e-3
+    mesh = Mesh((5.0,), (2.0,), current, 12.0, (0.0,), column_layers=("metal4",))
+    grid = mesh.grid_drops(1.0, 2.0, 0.8, 3.0, 1.0, 0.5)
+    closed_form = current * (0.0285 * 5.0 / 2.0 + 0.5 + 0.047 * 10.0 / 1.0 + 3.0)
+    assert grid[0][0] == pytest.approx(closed_form, rel=1e-12)
+
+
+@pytest.mark.parametrize("rail_width,spread_less", [(1e-6, False), (0.8, True)], ids=["no rails", "rails"])
+def test_rails_even_out_the_columns(rail_width, spread_less, report):
+    report(f"checking the column spread with rails {rail_width} um wide against the strap model's")
+    mesh = Mesh((10.0, 20.0, 30.0), (5.0, 11.0, 17.0), 5e-5, 25.0, (0.0, 40.0), column_layers=("metal3",))
+    grid = mesh.grid_drops(2.0, 3.0, rail_width, 1e-9, 1e-9, 1e-9)
+    alone = mesh.top_drops(3.0)[:, None] + mesh.column_drops(2.0)[None, :]
+    spread, alone_spread = grid.max() - grid.min(), alone.max() - alone.min()
+    assert (spread < 0.99 * alone_spread) == spread_less
+
+
+def test_grid_refuses_a_resistance_that_is_not_positive(report):
+    report("checking that a zero via resistance is refused")
+    mesh = Mesh((10.0,), (5.0,), 5e-5, 25.0, (0.0, 40.0))
+    with pytest.raises(StrapError, match="positive"):
+        mesh.grid_drops(2.0, 3.0, 0.8, 0.0, 1.0, 1.0)

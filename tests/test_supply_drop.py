@@ -1,5 +1,6 @@
 """Supply drop of hand-written extracted netlists"""
 
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diomat import sizes
+from diomat import sizes, supply_drop
 from diomat.supply_drop import DropError, read_netlist, solve
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -135,3 +136,17 @@ def test_command_line_gives_one_error_line(tmp_path, report):
     assert result.returncode == 1
     assert result.stdout == ""
     assert result.stderr.splitlines() == [f"error: no extracted netlist at {missing}"]
+
+
+def test_models_of_the_drawn_tail_array(tmp_path, report):
+    report("checking the strap model and its grid form on the tail array's description")
+    from diomat.tail_array import tail_array
+
+    description = tmp_path / "tail_array.json"
+    description.write_text(json.dumps(tail_array().description))
+    models = supply_drop.model_drops(description)
+    strap_worst, strap_least = models["strap model at the row taps"]
+    grid_worst, grid_least = models["grid model at the row rails"]
+    assert strap_worst == pytest.approx(1.991e-3, abs=1e-6)
+    # the via stacks add to every drop, and the rails narrow the spread
+    assert grid_least > strap_least and grid_worst - grid_least < strap_worst - strap_least

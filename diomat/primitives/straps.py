@@ -38,6 +38,9 @@ METALS = {
 # mA per via at 90 C (tech LEF DCCURRENTDENSITY)
 VIAS = {"via1": 0.29, "via2": 0.48, "via3": 0.48, "via4": 2.49}
 
+# ohm per cut, from the contact lines of the extract section of the kit's Magic tech file
+VIA_OHM = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+
 
 class StrapError(ValueError):
     pass
@@ -177,3 +180,73 @@ class Mesh:
         needed = float(self.top_drops(1.0).max()) / share
         end_current = self.total_current / len(self.top_feeds)
         return round_up(max(needed, density_width((self.top_layer,), end_current)))
+
+    def grid_drops(self, column_width: float, top_width: float, rail_width: float, stack_ohm: float,
+                   join_ohm: float, feed_ohm: float, rail_layer: str = "metal1") -> np.ndarray:
+        """Drop in V at every row rail under every column strap, indexed [column][row].
+
+        Unlike drop(), this keeps the column layers apart, joined by join_ohm at every row,
+        feeds the upper one from the top strap through feed_ohm, joins the lower one to each
+        row's rail through stack_ohm, and lets the rails join neighbouring columns. Every
+        row draws row_current from each column's rail node.
+        """
+        import scipy.sparse as sparse
+        import scipy.sparse.linalg as linalg
+
+        nodes = {}
+
+        def node(key) -> int:
+            return nodes.setdefault(key, len(nodes))
+
+        edges = []
+        order = sorted(range(len(self.rows)), key=lambda row: -self.rows[row])
+        heights = [self.column_feed] + [self.rows[row] for row in order]
+        layers = list(self.column_layers)
+
+        # column straps, one line of segments for each layer, joined row by row
+        for column in range(len(self.columns)):
+            for layer in layers:
+                keys = [(layer, column, "top")] + [(layer, column, row) for row in order]
+                per_um = _metal(layer).sheet / column_width
+                for first, second, high, low in zip(keys, keys[1:], heights, heights[1:]):
+                    edges.append((node(first), node(second), per_um * (high - low)))
+            edges.append((node(("top", column)), node((layers[-1], column, "top")), feed_ohm))
+            for row in range(len(self.rows)):
+                for lower, upper in zip(layers, layers[1:]):
+                    edges.append((node((lower, column, row)), node((upper, column, row)), join_ohm))
+                edges.append((node((layers[0], column, row)), node(("rail", column, row)), stack_ohm))
+
+        # top strap between its feeds and the column straps
+        places = sorted([(x, ("top", column)) for column, x in enumerate(self.columns)]
+                        + [(x, ("feed", index)) for index, x in enumerate(self.top_feeds)])
+        per_um = _metal(self.top_layer).sheet / top_width
+        for (left, first), (right, second) in zip(places, places[1:]):
+            edges.append((node(first), node(second), per_um * (right - left)))
+
+        # rails between neighbouring columns
+        per_um = _metal(rail_layer).sheet / rail_width
+        for row in range(len(self.rows)):
+            for column in range(len(self.columns) - 1):
+                length = self.columns[column + 1] - self.columns[column]
+                edges.append((node(("rail", column, row)), node(("rail", column + 1, row)), per_um * length))
+
+        # solve with the feeds held
+        if any(not (math.isfinite(ohm) and ohm > 0) for _, _, ohm in edges):
+            raise StrapError("every resistance of the grid must be positive")
+        count = len(nodes)
+        rows, columns, values = [], [], []
+        for first, second, ohm in edges:
+            rows += [first, second, first, second]
+            columns += [first, second, second, first]
+            values += [1 / ohm, 1 / ohm, -1 / ohm, -1 / ohm]
+        matrix = sparse.csr_matrix((values, (rows, columns)), shape=(count, count)).tocsc()
+        sinks = np.zeros(count)
+        for column in range(len(self.columns)):
+            for row in range(len(self.rows)):
+                sinks[nodes[("rail", column, row)]] += self.row_current
+        held = {nodes[("feed", index)] for index in range(len(self.top_feeds))}
+        free = [index for index in range(count) if index not in held]
+        drops = np.zeros(count)
+        drops[free] = linalg.spsolve(matrix[free][:, free], sinks[free])
+        return np.array([[drops[nodes[("rail", column, row)]] for row in range(len(self.rows))]
+                         for column in range(len(self.columns))])
