@@ -73,7 +73,7 @@ A second reading of the plan added case S1. It was read against the plan only an
      - Straps sized for current density alone drop 17 mV across the tail array and move full scale by about 3.8 %.
      - high
      - Straps are sized for density and for 1 mV each of drop, and the layout check holds the computed drop to 2 mV.
-     - ``diomat/primitives/straps.py`` sizes the met3 and met4 column straps and the met5 top strap of ``tail_array`` to 3.95 um and 14.15 um. ``make layout-check`` computes 1.991 mV from the drawn widths, and ``tests/test_layout_check.py`` fails a column or the top strap cut just past 2 mV. ``make supply-drop`` solves Magic's resistance extraction, which gives a spread of 0.79 mV over the tail sources against the model's 1.64 mV.
+     - ``diomat/primitives/straps.py`` sizes the met3 and met4 column straps and the met5 top strap of ``tail_array`` to 3.95 um and 14.15 um. ``make layout-check`` computes 1.991 mV from the drawn widths, and ``tests/test_layout_check.py`` fails a column or the top strap cut just past 2 mV. ``make supply-drop`` solves Magic's resistance extraction: a spread of 0.79 mV over the tail sources, against 0.84 mV in the grid form of the model and 1.64 mV in the strap model that the check holds.
    * - B5
      - One copy of IREF slews about 40 pF of cascode gates in 1.7 us, against 1 us.
      - medium
