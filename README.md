@@ -123,7 +123,7 @@ The grid form of the model (`Mesh.grid_drops`) adds what the strap model leaves 
 | least drop | 0.347 mV | 1.936 mV | 3.809 mV |
 | spread | 1.643 mV | 0.837 mV | 0.789 mV |
 
-The spread, which sets how far the drop varies across the array, agrees between the grid model and the extraction within 6 %. The strap model's spread is twice as large, because it leaves out the rails, which share each row's current between the columns, and the via stacks, which put the same series resistance under every row. It therefore errs high on the spread. The worst drops differ by what every tail shares. The grid model adds about 1.9 mV of via stacks, and the extraction adds about 1.8 mV more, most of it in the source contact of each unit (Magic counts 585 ohm for each p+ diffusion contact and about 10 contacts in a source column, so about 1.5 mV at 26 uA). A drop that every tail shares moves the gain, not the linearity, and the replica of the bias is to be drawn like the tails so that it sees the same.
+The spread, which sets how far the drop varies across the array, agrees between the grid model and the extraction within 6 %. The strap model's spread is twice as large, because it leaves out the rails, which share each row's current between the columns, and the via stacks, which put the same series resistance under every row. It therefore errs high on the spread. The worst drops differ mostly by what every tail shares. The via stacks put the grid model's drops 0.8 mV (worst) to 1.6 mV (least) above the strap model's, and the extraction's drops are about 1.8 mV above the grid model's, most of it in the source contact of each unit (Magic counts 585 ohm for each p+ diffusion contact and about 10 contacts in a source column, so about 1.5 mV at 26 uA). A drop that every tail shares moves the gain, not the linearity, and the replica of the bias is to be drawn like the tails so that it sees the same.
 
 ### Layout check
 
