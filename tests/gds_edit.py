@@ -1,8 +1,10 @@
-"""Edited copies of a built GDS for the layout check tests"""
+"""Edited copies of a built GDS, and the layout check's findings on them"""
 
 from pathlib import Path
 
 import klayout.db as db
+
+from diomat.layout_check import check
 
 
 def edit(views, tmp_path: Path, change) -> tuple[Path, Path]:
@@ -15,3 +17,7 @@ def edit(views, tmp_path: Path, change) -> tuple[Path, Path]:
     description = tmp_path / Path(views["description"]).name
     description.write_text(Path(views["description"]).read_text())
     return gds, description
+
+
+def findings_by_name(gds: Path, description: Path) -> dict:
+    return {finding.check: finding for finding in check(gds, description)}

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from gds_edit import edit
+from gds_edit import edit, findings_by_name
 
 from diomat import layout_check
 from diomat.layout_check import CheckError, centroid_offsets, check, worst_offset
@@ -57,10 +57,6 @@ def move_finger(group: str, device: str, dx: float, index: int = 0):
                 moved += 1
         assert moved == 1
     return change
-
-
-def findings_by_name(gds: Path, description: Path) -> dict:
-    return {item.check: item for item in check(gds, description)}
 
 
 def test_clean_cell_passes(built, report, capsys):

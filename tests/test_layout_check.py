@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from gds_edit import edit
+from gds_edit import edit, findings_by_name
 
 from diomat import layout_check
 from diomat.layout_check import CheckError, check, worst_gap
@@ -67,10 +67,6 @@ def slot_diffusion(description: dict, row: int, column: int) -> tuple:
     y = slots["origin"][1] + row * slots["pitch"][1]
     x1, y1, x2, y2 = slots["diffusion"]
     return (round(x + (x1 + x2) / 2, 4), round(y + (y1 + y2) / 2, 4))
-
-
-def findings_by_name(gds: Path, description: Path) -> dict:
-    return {finding.check: finding for finding in check(gds, description)}
 
 
 def test_clean_cell_passes(built, report, capsys):
