@@ -52,8 +52,8 @@ class BiasSizes:
     replica_units: int = 8              # tail units of the replica, drawn as the array's tails
     cascode_finger: float = 80.0        # replica and diode cascodes, the array's wide fingers
     triode_finger: float = 15.0         # tail copy held in triode, four tail units a finger
-    triode_fingers: int = 6
-    drop_resistor_length: float = 3.0   # res_high_po_2p85 from VDD to the triode source
+    triode_fingers: int = 7
+    drop_resistor_length: float = 3.5   # res_high_po_2p85 from VDD to the triode source
     vbp_cap_fingers: int = 4
     vbc_cap_fingers: int = 10
     cap_finger: float = 20.0

@@ -3,6 +3,7 @@
 import argparse
 import os
 import shutil
+import subprocess
 import tempfile
 from contextlib import contextmanager
 from pathlib import Path
@@ -72,3 +73,32 @@ def schematic_command(prog: str, description: str, default: Path, text, argv=Non
     write_text(args.schematic, text())
     print(f"wrote {args.schematic}")
     return 0
+
+
+def run_name(command: str) -> str:
+    """Name a report's command and the commit that it ran at."""
+    root = Path(__file__).resolve().parent.parent
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
+                                capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "unknown", ""
+    return f"{command} at commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+class Tee:
+    """Copy what is printed into a report file."""
+
+    def __init__(self, stream, file):
+        self.stream = stream
+        self.file = file
+
+    def write(self, text: str):
+        self.stream.write(text)
+        self.file.write(text)
+
+    def flush(self):
+        self.stream.flush()
+        self.file.flush()

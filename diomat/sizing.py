@@ -1,7 +1,6 @@
 """Unit sizing report"""
 
 import argparse
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -14,31 +13,7 @@ TARGET_YIELD = 0.99
 
 
 def run_name() -> str:
-    """Name the command and the commit of this run."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT,
-                                capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spice.ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        commit, dirty = "unknown", ""
-    return f"python3 -m diomat.sizing at commit {commit}" + (" with uncommitted changes" if dirty else "")
-
-
-class Tee:
-    """Copy what is printed into a report file."""
-
-    def __init__(self, stream, file):
-        self.stream = stream
-        self.file = file
-
-    def write(self, text: str):
-        self.stream.write(text)
-        self.file.write(text)
-
-    def flush(self):
-        self.stream.flush()
-        self.file.flush()
+    return files.run_name("python3 -m diomat.sizing")
 
 
 def section(title: str):
@@ -121,7 +96,7 @@ def main(argv=None) -> int:
         draft = work / options.report.name
         with draft.open("w") as file:
             screen = sys.stdout
-            sys.stdout = Tee(screen, file)
+            sys.stdout = files.Tee(screen, file)
             try:
                 status = report(options)
             finally:

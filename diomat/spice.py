@@ -26,6 +26,8 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    res: str = "nom"
+    cap: str = "nom"
 
 
 def model_lib(kit: str = "sky130A") -> Path:
@@ -41,7 +43,8 @@ def require(kit: str = "sky130A") -> Path:
 
 def corners(limits: Path = LIMITS) -> list[Corner]:
     data = tomllib.loads(Path(limits).read_text())
-    found = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]))
+    found = [Corner(c["name"], c["process"], float(c["vdd"]), float(c["temp"]), c.get("res", "nom"),
+                    c.get("cap", "nom"))
              for c in data.get("corner", [])]
     if not found:
         raise SpiceError(f"no [[corner]] in {limits}")
@@ -57,6 +60,36 @@ def corner(name: str, limits: Path = LIMITS) -> Corner:
 
 def header(process: str, temp: float, kit: str = "sky130A") -> str:
     return f".lib {model_lib(kit)} {process}\n.temp {temp:g}\n"
+
+
+def corner_header(corner: Corner, kit: str = "sky130A") -> str:
+    """Models of one corner with its resistor and capacitor corner, as the sign-off decks load them.
+
+    The kit's .lib sections hold every process corner at nominal resistors and capacitors, so
+    the parts of a section are listed here with the corner's own resistor and capacitor files.
+    """
+    for value in (corner.res, corner.cap):
+        if value not in ("nom", "low", "high"):
+            raise SpiceError(f"corner {corner.name}: resistor and capacitor corners are nom, low or high, not {value}")
+    if (corner.res == "nom") != (corner.cap == "nom"):
+        raise SpiceError(f"corner {corner.name}: give res and cap both, or neither")
+    folder = model_lib(kit).parent
+    rescap = "typical" if corner.res == "nom" else corner.res
+    capacitor = "typical" if corner.cap == "nom" else corner.cap
+    parts = [f".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    names = [f"continuous/parameters_fet_{corner.process}.spice", f"continuous/parameters_res_{corner.res}.spice",
+             f"continuous/parameters_cap_{corner.cap}.spice"]
+    names += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors",
+                                                             "capacitors")]
+    names += [f"corners/{corner.process}.spice", f"corners/{corner.process}/specialized_cells.spice",
+              f"rescap/res_{rescap}__cap_{capacitor}.spice", f"rescap/res_{rescap}__cap_{capacitor}__lin.spice"]
+    for name in names:
+        path = folder / name
+        if not path.is_file():
+            raise SpiceError(f"kit {kit} has no {path}")
+        parts.append(f".include {path}")
+    return "\n".join(parts + [f".temp {corner.temp:g}"]) + "\n"
 
 
 def parse_figures(text: str) -> dict[str, float]:
