@@ -123,8 +123,9 @@ def run(deck: str, folder: Path, name: str = "run", timeout: int = 600) -> dict[
     (folder / f"{name}.out").write_text(log)
     if result.returncode != 0:
         raise SpiceError(f"ngspice exited {result.returncode} on {deck_path}")
-    fatal = [line for line in log.splitlines()
-             if re.search(r"\berror\b|could not find|no such|singular|timestep too small", line, re.I)]
+    # skip the echoed title, which may name a figure such as a gain error
+    fatal = [line for line in log.splitlines() if not line.startswith("Circuit: ")
+             and re.search(r"\berror\b|could not find|no such|singular|timestep too small", line, re.I)]
     if fatal:
         raise SpiceError(f"{deck_path}: {fatal[0].strip()}")
     return parse_figures(result.stdout)

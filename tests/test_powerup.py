@@ -15,7 +15,7 @@ from diomat.spice import FIGURE
 ROOT = Path(__file__).resolve().parent.parent
 START = powerup.IREF_STEP
 END = START + powerup.LEAST_RUN
-NAMES = ["powerup_us", "vbp_settle_us", "vbc_settle_us", "final_v"]
+NAMES = ["powerup_us", "vbp_settle_us", "vbc_settle_us", "final_v", "peak_v"]
 TAU_OUT, TAU_VBP, TAU_VBC = 50e-9, 80e-9, 60e-9
 VBP_FINAL, VBC_FINAL = 2.3, 1.6
 
@@ -84,9 +84,11 @@ def test_figures_against_hand(report, capsys, good):
     expected = {"powerup_us": TAU_OUT * math.log(final / (0.5 * final / 1023)) * 1e6,
                 "vbp_settle_us": TAU_VBP * math.log((3.3 - VBP_FINAL) / 1e-3) * 1e6,
                 "vbc_settle_us": TAU_VBC * math.log((3.3 - VBC_FINAL) / 1e-3) * 1e6,
-                "final_v": final}
+                "final_v": final,
+                "peak_v": final}
     report(f"ideal full scale 255.75 x 104.27 uA x 37.5 ohm = {final:.6f} V")
-    report("by hand: 50 ns x ln(2046), 80 ns x ln(1.0 V / 1 mV), 60 ns x ln(1.7 V / 1 mV)")
+    report("by hand: 50 ns x ln(2046), 80 ns x ln(1.0 V / 1 mV), 60 ns x ln(1.7 V / 1 mV), "
+           "and a monotonic edge peaks at its final value")
     for name in NAMES:
         report(f"{name}: printed {figures[name]:.6f}, by hand {expected[name]:.6f}")
         assert figures[name] == pytest.approx(expected[name], abs=2e-3)
