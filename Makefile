@@ -8,9 +8,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 PYTHON := python3
 
-.PHONY: all env schematic bench netlist layout layout-check sizing sizing-report study study-limit supply-drop test pytest signoff pending clean distclean
+.PHONY: all env schematic bench netlist layout layout-check sizing sizing-report bias-sizing bias-report study study-limit supply-drop test pytest signoff pending clean distclean
 
-all: netlist layout layout-check sizing study signoff
+all: netlist layout layout-check sizing bias-sizing study signoff
 
 # create the Python environment on first use, and again when pyproject.toml changes
 env: $(READY)
@@ -22,19 +22,22 @@ $(READY): pyproject.toml
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e '.[test]'
 	@touch $@
 
-# redraw the committed schematics from the unit sizes and the slot list
+# redraw the committed schematics from the unit sizes, the bias parts, the segmentation and the slot list
 schematic: $(READY)
 	$(PYTHON) -m diomat.schematic
+	$(PYTHON) -m diomat.dac10_schematic
 	$(PYTHON) -m diomat.tail_array --schematic
 	$(PYTHON) -m diomat.primitives.mirror --schematic
 
-# write the sign-off testbench from the unit sizes
+# write the sign-off testbenches from the unit sizes and the segmentation
 bench: $(READY)
 	$(PYTHON) -m diomat.cellsim --bench benches/unit_zout.sp
+	$(PYTHON) -m diomat.dacbench
 
 # netlist the schematics, which must match the sizes
 netlist: $(READY)
 	$(PYTHON) -m diomat.schematic --netlist build/xschem
+	$(PYTHON) -m diomat.dac10_schematic --netlist build/xschem
 
 # draw every layout through Magic, or only those named in CELLS
 layout: $(READY)
@@ -42,11 +45,19 @@ layout: $(READY)
 
 # hold the built cells to their generators' descriptions: rings, taps, straps and centroids
 layout-check: $(READY)
-	$(PYTHON) -m diomat.layout_check build/gds/tail_array.gds build/gds/mirror_n.gds
+	$(PYTHON) -m diomat.layout_check build/gds/tail_array.gds build/gds/mirror_n.gds build/gds/dac10_bias.gds
 
 # print the chosen unit sizes with their figures, and keep the report under build/
 sizing: $(READY)
 	$(PYTHON) -m diomat.sizing --report build/sizing.txt
+
+# choose the VBC branch of the bias at every corner, and keep the report under build/
+bias-sizing: $(READY)
+	$(PYTHON) -m diomat.biassim --report build/bias.txt
+
+# refresh the committed bias report
+bias-report: $(READY)
+	$(PYTHON) -m diomat.biassim --report doc/bias.txt
 
 # print the gradient DNL and INL of both sequences, and save the plots in build/study
 study: $(READY)

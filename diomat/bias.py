@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from diomat import sizes
+from diomat import segmentation, sizes
 
 NAME = "dac10_bias"
 PORTS = ("VDD", "VSS", "IREF", "VBP", "VBC")
@@ -50,7 +50,6 @@ class BiasSizes:
     vbc_letters: int = 16               # VBC branch at 8 IREF
     cascode_resistor_length: float = 5.0     # res_high_po_0p35 from IREF to G
     replica_units: int = 8              # tail units of the replica, drawn as the array's tails
-    cascode_finger: float = 80.0        # replica and diode cascodes, the array's wide fingers
     triode_finger: float = 15.0         # tail copy held in triode, four tail units a finger
     triode_fingers: int = 7
     drop_resistor_length: float = 3.5   # res_high_po_2p85 from VDD to the triode source
@@ -67,15 +66,12 @@ class BiasSizes:
     def vbc_ratio(self) -> int:
         return self.vbc_letters // self.reference_letters
 
-    @property
-    def diode_fingers(self) -> int:
-        """Diode cascode at the array cascode's current density: 4 units an IREF."""
-        width = 4 * self.vbc_ratio * sizes.UNIT.cascode.width
-        return round(width / self.cascode_finger)
+    def diode(self, unit: sizes.UnitSizes = sizes.UNIT) -> segmentation.Fingers:
+        """Diode cascode at the array cascode's current density, 4 units an IREF, in the array's fingers."""
+        return segmentation.fingers(4 * self.vbc_ratio * unit.cascode.width)
 
-    @property
-    def replica_cascode_fingers(self) -> int:
-        return round(self.replica_units * sizes.UNIT.cascode.width / self.cascode_finger)
+    def replica_cascode(self, unit: sizes.UnitSizes = sizes.UNIT) -> segmentation.Fingers:
+        return segmentation.fingers(self.replica_units * unit.cascode.width)
 
 
 BIAS = BiasSizes()
@@ -102,16 +98,18 @@ def parts(bias: BiasSizes = BIAS) -> list[Part]:
     # add the replica: tails as the array's, under a cascode at the array's density
     found.append(Part("MRT", PFET, ("RT", "VBP", "VDD", "VDD"), unit.tail.width, unit.tail.length,
                       bias.replica_units, "replica tail"))
-    found.append(Part("MRC", PFET, ("VBP", "VBC", "RT", "VDD"), bias.cascode_finger, unit.cascode.length,
-                      bias.replica_cascode_fingers, "replica cascode"))
+    replica = bias.replica_cascode(unit)
+    found.append(Part("MRC", PFET, ("VBP", "VBC", "RT", "VDD"), replica.width, unit.cascode.length,
+                      replica.count, "replica cascode"))
 
     # add the VBC branch: fixed drop, triode tail copy, diode cascode copy
     found.append(Part("RD", "sky130_fd_pr__res_high_po_2p85", ("VDD", "P", "VSS"), 2.85,
                       bias.drop_resistor_length, 1, "drop resistor"))
     found.append(Part("MTR", PFET, ("X", "VBC", "P", "VDD"), bias.triode_finger, unit.tail.length,
                       bias.triode_fingers, "triode tail copy"))
-    found.append(Part("MDC", PFET, ("VBC", "VBC", "X", "VDD"), bias.cascode_finger, unit.cascode.length,
-                      bias.diode_fingers, "diode cascode copy"))
+    diode = bias.diode(unit)
+    found.append(Part("MDC", PFET, ("VBC", "VBC", "X", "VDD"), diode.width, unit.cascode.length,
+                      diode.count, "diode cascode copy"))
 
     # add the MOS capacitors to VDD
     found.append(Part("MCP", PFET, ("VDD", "VBP", "VDD", "VDD"), bias.cap_finger, bias.cap_length,

@@ -352,19 +352,7 @@ def main(argv: list[str] | None = None) -> int:
     spice.require()
     if not options.report:
         return report(options.folder, options.workers)
-    with files.scratch(options.report.parent) as work:
-        draft = work / options.report.name
-        with draft.open("w") as file:
-            screen = sys.stdout
-            sys.stdout = files.Tee(screen, file)
-            try:
-                status = report(options.folder, options.workers)
-            finally:
-                sys.stdout = screen
-        if status == 0:
-            files.publish(draft, options.report)
-            print(f"wrote {options.report}")
-    return status
+    return files.write_report(options.report, lambda: report(options.folder, options.workers))
 
 
 if __name__ == "__main__":

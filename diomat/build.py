@@ -5,7 +5,8 @@ import sys
 import time
 from pathlib import Path
 
-from diomat import cli, sizes
+from diomat import bias, cli, sizes
+from diomat.bias_layout import NAME as BIAS_CELL, dac10_bias
 from diomat.cli import FlowError
 from diomat.magic import build, require
 from diomat.primitives.mirror import NAME as MIRROR, mirror_n
@@ -20,7 +21,13 @@ def layouts() -> dict:
     cells = {cell_name(kind): (lambda kind=kind: unit_cell(kind)) for kind in sizes.CELLS}
     cells[TAIL_ARRAY] = tail_array
     cells[MIRROR] = mirror_n
+    cells[BIAS_CELL] = dac10_bias
     return cells
+
+
+def device_count(name: str) -> int | None:
+    """Schematic devices of a cell whose device list is known without extracting it."""
+    return len(bias.parts()) if name == BIAS_CELL else None
 
 
 def gds_size(gds: Path, cell: str) -> tuple[float, float]:
@@ -55,9 +62,10 @@ def main(argv=None) -> int:
         start = time.monotonic()
         views = build(known[name](), out)
         width, height = gds_size(views["gds"], name)
+        devices = device_count(name)
         print(f"built {name}: {views['gds'].relative_to(out.parent)} "
               f"in {time.monotonic() - start:.1f} s, {width:.3f} um by {height:.3f} um, "
-              f"{width * height:.0f} um2", flush=True)
+              f"{width * height:.0f} um2" + (f", {devices} devices" if devices else ""), flush=True)
     return 0
 
 

@@ -1,13 +1,4 @@
-"""Schematics of dac10: the cascode bias, the current-cell array and the block
-
-Every device is a kit symbol whose pins are joined by net labels, not by wires. The
-array draws each cell's tails as one xschem instance vector, MT_m0_[31..0], which
-netlists as the devices XMT_m0_31 to XMT_m0_0: one device a unit, each drawing its own
-mismatch. The double-dot index keeps brackets out of the device names, because ngspice
-reads @m.x1.xmt_m0[3]...[id] as an index and cannot reach such a device. The cascodes
-and switches of cells that share a size are one instance vector too, MC_m[30..0] for
-XMC_m30 to XMC_m0, on the net vectors casc_m[30..0], tail_m[30..0] and T[30:0].
-"""
+"""dac10 schematics"""
 
 import argparse
 import sys
@@ -162,6 +153,8 @@ def array_text(unit: sizes.UnitSizes = sizes.UNIT, model: str = sizes.MODEL) -> 
 
     # draw the tails, one instance vector a cell
     for index, cell in enumerate(cells):
+        # Use the double-dot index, which netlists as XMT_m0_31 to XMT_m0_0, because ngspice reads
+        # a bracket in a device name as an index and cannot reach the device through @m.
         name = f"MT_{cell.name}_" + (f"[{cell.units - 1}..0]" if cell.units > 1 else "0")
         sheet.mos(200 * index, 0, name, model, (cell.tail, "VBP", "VDD", "VDD"),
                   unit.tail.length, unit.tail.width, 1)
@@ -224,15 +217,7 @@ def box_symbol(name: str, comment: str) -> Symbol:
     # list the pins in subcircuit order, because xschem takes the port order from them
     boxes = [f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={port} dir={direction(name, port)}}}"
              for port in ports for x, y in [pins[port]]]
-    lines = schematic.note(name, GENERATOR, COMMAND, SOURCES[name]) + [
-        "G {}",
-        "K {type=subcircuit",
-        'format="@name @pinlist @symname"',
-        'template="name=x1"',
-        "}",
-        "V {}",
-        "S {}",
-        "E {}",
+    lines = schematic.note(name, GENERATOR, COMMAND, SOURCES[name]) + schematic.SYMBOL_RECORDS + [
         *leads,
         *boxes,
         f"P 4 5 {-edge} {-half} {edge} {-half} {edge} {half} {-edge} {half} {-edge} {-half} {{}}",

@@ -4,6 +4,7 @@ import argparse
 import os
 import shutil
 import subprocess
+import sys
 import tempfile
 from contextlib import contextmanager
 from pathlib import Path
@@ -86,6 +87,24 @@ def run_name(command: str) -> str:
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "unknown", ""
     return f"{command} at commit {commit}" + (" with uncommitted changes" if dirty else "")
+
+
+def write_report(path: Path, produce) -> int:
+    """Copy what produce() prints into path, which replaces the old report only when produce returns 0."""
+    path = Path(path)
+    with scratch(path.parent) as work:
+        draft = work / path.name
+        with draft.open("w") as file:
+            screen = sys.stdout
+            sys.stdout = Tee(screen, file)
+            try:
+                status = produce()
+            finally:
+                sys.stdout = screen
+        if status == 0:
+            publish(draft, path)
+            print(f"wrote {path}")
+    return status
 
 
 class Tee:

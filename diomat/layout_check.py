@@ -23,6 +23,7 @@ from diomat.primitives import straps
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+POLYRES = (66, 13)
 NSDM = (93, 44)
 PSDM = (94, 20)
 LICON = (66, 44)
@@ -37,8 +38,8 @@ VIA3 = (70, 44)
 MET4 = (71, 20)
 VIA4 = (71, 44)
 MET5 = (72, 20)
-LAYERS = {"diff": DIFF, "tap": TAP, "poly": POLY, "nsdm": NSDM, "psdm": PSDM, "licon": LICON, "li": LI,
-          "mcon": MCON, "met1": MET1, "via1": VIA1, "met2": MET2, "via2": VIA2, "met3": MET3, "via3": VIA3,
+LAYERS = {"diff": DIFF, "tap": TAP, "poly": POLY, "polyres": POLYRES, "nsdm": NSDM, "psdm": PSDM, "licon": LICON,
+          "li": LI, "mcon": MCON, "met1": MET1, "via1": VIA1, "met2": MET2, "via2": VIA2, "met3": MET3, "via3": VIA3,
           "met4": MET4, "via4": VIA4, "met5": MET5}
 SIDES = ("bottom", "top", "left", "right")
 METAL_NAMES = {"metal1": "met1", "metal2": "met2", "metal3": "met3", "metal4": "met4", "metal5": "met5"}
@@ -49,6 +50,7 @@ LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 EXPECTED = {
     "tail_array": ("dummy_ring", "guard_taps", "straps"),
     "mirror_n": ("centroid",),
+    "dac10_bias": ("centroid",),
 }
 
 
@@ -407,9 +409,13 @@ def extract_fingers(drawing: Drawing) -> tuple[list[MosFinger], set[str]]:
     try:
         l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         layers = {}
-        for name in ("diff", "tap", "poly", "nsdm", "psdm", "licon", "li", "mcon", "met1", "via1", "met2"):
+        for name in ("diff", "tap", "poly", "polyres", "nsdm", "psdm", "licon", "li", "mcon", "met1", "via1", "met2"):
             index = layout.find_layer(*LAYERS[name])
             layers[name] = l2n.make_layer(name) if index is None else l2n.make_layer(index, name)
+
+        # a poly resistor's body joins its two ends only through the resistor, so leave it out of the poly
+        layers["poly"] = layers["poly"] - layers["polyres"]
+        l2n.register(layers["poly"], "poly_conductor")
         texts = {}
         for name, spec in LABELS.items():
             index = layout.find_layer(*spec)

@@ -103,6 +103,11 @@ def note(name: str, generator: str, command: str, source: str = "diomat/sizes.py
     ]
 
 
+# records of a subcircuit symbol ahead of its drawing, in the order that xschem saves them
+SYMBOL_RECORDS = ["G {}", "K {type=subcircuit", 'format="@name @pinlist @symname"', 'template="name=x1"', "}",
+                  "V {}", "S {}", "E {}"]
+
+
 def header(cell: str) -> list[str]:
     return note(cell_name(cell), "diomat/schematic.py", COMMAND)
 
@@ -206,15 +211,7 @@ def symbol_text(cell: str, units: int) -> str:
             texts.append(f"T {{{port}}} 75 {y - 7} 0 1 0.2 0.2 {{}}")
         pins.append(f"B 5 {x - 2.5:g} {y - 2.5:g} {x + 2.5:g} {y + 2.5:g} {{name={port} dir={direction}}}")
 
-    lines = header(cell) + [
-        "G {}",
-        "K {type=subcircuit",
-        'format="@name @pinlist @symname"',
-        'template="name=x1"',
-        "}",
-        "V {}",
-        "S {}",
-        "E {}",
+    lines = header(cell) + SYMBOL_RECORDS + [
         *leads,
         *pins,
         "P 4 5 -80 -80 80 -80 80 80 -80 80 -80 -80 {}",

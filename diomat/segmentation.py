@@ -1,10 +1,4 @@
-"""Segmentation of dac10 and the finger rule of its wide devices
-
-The cells, their order and their unit counts come from the placer, which the layout
-already reads. This module adds what the schematic and the layout both need beside them:
-the control bit that steers each cell, the names of its inner nodes, and how a device
-wider than one finger is cut into fingers.
-"""
+"""Segmentation and finger rule"""
 
 import math
 from dataclasses import dataclass

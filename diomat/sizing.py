@@ -92,19 +92,7 @@ def main(argv=None) -> int:
         return report(options)
 
     # keep the old report until the new one is complete
-    with files.scratch(options.report.parent) as work:
-        draft = work / options.report.name
-        with draft.open("w") as file:
-            screen = sys.stdout
-            sys.stdout = files.Tee(screen, file)
-            try:
-                status = report(options)
-            finally:
-                sys.stdout = screen
-        if status == 0:
-            files.publish(draft, options.report)
-            print(f"wrote {options.report}")
-    return status
+    return files.write_report(options.report, lambda: report(options))
 
 
 if __name__ == "__main__":

@@ -121,3 +121,12 @@ def test_branch_drop_matches_the_hand_calculation(tmp_path, report):
     # the gate loads that the power-up budget names: about 16 pF on VBP and 75 pF on VBC
     assert 14e-12 < figures["cgg_xt"] < 18e-12
     assert 65e-12 < figures["cgg_xc"] < 85e-12
+
+
+def test_cascode_copies_follow_a_cut_cascode(report):
+    report("checking that the replica and diode cascodes keep the array's density when the unit cascode changes")
+    cut = bias.sizes.UnitSizes(bias.sizes.UNIT.tail, bias.sizes.Device(5.0, 0.5), bias.sizes.UNIT.switch)
+    assert (bias.BIAS.replica_cascode().count, bias.BIAS.replica_cascode().width) == (2, 80.0)
+    assert (bias.BIAS.diode().count, bias.BIAS.diode().width) == (8, 80.0)
+    assert (bias.BIAS.replica_cascode(cut).count, bias.BIAS.replica_cascode(cut).width) == (1, 40.0)
+    assert (bias.BIAS.diode(cut).count, bias.BIAS.diode(cut).width) == (2, 80.0)

@@ -14,6 +14,7 @@ from diomat import layout_check
 from diomat.layout_check import CheckError, centroid_offsets, check, worst_offset
 from diomat.magic import build
 from diomat.primitives.mirror import MIRROR_N, Mirror, draw, finger_centres
+from diomat.primitives.mirror import reversed_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = 0.005
@@ -284,3 +285,42 @@ def test_offsets_need_fingers(report):
         centroid_offsets({})
     with pytest.raises(CheckError):
         worst_offset({})
+
+
+THREE = {"devices": ("A", "B", "C"), "units": (2, 2, 4)}
+
+
+@pytest.fixture(scope="session")
+def three(tmp_path_factory):
+    """Build three devices, named mirror_n for the check, in reversed rows and with one letter moved."""
+    rows = reversed_rows(THREE["devices"], THREE["units"])
+    clean = build(draw(Mirror(pattern=rows, **THREE)), tmp_path_factory.mktemp("three"))
+    moved = build(draw(Mirror(pattern=(rows[0], "CBCA"), **THREE)),
+                  tmp_path_factory.mktemp("three_moved"))
+    return rows, clean, moved
+
+
+def test_three_devices_in_reversed_rows_pass(three, report, capsys):
+    rows, clean, _ = three
+    report(f"checking that {rows[0]} over {rows[1]} puts all three devices of both groups on their centres")
+    assert rows == ("CABC", "CBAC")
+    status = layout_check.main([str(clean["gds"])])
+    out = capsys.readouterr().out
+    assert status == 0, out
+    for group in ("mirror", "cascode"):
+        assert (f"PASS  centroid {group}: A 0.0000 um (dx +0.0000, dy +0.0000, 4 fingers); "
+                f"B 0.0000 um (dx +0.0000, dy +0.0000, 4 fingers); "
+                f"C 0.0000 um (dx +0.0000, dy +0.0000, 8 fingers)") in out
+
+
+def test_three_devices_with_one_letter_moved_fail(three, report, capsys):
+    report("checking that CABC over CBCA puts A half a letter pitch off centre and C a quarter the other way")
+    _, _, moved = three
+    status = layout_check.main([str(moved["gds"])])
+    out = capsys.readouterr().out
+    assert status == 1
+    for group in ("mirror", "cascode"):
+        assert (f"FAIL  centroid {group}: A 5.9000 um (dx +5.9000, dy +0.0000, 4 fingers); "
+                f"B 0.0000 um (dx +0.0000, dy +0.0000, 4 fingers); "
+                f"C 2.9500 um (dx -2.9500, dy +0.0000, 8 fingers)") in out
+    assert "FAIL  centroid worst: 5.9000 um at mirror A" in out

@@ -8,6 +8,7 @@ import pytest
 from diomat import build
 from diomat.primitives import mirror
 from diomat.primitives.mirror import MIRROR_N, Mirror, draw, finger_centres, row_plan, schematic_text
+from diomat.primitives.mirror import draw_with_straps, reversed_rows, spread_row
 
 VARIANTS = {
     "2-D nfet": MIRROR_N,
@@ -200,3 +201,94 @@ def test_build_knows_the_cell(report):
     report("checking that make layout builds mirror_n")
     assert "mirror_n" in build.layouts()
     assert build.layouts()["mirror_n"]().name == "mirror_n"
+
+
+THREE = Mirror(name="mirror_three", pattern=reversed_rows(("A", "B", "C"), (2, 4, 16)), finger_width=15.0,
+               devices=("A", "B", "C"), units=(2, 4, 16),
+               nets=(("VC", "IREF"), ("OA", "G"), ("OB", "VBP"), ("OC", "VBC")))
+
+
+def test_three_devices_with_unequal_counts(report):
+    report("checking a mirror of 2, 4 and 16 letters: its rows, fingers and centroids")
+    assert THREE.pattern == ("CCBCCACCBCC", "CCBCCACCBCC")
+    assert [THREE.fingers_of(device) for device in THREE.devices] == [4, 8, 32]
+    for letters in THREE.pattern:
+        gates, columns = row_plan(THREE, letters)
+        lower = [gate.device for gate in gates if gate.group == "mirror"]
+        assert lower == [device for device in letters for _ in range(2)]
+        assert len(columns) == len(gates) + 1
+    found = offsets(THREE)
+    assert len(found) == 6 and all(offset == (0, 0) for offset in found.values())
+
+
+@pytest.mark.parametrize("units", [(2, 4, 16), (2, 6, 16), (4, 2, 2), (6, 10, 14)])
+def test_reversed_rows_centre_every_device(units, report):
+    report(f"checking that two reversed rows of {units} letters put every centroid on the centre")
+    rows = reversed_rows(("A", "B", "C"), units)
+    assert rows[1] == rows[0][::-1]
+    assert [rows[0].count(device) for device in "ABC"] == [count // 2 for count in units]
+    pair = Mirror(pattern=rows, devices=("A", "B", "C"), units=units)
+    assert all(offset == (0, 0) for offset in offsets(pair).values())
+
+
+def test_palindromic_row_with_one_odd_count(report):
+    report("checking that a row with one odd letter count is a palindrome with that letter in the middle")
+    assert spread_row({"A": 1, "B": 2, "C": 8}) == "CCBCCACCBCC"
+    row = spread_row({"A": 3, "B": 4})
+    assert row == row[::-1] and row[len(row) // 2] == "A"
+
+
+def test_renamed_nets_reach_groups_ports_and_schematic(report):
+    report("checking that the renamed terminals give the groups, the ports and the netlist of the bias mirror")
+    assert THREE.groups() == [
+        {"name": "mirror", "gate": "G", "devices": {"A": "DA", "B": "DB", "C": "DC"}},
+        {"name": "cascode", "gate": "IREF", "devices": {"A": "G", "B": "VBP", "C": "VBC"}},
+    ]
+    assert THREE.ports == ["VSS", "G", "DA", "DB", "DC", "IREF", "VBP", "VBC"]
+    devices = [line.split()[:6] for line in schematic_text(THREE).splitlines() if line.startswith("XM")]
+    assert devices[2] == ["XMC", "DC", "G", "VSS", "VSS", "sky130_fd_pr__nfet_g5v0d10v5"]
+    assert devices[3][:5] == ["XMCA", "G", "IREF", "DA", "VSS"]
+    assert "m=32" in schematic_text(THREE).splitlines()[-2]
+
+
+def test_diode_buses_run_to_the_gate_strap(report):
+    report("checking that the input's cascode drain buses on G land on the G gate strap, and G is labelled once")
+    cell, straps = draw_with_straps(THREE)
+    strap = straps[("right", "G")]
+    vias = [rect for layer, rect in cell.shapes if layer == "via1"
+            and rect.x1 >= strap.x1 and rect.x2 <= strap.x2 and strap.y1 <= rect.y1 and rect.y2 <= strap.y2]
+    assert len(vias) == len(THREE.pattern)
+    assert Counter(item.text for item in cell.labels) == Counter(THREE.ports)
+
+
+REFUSED_MANY = [
+    ("a letter count that is not the one asked for",
+     {"pattern": ("CCBCCACCBCC",) * 2, "units": (2, 4, 18)}, "needs 2 A, 4 B, 18 C units and no other letter"),
+    ("an unknown letter", {"pattern": ("CCBCDACCBCC",) * 2, "units": (2, 4, 16)}, "no other letter"),
+    ("unequal counts when none are given", {"pattern": ("CCBCCACCBCC",) * 2}, "as many units of each of A, B and C"),
+    ("units for two of three devices", {"pattern": ("CCBCCACCBCC",) * 2, "units": (2, 4)}, "positive count for each"),
+    ("a repeated device", {"pattern": ("AABB",), "devices": ("A", "A", "B"), "units": (2, 2, 2)},
+     "distinct capital letters"),
+    ("a lower-case device", {"pattern": ("abba",), "devices": ("a", "b"), "units": (2, 2)}, "distinct capital letters"),
+    ("a rename of an unknown terminal", {"pattern": ("ABCCBA",), "units": (2, 2, 2), "nets": (("OD", "X"),)},
+     "does not have"),
+    ("two drains on one net", {"pattern": ("ABCCBA",), "units": (2, 2, 2), "nets": (("DA", "DB"),)},
+     "DA and DB would both be net DB"),
+    ("a drain on the gate net", {"pattern": ("ABCCBA",), "units": (2, 2, 2), "nets": (("DA", "G"),)},
+     "G and DA would both be net G"),
+    ("two cascode drains on the gate net", {"pattern": ("ABCCBA",), "units": (2, 2, 2),
+                                            "nets": (("OA", "G"), ("OB", "G"))}, "OA and OB would both be net G"),
+]
+
+
+@pytest.mark.parametrize("case,change,message", REFUSED_MANY, ids=[case[0] for case in REFUSED_MANY])
+def test_bad_mirror_of_three_is_refused(case, change, message, report):
+    report(f"checking that a three-device mirror with {case} is refused")
+    with pytest.raises(ValueError, match=message):
+        Mirror(**{"devices": ("A", "B", "C"), **change})
+
+
+def test_odd_letter_count_cannot_split_over_two_rows(report):
+    report("checking that reversed rows refuse a device with an odd letter count")
+    with pytest.raises(ValueError, match="must be even"):
+        reversed_rows(("A", "B", "C"), (3, 4, 16))

@@ -1,4 +1,4 @@
-"""Common-centroid mirror pair"""
+"""Common-centroid mirror"""
 
 import sys
 from dataclasses import dataclass
@@ -35,11 +35,13 @@ KINDS = {
 
 @dataclass(frozen=True)
 class Mirror:
-    """A matched pair A and B, with an optional cascode pair stacked on the same diffusion.
+    """Matched devices A, B, ..., each with an optional cascode stacked on the same diffusion.
 
     Each letter of the pattern is one unit: two fingers that share a drain, or with a
     cascode the stack S gL D gC O gC D gL S. Units share their source columns, and every
-    row ends in shorted dummy fingers.
+    row ends in shorted dummy fingers. units gives each device's letter count over the
+    whole pattern (equal counts when left out), and nets renames the terminals G, VC,
+    D<letter> and O<letter>; a cascode drain may take the gate net G, as in a diode.
     """
     name: str = NAME
     pattern: tuple = ("ABBA", "BAAB")
@@ -48,21 +50,70 @@ class Mirror:
     length: float = 4.0
     cascode_length: float | None = 1.0
     dummies: int = 1
+    devices: tuple = DEVICES
+    units: tuple | None = None
+    nets: tuple = ()
 
     def __post_init__(self):
         if self.kind not in KINDS:
             raise ValueError(f"kind {self.kind} is neither nfet nor pfet")
         if not self.pattern or len({len(row) for row in self.pattern}) != 1:
             raise ValueError(f"pattern {self.pattern} needs rows of one length")
+        devices = self.devices
+        if len(devices) < 2 or len(set(devices)) != len(devices) \
+                or not all(isinstance(item, str) and len(item) == 1 and item.isupper() for item in devices):
+            raise ValueError(f"devices {devices} must be two or more distinct capital letters")
         letters = "".join(self.pattern)
-        if set(letters) - set(DEVICES) or letters.count("A") != letters.count("B"):
-            raise ValueError(f"pattern {self.pattern} needs as many A units as B units and no other letter")
+        if self.units is None:
+            wanted = [letters.count(devices[0])] * len(devices)
+            if len(devices) == 2:
+                needed = f"as many {devices[0]} units as {devices[1]} units"
+            else:
+                needed = f"as many units of each of {', '.join(devices[:-1])} and {devices[-1]}"
+        else:
+            if len(self.units) != len(devices) or not all(isinstance(count, int) and count > 0 for count in self.units):
+                raise ValueError(f"units {self.units} must give a positive count for each of {', '.join(devices)}")
+            wanted = list(self.units)
+            needed = ", ".join(f"{count} {device}" for count, device in zip(wanted, devices)) + " units"
+        if set(letters) - set(devices) or [letters.count(device) for device in devices] != wanted:
+            raise ValueError(f"pattern {self.pattern} needs {needed} and no other letter")
+        self._check_nets()
         if self.finger_width < 0.42 or self.length < 0.5:
             raise ValueError(f"finger {self.finger_width} x {self.length} um is under the 5 V minimum")
         if self.cascode_length is not None and self.cascode_length < 0.5:
             raise ValueError(f"cascode length {self.cascode_length} um is under the 5 V minimum")
         if self.dummies < 1:
             raise ValueError("every row needs a dummy finger at each end")
+
+    def _check_nets(self):
+        """Refuse renames of unknown terminals, and any that would join two terminals other than O and G."""
+        renames = dict(self.nets)
+        if len(renames) != len(self.nets):
+            raise ValueError(f"nets {self.nets} rename one terminal twice")
+        unknown = set(renames) - set(self.terminals)
+        if unknown:
+            raise ValueError(f"nets rename {', '.join(sorted(unknown))}, which the mirror does not have")
+        for terminal, net in renames.items():
+            if not isinstance(net, str) or not net or net != net.strip() or " " in net:
+                raise ValueError(f"terminal {terminal} needs a net name, not {net!r}")
+        seen = {self.rail: self.rail}
+        for terminal in self.terminals:
+            net = self.net(terminal)
+            other = seen.get(net)
+            if other is not None and not (terminal.startswith("O") and other == "G"):
+                raise ValueError(f"terminals {other} and {terminal} would both be net {net}")
+            seen[net] = terminal
+
+    @property
+    def terminals(self) -> list[str]:
+        """Gate and drain terminals, before any rename."""
+        found = ["G"] + [f"D{device}" for device in self.devices]
+        if self.cascoded:
+            found += ["VC"] + [f"O{device}" for device in self.devices]
+        return found
+
+    def net(self, terminal: str) -> str:
+        return dict(self.nets).get(terminal, terminal)
 
     @property
     def rail(self) -> str:
@@ -78,20 +129,28 @@ class Mirror:
 
     @property
     def fingers(self) -> int:
-        """Fingers of each device, and of each cascode."""
-        return 2 * "".join(self.pattern).count("A")
+        """Fingers of the first device, and of its cascode."""
+        return self.fingers_of(self.devices[0])
+
+    def fingers_of(self, device: str) -> int:
+        return 2 * "".join(self.pattern).count(device)
 
     def groups(self) -> list[dict]:
         """Matched groups: the gate net and the drain net of each device."""
-        found = [{"name": "mirror", "gate": "G", "devices": {device: f"D{device}" for device in DEVICES}}]
+        found = [{"name": "mirror", "gate": self.net("G"),
+                  "devices": {device: self.net(f"D{device}") for device in self.devices}}]
         if self.cascoded:
-            found.append({"name": "cascode", "gate": "VC", "devices": {device: f"O{device}" for device in DEVICES}})
+            found.append({"name": "cascode", "gate": self.net("VC"),
+                          "devices": {device: self.net(f"O{device}") for device in self.devices}})
         return found
 
     @property
     def ports(self) -> list[str]:
-        nets = [self.rail, "G", "DA", "DB"]
-        return nets + (["VC", "OA", "OB"] if self.cascoded else [])
+        found = [self.rail]
+        for terminal in self.terminals:
+            if self.net(terminal) not in found:
+                found.append(self.net(terminal))
+        return found
 
 
 # L 4 um for output resistance and matching; at 104.27 uA and tt, 8 fingers of 7.5 um give VGS - VT of
@@ -172,9 +231,9 @@ class Stack:
 
 
 def stack(mirror: Mirror) -> Stack:
-    drains = tuple(f"D{device}" for device in DEVICES)
+    drains = tuple(f"D{device}" for device in mirror.devices)
     if mirror.cascoded:
-        return Stack(mirror.finger_width, 2, tuple(f"O{device}" for device in DEVICES), drains)
+        return Stack(mirror.finger_width, 2, tuple(f"O{device}" for device in mirror.devices), drains)
     return Stack(mirror.finger_width, 1, (), drains)
 
 
@@ -294,6 +353,11 @@ def tap_strip(frame: Frame, layers: dict, bottom: float, span: float):
 
 
 def draw(mirror: Mirror) -> Layout:
+    return draw_with_straps(mirror)[0]
+
+
+def draw_with_straps(mirror: Mirror) -> tuple[Layout, dict]:
+    """Draw the mirror; also return the m1 strap of each terminal by side ("left" or "right")."""
     cell = Layout(mirror.name)
     plan = stack(mirror)
     gates, _ = row_plan(mirror, mirror.pattern[0])
@@ -303,6 +367,9 @@ def draw(mirror: Mirror) -> Layout:
     left_strap = {net: round(-STRAP_CLEAR - STRAP - index * STRAP_PITCH, 3) for index, net in enumerate(drains)}
     right_strap = {net: round(span + STRAP_CLEAR + index * STRAP_PITCH, 3) for index, net in enumerate(gate_nets)}
 
+    # a cascode drain on the gate net runs its buses on to the gate strap
+    diode = [net for net in plan.up_nets if mirror.net(net) == mirror.net("G")]
+
     # draw the rows, each row's buses out to the drain straps on the left
     buses = {net: [] for net in drains}
     bars = {net: [] for net in gate_nets}
@@ -311,7 +378,12 @@ def draw(mirror: Mirror) -> Layout:
         extents = draw_row(frame, mirror, letters, plan)
         for net in drains:
             bottom = plan.bus_y(net)
-            buses[net].append(frame.paint("metal2", left_strap[net], bottom, span, bottom + BUS))
+            right = right_strap["G"] + STRAP if net in diode else span
+            buses[net].append(frame.paint("metal2", left_strap[net], bottom, right, bottom + BUS))
+            if net in diode:
+                middle = right_strap["G"] + STRAP / 2
+                bus = bottom + BUS / 2
+                frame.paint("via1", middle - VIA / 2, bus - VIA / 2, middle + VIA / 2, bus + VIA / 2)
 
         # run each gate bar out to its strap on the right, past the nearer straps
         for net, (low, _) in extents.items():
@@ -324,23 +396,34 @@ def draw(mirror: Mirror) -> Layout:
             bars[net].append(Rect(strap, min(frame.y(bar), frame.y(bar + GATE_BAR)),
                                   strap + STRAP, max(frame.y(bar), frame.y(bar + GATE_BAR))))
 
-    # join each drain net's buses with an m1 strap, and each gate net's bars
+    # join each drain net's buses with an m1 strap, and each gate net's bars; label each net once
+    labelled = set()
+    straps = {}
+
+    def label(net: str, rect: Rect):
+        if mirror.net(net) not in labelled:
+            labelled.add(mirror.net(net))
+            cell.label(mirror.net(net), "metal1", rect)
+
     for net in drains:
         x = left_strap[net]
         low = min(bus.y1 for bus in buses[net])
         high = max(bus.y2 for bus in buses[net])
         strap = cell.paint("metal1", x, low, x + STRAP, high)
+        straps[("left", net)] = strap
         for bus in buses[net]:
             middle = (bus.y1 + bus.y2) / 2
             cell.paint("via1", x + (STRAP - VIA) / 2, middle - VIA / 2, x + (STRAP + VIA) / 2, middle + VIA / 2)
-        cell.label(net, "metal1", strap)
+        label(net, strap)
     for net in gate_nets:
-        low = min(bar.y1 for bar in bars[net])
-        high = max(bar.y2 for bar in bars[net])
+        ends = bars[net] + [bus for name in diode for bus in buses[name]] if net == "G" else bars[net]
+        low = min(bar.y1 for bar in ends)
+        high = max(bar.y2 for bar in ends)
         middle = (low + high) / 2
         low, high = min(low, middle - 0.4), max(high, middle + 0.4)
         strap = cell.paint("metal1", right_strap[net], low, right_strap[net] + STRAP, high)
-        cell.label(net, "metal1", strap)
+        straps[("right", net)] = strap
+        label(net, strap)
 
     # label the rail on the lowest tap strip
     first_y, _ = row_origins(mirror)[0]
@@ -361,7 +444,31 @@ def draw(mirror: Mirror) -> Layout:
         "pattern": list(mirror.pattern),
         "centroid": {"groups": mirror.groups()},
     }
-    return cell
+    return cell, straps
+
+
+def spread_row(counts: dict) -> str:
+    """Each letter's units spread evenly along one row, as a palindrome when at most one count is odd."""
+    odd = [letter for letter, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        return _spread(counts)
+    half = _spread({letter: count // 2 for letter, count in counts.items() if count // 2})
+    return half + "".join(odd) + half[::-1]
+
+
+def _spread(counts: dict) -> str:
+    length = sum(counts.values())
+    places = sorted(((index + 0.5) * length / count, order, letter)
+                    for order, (letter, count) in enumerate(counts.items()) for index in range(count))
+    return "".join(letter for _, _, letter in places)
+
+
+def reversed_rows(devices: tuple, units: tuple) -> tuple[str, str]:
+    """Two rows, the second the first reversed, which puts every device's centroid on the centre."""
+    if len(devices) != len(units) or any(count < 2 or count % 2 for count in units):
+        raise ValueError(f"units {units} of {', '.join(devices)} must be even to split over two rows")
+    first = spread_row({device: count // 2 for device, count in zip(devices, units)})
+    return first, first[::-1]
 
 
 def mirror_n() -> Layout:
@@ -371,18 +478,21 @@ def mirror_n() -> Layout:
 def schematic_text(mirror: Mirror = MIRROR_N) -> str:
     """The pair's netlist, each device's fingers as m; the shorted dummies are left out."""
     rail = mirror.rail
-    size = f"W={mirror.finger_width:g} nf=1 m={mirror.fingers}"
     lines = [
         f"* {mirror.name} is generated by diomat/primitives/mirror.py ({COMMAND} --schematic).",
         "* Edit the sizes in the generator and run it again instead of editing this file.",
         "* The shorted dummies at the ends of every row are not listed; LVS drops them.",
         f".subckt {mirror.name} {' '.join(mirror.ports)}",
     ]
-    for device in DEVICES:
-        lines.append(f"XM{device} D{device} G {rail} {rail} {mirror.model} L={mirror.length:g} {size}")
+    net = mirror.net
+    for device in mirror.devices:
+        size = f"W={mirror.finger_width:g} nf=1 m={mirror.fingers_of(device)}"
+        lines.append(f"XM{device} {net('D' + device)} {net('G')} {rail} {rail} {mirror.model} "
+                     f"L={mirror.length:g} {size}")
     if mirror.cascoded:
-        for device in DEVICES:
-            lines.append(f"XMC{device} O{device} VC D{device} {rail} {mirror.model} "
+        for device in mirror.devices:
+            size = f"W={mirror.finger_width:g} nf=1 m={mirror.fingers_of(device)}"
+            lines.append(f"XMC{device} {net('O' + device)} {net('VC')} {net('D' + device)} {rail} {mirror.model} "
                          f"L={mirror.cascode_length:g} {size}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
