@@ -3,7 +3,7 @@ Plan review of dac10
 
 The plan of dac10 was checked against concrete cases before design work started. Each row below is a case that broke the plan, worked through at a real corner with real loads. The fix is now part of the design or of a part still to be built. Where the covering test belongs to a part that is not built yet, the row says so, and that part stands in ``signoff/pending``.
 
-A second reading of the plan added case S1. It was read against the plan only and has not been simulated here, because the bias is not built yet.
+A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic, and from ``make bias-sizing``.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ A second reading of the plan added case S1. It was read against the plan only an
      - A quarter-W/L wide-swing diode for VBC holds the tail at the cascode's overdrive (0.30 V against 0.75 V of VDSsat at tt). Every tail is in triode and the MSB cell reads about 1 MOhm.
      - high
      - VBC is set for a tail VSD of its VDSsat plus 0.2 V. The sizing bench sets VBC this way, and the bias must do the same.
-     - ``python3 -m diomat.cellsim`` prints the tail, cascode and switch margins at all five corners with an ideal VBC (``tests/test_cellsim.py``). The bias and its margin bench are not built yet.
+     - ``python3 -m diomat.cellsim`` prints the margins at all five corners with an ideal VBC. The bias bench on the dac10 schematic holds the least tail and cascode margins over the 37 cells to 0.2 V in two own rows (0.229 V at sf_cold and 0.229 V at ss_hot).
    * - O2
      - Sizing the tail for the largest sigma that meets the yield (about 1.6 %) shrinks it to about W 2.2 um, L 1.16 um, and the MSB cell falls to 5.9 MOhm.
      - high
@@ -77,10 +77,25 @@ A second reading of the plan added case S1. It was read against the plan only an
    * - B5
      - One copy of IREF slews about 40 pF of cascode gates in 1.7 us, against 1 us.
      - medium
-     - The VBC branch runs at a multiple of IREF or has a power-up pull-down.
-     - Not covered yet. The power-up bench is not built yet.
+     - The VBC branch runs at 8 IREF and the replica at 2 IREF. ``make bias-sizing`` computes the gate loads from the unit sizes (74.5 pF of cascodes on VBC, 15.8 pF of tails on VBP at tt).
+     - The power-up bench and its own row of 1 us (0.47 us to 0.78 us over the corners, worst at ss_hot).
    * - S1
      - A stacked replica (a tail copy at VBP under a diode cascode) leaves VBC undefined, because both bias branches see the same tail VSD for any VBC. At power-up the loop through VBP can settle with every tail at about 0.2 V of VSD and the current still near its value.
      - high
-     - VBC must be generated apart from VBP, for example by a lower device gated from VBC whose triode drop is sized for the tail's VDSsat plus 0.2 V. The power-up bench must print both saturation margins at the end of the transient.
-     - Not covered yet. The rule stands in the pending rows of the bias and of the power-up bench.
+     - VBC is generated apart from VBP, by a poly resistor and a tail copy in triode gated from VBC under a diode-connected cascode copy. VBP comes from a replica tail under a cascode gated by VBC, so it cannot set VBC.
+     - The power-up bench prints the three margins at its last time point, and two own rows hold the tail and cascode margins to 0.2 V there (the same 0.229 V as the operating point at every corner).
+   * - S2
+     - A triode VBC generator alone drops about 1.27 times the tail VDSsat, so the tail margin moves by 0.135 V between ff -40 C and ss 125 C, where 0.107 V lies between the tail and cascode limits.
+     - high
+     - A res_high_po resistor of fixed drop sits above the triode copy. ``make bias-sizing`` runs 25 sizes of the triode copy and the resistor at all five corners, with the resistor corner that sign-off pairs with each, and keeps the one with the widest window (7 fingers of 15/2 and L 3.5 um). It prints the window at every corner, and compares the resistor and triode drops with a hand calculation.
+     - ``make bias-sizing`` and ``tests/test_biassim.py`` (the triode drop by hand within 20 %, measured 9 % low). The bias bench rows give 0.229 V of tail margin at sf_cold and 0.229 V of cascode margin at ss_hot.
+   * - S3
+     - A power-up figure taken against the final value of a short run passes by construction: cut 1 us after the step, a waveform that settles at 1.81 us read 0.997 us while IOUTP was 60 % above full scale.
+     - medium
+     - ``diomat/powerup.py`` runs 3 us past the IREF step, takes the final value from the last 0.5 us, refuses a waveform whose last part leaves the band or drifts, and refuses a final value more than 3 % from the ideal 1.0 V.
+     - ``tests/test_powerup.py`` and ``tests/test_settling.py``: a first-order edge against tau ln(2046) by hand, an overshooting edge, a waveform still moving at the end, finals 2.9 % and 3.1 % off, and missing or garbled files.
+   * - S4
+     - With the VBC branch at one IREF and VBP held by the replica's gm alone, the two nodes raced at power-up: VBP fell to 0.05 V and IOUTP peaked at 1.69 V.
+     - medium
+     - The VBC branch runs at 8 IREF, so it discharges the cascode gates as fast as the replica at 2 IREF pulls VBP down, and VBP carries only 1.7 pF of added capacitance.
+     - The power-up bench prints the settling of VBP and VBC to 1 mV and the peak of IOUTP. On the schematic the peak stays at the final value at every corner, and VBP settles 0.04 us to 0.12 us before VBC. VBC therefore does not settle first, and no race is seen.
