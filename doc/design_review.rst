@@ -3,7 +3,7 @@ Plan review of dac10
 
 The plan of dac10 was checked against concrete cases before design work started. Each row below is a case that broke the plan, worked through at a real corner with real loads. The fix is now part of the design or of a part still to be built. Where the covering test belongs to a part that is not built yet, the row says so, and that part stands in ``signoff/pending``.
 
-A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic, and from ``make bias-sizing``.
+A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic and from ``make bias-report``, both at commit 4b99e82.
 
 .. list-table::
    :header-rows: 1
@@ -98,4 +98,4 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - With the VBC branch at one IREF and VBP held by the replica's gm alone, the two nodes raced at power-up: VBP fell to 0.05 V and IOUTP peaked at 1.69 V.
      - medium
      - The VBC branch runs at 8 IREF, so it discharges the cascode gates as fast as the replica at 2 IREF pulls VBP down, and VBP carries only 1.7 pF of added capacitance.
-     - The power-up bench prints the settling of VBP and VBC to 1 mV and the peak of IOUTP. On the schematic the peak stays at the final value at every corner, and VBP settles 0.04 us to 0.12 us before VBC. VBC therefore does not settle first, and no race is seen.
+     - The power-up bench prints the settling of VBP and VBC to 1 mV and the peak of IOUTP. On the schematic the peak stays within 0.2 mV of the final value at every corner, and VBP settles 0.04 us to 0.12 us before VBC. VBC therefore does not settle first, and no race is seen.

@@ -186,7 +186,7 @@ The branches run at multiples of IREF to settle the gate loads at power-up: VBC 
 
 `make bias-sizing` runs `python3 -m diomat.biassim`. It simulates 25 sizes of the triode copy (4 to 8 fingers) and the resistor (L 2 um to 4 um) at all five corners, each under a lumped array of 1023 units, and keeps the one with the widest window. Each corner loads the resistor and capacitor corner that sign-off pairs with it (high at ss_hot and fs_hot, low at ff_cold and sf_cold), because the resistor moves by about 14 % between them. The report prints the window at every corner, the gate loads, and the resistor and triode drops beside a hand calculation. It exits 1 when the search picks other sizes than `diomat/bias.py` holds. `make bias-report` refreshes the committed copy in `doc/bias.txt`.
 
-The bias benches run on the whole dac10 schematic. At commit COMMIT, `signoff sim signoff/dac10.toml NAME --schematic` gave:
+The bias benches run on the whole dac10 schematic. At commit 4b99e82, `signoff sim signoff/dac10.toml NAME --schematic` gave:
 
 | Corner | VBP (V) | VBC (V) | Tail margin (V) | Cascode margin (V) | Switch margin (V) | Gain error (%) | Power-up (us) | VBP, VBC to 1 mV (us) |
 |---|---|---|---|---|---|---|---|---|
@@ -196,7 +196,7 @@ The bias benches run on the whole dac10 schematic. At commit COMMIT, `signoff si
 | fs_hot | 1.478 | 0.579 | 0.326 | 0.339 | 0.043 | +0.019 | 0.759 | 0.647, 0.736 |
 | sf_cold | 1.287 | 0.633 | 0.229 | 0.437 | 0.501 | -0.016 | 0.528 | 0.427, 0.529 |
 
-A margin is VSD minus VDSsat, the least over the 37 cells. The switch margin is printed and gates nothing, because it is set by the switch threshold against the 1.0 V output. The peak of IOUTP during power-up equals its final value at every corner, so the output never overshoots.
+A margin is VSD minus VDSsat, the least over the 37 cells. The switch margin is printed and gates nothing, because it is set by the switch threshold against the 1.0 V output. The peak of IOUTP during power-up stays within 0.2 mV of its final value at every corner, so the output does not overshoot.
 
 ### Bias layout
 
@@ -218,7 +218,7 @@ The ports of `dac10` are, in order: VDD VSS IREF IOUTP IOUTN T[30:0] TB[30:0] S[
 | gain | operating point | full_scale_ma, gain_error_pct = I(IOUTP) / (255.75 IREF) - 1 | gain_error, +/-3 % |
 | powerup | VDD ramped 0 to 3.3 V in 1 us, IREF stepped on at 1.1 us, run to 4.1 us | powerup_us, vbp_settle_us, vbc_settle_us, final_v, peak_v, and the three margins at the last time point | own rows powerup (at most 1 us), powerup_tail_margin and powerup_cascode_margin (at least 0.2 V) |
 
-Signoff renumbers the devices of an extracted netlist, so the margins come from probe devices in the deck: for every cell a tail, a cascode finger and a switch finger, each terminal on a source of its own. After a first operating point the sources are set to the array's node voltages and a second operating point gives the probes' VDSsat. The probes load nothing. In the power-up deck the sources take the values of the last time point of the transient.
+Signoff renumbers the devices of an extracted netlist, so the margins come from probe devices in the deck: for every cell a tail, a cascode finger and a switch finger, each terminal on a source of its own. After a first operating point the sources are set to the array's node voltages and a second operating point gives the probes' VDSsat. The probes load nothing. In the power-up deck the sources take the values of the last time point of the transient. `signoff run` notes these 111 probes as kit devices that are in no layout, which is what they are.
 
 The power-up post script `python3 -m diomat.powerup` reads the waveforms that the deck writes (`powerup.txt`). It takes the final value as the time-weighted mean of the last 0.5 us and the output band as +/-0.5 LSB of that value. It exits 1 when the run ends less than 3 us after the step, when any sample of the last 0.5 us lies outside its band or the waveform drifts there, or when the final IOUTP lies more than 3 % from the ideal 1.0 V. A figure can therefore never read as fast while the output is still moving. The same rules live in `diomat/settling.py` for the full-scale settle bench.
 
