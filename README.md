@@ -289,17 +289,18 @@ The kit models the mismatch of pfet_g5v0d10v5 as a threshold shift only, so the 
 
 ## Run times
 
-The stages of CI were timed at commit ad6e31e in clean clones beside `../shared`, with an empty HOME, one on all 8 cores and one under `taskset -c 0,1`. `.ci/run` downloads the packages into a new `build/venv` there. The times of `make netlist`, `make layout`, `make layout-check`, `make study` and `signoff run` come from a second run of each in the same clones, with the environment in place.
+The stages of CI were timed at commit 0e91487 in clean clones beside `../shared`, with an empty HOME, one on all 8 cores and one under `taskset -c 0,1`. The package cache of this machine was warm, so `make env` took 31 s, against 49 s with a cold download at commit ad6e31e. The 2-core times come from a time stamp on every line of the run. The 8-core run was timed as a whole, with pytest and the checks of `signoff run` timed by the tools themselves.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| `make env`, first run | 49 s | 50 s |
-| `make netlist` | 0.7 s | 0.8 s |
-| `make layout` (5 cells, tail_array 5 s) | 7.8 s | 9.0 s |
-| pytest (406 tests) | 73 s | 73 s |
-| `make layout-check` (tail_array and mirror_n) | 1.1 s | 1.1 s |
-| `signoff run` | 43 s | 60 s |
-| `.ci/run`, first run | 179 s | 197 s |
-| `make study`, not part of CI | 5.4 s | 4.1 s |
+| `make env` | 31 s | 30 s |
+| `make netlist` and `make layout` (6 cells) | not timed apart | 9 s |
+| pytest (575 tests) | 67 s | 61 s |
+| `make layout-check` (tail_array, mirror_n, dac10_bias) | not timed apart | 1 s |
+| `signoff run` | about 75 s | 199 s |
+| `.ci/run` | 181 s | 300 s |
+| `make study`, not part of CI (at ad6e31e) | 5.4 s | 4.1 s |
 
-`signoff run` runs its checks side by side, so the time of each check below is its own wall time inside that run: DRC 23 s (22 s on 2 cores), LVS 18 s (38 s), extraction 17 s (38 s) and faults 18 s (21 s). The faults check runs cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. On `mirror_n` alone, with a configuration in `build/` that lists only that cell, at commit b86478e, DRC took 7 s on 8 cores and 8 s on 2, and LVS and extraction 1 s each. `make supply-drop`, which is not part of CI, took 37 s on 8 cores at commit 403af0a, most of it in Magic's resistance extraction. `make sizing`, also not part of CI, took 41 s on 8 cores and 106 s on 2 at commit bf94a0b.
+Inside `signoff run` at 0e91487 the checks took DRC 28 s (28 s on 2 cores), LVS 13 s (43 s), extraction 22 s (57 s), spec 55 s (179 s) and faults 16 s (19 s). The spec check runs the bias, gain and power-up benches on the dac10 schematic at five corners besides unit_zout. Run alone with `signoff sim` on 8 cores, the bias bench took 32 s, the gain bench 17 s and the power-up bench 58 s, and one power-up run at tt took 44 s of one core. `make bias-sizing`, which is not part of CI, took 30 s on 8 cores.
+
+At commit ad6e31e, before the bias, the same checks took DRC 23 s (22 s on 2 cores), LVS 18 s (38 s), extraction 17 s (38 s) and faults 18 s (21 s). The faults check runs cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. On `mirror_n` alone, with a configuration in `build/` that lists only that cell, at commit b86478e, DRC took 7 s on 8 cores and 8 s on 2, and LVS and extraction 1 s each. `make supply-drop`, which is not part of CI, took 37 s on 8 cores at commit 403af0a, most of it in Magic's resistance extraction. `make sizing`, also not part of CI, took 41 s on 8 cores and 106 s on 2 at commit bf94a0b.
