@@ -26,6 +26,8 @@ COMMANDS = {
     "cellsim": ("ngspice", lambda folder: ["--folder", str(folder / "out")]),
     "sizing": ("ngspice", lambda folder: ["--folder", str(folder / "out"), "--report", str(folder / "out" / "r.txt")]),
     "mismatch": ("ngspice", lambda folder: []),
+    "biassim": ("ngspice", lambda folder: ["--folder", str(folder / "out")]),
+    "dac10_schematic": ("xschem", lambda folder: ["--netlist", str(folder / "out")]),
 }
 
 
