@@ -184,7 +184,7 @@ VBP comes from a replica of 8 tail units, drawn as the array's tails, under its 
 
 The branches run at multiples of IREF to settle the gate loads at power-up: VBC carries the 1023 cascode gates (74.5 pF at tt) and VBP the 1023 tail gates (15.8 pF). At 8 IREF the VBC branch discharges its load as fast as the replica at 2 IREF pulls VBP down, so neither node overtakes the other. The bias draws 11 IREF in all (1.15 mA, 3.8 mW).
 
-`make bias-sizing` runs `python3 -m diomat.biassim`. It simulates 25 sizes of the triode copy (4 to 8 fingers) and the resistor (L 2 um to 4 um) at all five corners, each under a lumped array of 1023 units, and keeps the one with the widest window. Each corner loads the resistor and capacitor corner that sign-off pairs with it (high at ss_hot and fs_hot, low at ff_cold and sf_cold), because the resistor moves by about 14 % between them. The report prints the window at every corner, the gate loads, and the resistor and triode drops beside a hand calculation. It exits 1 when the search picks other sizes than `diomat/bias.py` holds. `make bias-report` refreshes the committed copy in `doc/bias.txt`.
+`make bias-sizing` runs `python3 -m diomat.biassim`. It simulates 25 sizes of the triode copy (4 to 8 fingers) and the resistor (L 2 um to 4 um) at all five corners, each under a lumped array of 1023 units, and keeps the one with the widest window. Each corner loads the resistor and capacitor corner that sign-off pairs with it (high at ss_hot and fs_hot, low at ff_cold and sf_cold), because the resistor moves by about 14 % either way between them. The report prints the window at every corner, the gate loads, and the resistor and triode drops beside a hand calculation. It exits 1 when the search picks other sizes than `diomat/bias.py` holds. `make bias-report` refreshes the committed copy in `doc/bias.txt`.
 
 The bias benches run on the whole dac10 schematic. At commit 4b99e82, `signoff sim signoff/dac10.toml NAME --schematic` gave:
 
