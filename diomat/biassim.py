@@ -302,7 +302,7 @@ def check_report(figures: dict[str, float], chosen: BiasSizes = BIAS) -> str:
              f"triode drop: simulated {figure('triode_vsd'):.4f} V, hand {hand:.4f} V "
              f"(VSG {figure('triode_vsg'):.3f} V, VT {figure('triode_vth'):.3f} V, "
              f"{conductance * 1e3:.3f} mS at {PROBE_VSD * 1e3:g} mV)",
-             f"tail VSD: simulated {figure('tail_vsd'):.4f} V, resistor and triode by hand "
+             f"tail VSD: simulated {figure('tail_vsd'):.4f} V, resistor and triode in closed form "
              f"{current * resistor + hand:.4f} V"]
     return "\n".join(rows)
 
@@ -334,7 +334,7 @@ def report(folder: Path, workers: int = WORKERS) -> int:
         return 1
 
     # print the gate loads and the hand check at tt
-    print("\n== gate loads and the VBC branch by hand at tt")
+    print("\n== gate loads and the VBC branch in closed form at tt")
     tt = spice.corner("tt")
     figures = spice.run(check_deck(tt), Path(folder) / "check", "check")
     print(check_report(figures))

@@ -1,6 +1,5 @@
 """dac10 schematics"""
 
-import argparse
 import sys
 from collections import Counter
 from dataclasses import dataclass
@@ -8,7 +7,7 @@ from pathlib import Path
 
 from diomat import bias as bias_module
 from diomat import cli, files, schematic, segmentation, sizes
-from diomat.schematic import ROOT, SCHEMATIC_DIR, NETLIST_DIR, SchematicError, label, number
+from diomat.schematic import SCHEMATIC_DIR, SchematicError, label, number
 
 COMMAND = "python3 -m diomat.dac10_schematic"
 GENERATOR = "diomat/dac10_schematic.py"
@@ -418,13 +417,7 @@ def summary(counts: Counter) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Write or netlist the schematics of dac10")
-    parser.add_argument("--folder", type=Path, default=SCHEMATIC_DIR,
-                        help=f"folder of the .sch and .sym files (default {SCHEMATIC_DIR.relative_to(ROOT)})")
-    parser.add_argument("--netlist", type=Path, nargs="?", const=NETLIST_DIR, metavar="OUTDIR",
-                        help=f"netlist the cells into OUTDIR (default {NETLIST_DIR.relative_to(ROOT)})")
-    parser.add_argument("--lvs", action="store_true", help="netlist with the kit's LVS device format")
-    args = parser.parse_args(argv)
+    args = schematic.command_line(COMMAND, "Write or netlist the schematics of dac10").parse_args(argv)
 
     # write the schematics and symbols
     if args.netlist is None:

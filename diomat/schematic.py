@@ -519,14 +519,19 @@ def check_current(folder: Path, cell: str, units: int) -> Path:
     return Path(folder) / f"{cell_name(cell)}.sch"
 
 
-def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(prog=COMMAND, description="Write or netlist the unit cell schematics")
+def command_line(prog: str, description: str) -> argparse.ArgumentParser:
+    """Options of a schematic generator: where the .sch files live, and where to netlist them."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--folder", type=Path, default=SCHEMATIC_DIR,
                         help=f"folder of the .sch and .sym files (default {SCHEMATIC_DIR.relative_to(ROOT)})")
     parser.add_argument("--netlist", type=Path, nargs="?", const=NETLIST_DIR, metavar="OUTDIR",
                         help=f"netlist the cells into OUTDIR (default {NETLIST_DIR.relative_to(ROOT)})")
     parser.add_argument("--lvs", action="store_true", help="netlist with the kit's LVS device format")
-    args = parser.parse_args(argv)
+    return parser
+
+
+def main(argv: list[str] | None = None) -> int:
+    args = command_line(COMMAND, "Write or netlist the unit cell schematics").parse_args(argv)
     check_sizes()
 
     # write the schematics and symbols

@@ -88,12 +88,12 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - A triode VBC generator alone drops about 1.27 times the tail VDSsat, so the tail margin moves by 0.135 V between ff -40 C and ss 125 C, where 0.107 V lies between the tail and cascode limits.
      - high
      - A res_high_po resistor of fixed drop sits above the triode copy. ``make bias-sizing`` runs 25 sizes of the triode copy and the resistor at all five corners, with the resistor corner that sign-off pairs with each, and keeps the one with the widest window (7 fingers of 15/2 and L 3.5 um). It prints the window at every corner, and compares the resistor and triode drops with a hand calculation.
-     - ``make bias-sizing`` and ``tests/test_biassim.py`` (the triode drop by hand within 20 %, measured 9 % low). The bias bench rows give 0.229 V of tail margin at sf_cold and 0.229 V of cascode margin at ss_hot.
+     - ``make bias-sizing`` and ``tests/test_biassim.py`` (the triode drop in closed form within 20 %, measured 9 % low). The bias bench rows give 0.229 V of tail margin at sf_cold and 0.229 V of cascode margin at ss_hot.
    * - S3
      - A power-up figure taken against the final value of a short run passes by construction: cut 1 us after the step, a waveform that settles at 1.81 us read 0.997 us while IOUTP was 60 % above full scale.
      - medium
      - ``diomat/powerup.py`` runs 3 us past the IREF step, takes the final value from the last 0.5 us, refuses a waveform whose last part leaves the band or drifts, and refuses a final value more than 3 % from the ideal 1.0 V.
-     - ``tests/test_powerup.py`` and ``tests/test_settling.py``: a first-order edge against tau ln(2046) by hand, an overshooting edge, a waveform still moving at the end, finals 2.9 % and 3.1 % off, and missing or garbled files.
+     - ``tests/test_powerup.py`` and ``tests/test_settling.py``: a first-order edge against tau ln(2046) in closed form, an overshooting edge, a waveform still moving at the end, finals 2.9 % and 3.1 % off, and missing or garbled files.
    * - S4
      - With the VBC branch at one IREF and VBP held by the replica's gm alone, the two nodes raced at power-up: VBP fell to 0.05 V and IOUTP peaked at 1.69 V.
      - medium

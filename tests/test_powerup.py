@@ -87,10 +87,10 @@ def test_figures_against_hand(report, capsys, good):
                 "final_v": final,
                 "peak_v": final}
     report(f"ideal full scale 255.75 x 104.27 uA x 37.5 ohm = {final:.6f} V")
-    report("by hand: 50 ns x ln(2046), 80 ns x ln(1.0 V / 1 mV), 60 ns x ln(1.7 V / 1 mV), "
+    report("in closed form: 50 ns x ln(2046), 80 ns x ln(1.0 V / 1 mV), 60 ns x ln(1.7 V / 1 mV), "
            "and a monotonic edge peaks at its final value")
     for name in NAMES:
-        report(f"{name}: printed {figures[name]:.6f}, by hand {expected[name]:.6f}")
+        report(f"{name}: printed {figures[name]:.6f}, closed form {expected[name]:.6f}")
         assert figures[name] == pytest.approx(expected[name], abs=2e-3)
 
 

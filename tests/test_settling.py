@@ -148,7 +148,7 @@ def test_last_excursion_wins(report, early, late):
     fraction = (late - 1e-3) / late
     expected = time[late_index] + fraction * (time[late_index + 1] - time[late_index]) - START
     report(f"spikes of {early * 1e3:g} then {late * 1e3:g} mV: {result.seconds * 1e9:.3f} ns, "
-           f"by hand {expected * 1e9:.3f} ns")
+           f"closed form {expected * 1e9:.3f} ns")
     assert result.seconds == pytest.approx(expected, abs=1e-15)
 
 
@@ -170,7 +170,7 @@ def test_inside_at_start_then_leaves(report):
 
     # the last sample out is 10 mV high, so the edge is crossed 0.9 of the way to the next one
     expected = time[1599] + 0.9 * (time[1600] - time[1599]) - START
-    report(f"inside at the start, out from 400 to 500 ns: {result.seconds * 1e9:.3f} ns, by hand {expected * 1e9:.3f} ns")
+    report(f"inside at the start, out from 400 to 500 ns: {result.seconds * 1e9:.3f} ns, closed form {expected * 1e9:.3f} ns")
     assert result.seconds == pytest.approx(expected, abs=1e-15)
 
 
@@ -181,7 +181,7 @@ def test_start_between_samples(report):
 
     # the edge runs from 0 at 1.0 us to 1 at 1.2 us, so it is 0.5 at the start and enters at 0.9
     expected = 1.0e-6 + 0.9 * 0.2e-6 - START
-    report(f"start between samples: {result.seconds * 1e9:.3f} ns, by hand {expected * 1e9:.3f} ns")
+    report(f"start between samples: {result.seconds * 1e9:.3f} ns, closed form {expected * 1e9:.3f} ns")
     assert result.seconds == pytest.approx(expected, abs=1e-15)
 
 
