@@ -3,7 +3,7 @@ Plan review of dac10
 
 The plan of dac10 was checked against concrete cases before design work started. Each row below is a case that broke the plan, worked through at a real corner with real loads. The fix is now part of the design or of a part still to be built. Where the covering test belongs to a part that is not built yet, the row says so, and that part stands in ``signoff/pending``.
 
-A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic and from ``make bias-report``, both at commit 4b99e82.
+A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic at commit 4b99e82, and from ``make bias-report`` at commit 986a2e1, which holds the same circuit.
 
 .. list-table::
    :header-rows: 1
