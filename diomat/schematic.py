@@ -448,60 +448,39 @@ def check_netlist(path: Path, cell: str, units: int, unit: sizes.UnitSizes = siz
     if not path.is_file():
         raise SchematicError(f"no netlist at {path}")
     name = cell_name(cell)
-
-    statements = joined_lines(path)
-
-    problems = []
-    subckt = []
-    ends = 0
-    devices = {}
-    for index, text in statements:
-        where = f"{path.name}:{index}"
-        words = text.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if subckt or devices or ends:
-                problems.append(f"{where}: .subckt is not the first statement")
-            subckt = words[1:]
-        elif keyword == ".ends":
-            ends += 1
-        elif keyword.startswith("x") and len(words) >= 6:
-            if not subckt or ends:
-                problems.append(f"{where}: device {words[0]} is outside the subcircuit")
-            devices[words[0]] = (where, words[1:5], words[5], parameters(" ".join(words[6:]), where))
-        else:
-            raise SchematicError(f"{where}: unexpected line {text!r}")
+    found = read_subcircuits(path)
+    if list(found) != [name]:
+        raise SchematicError(f"{path.name}: subcircuits {', '.join(found) or 'none'}, expected {name} alone")
+    block = found[name]
+    devices = block.devices
 
     # check the subcircuit line
-    if subckt != [name, *PORTS]:
-        problems.append(f"{path.name}: subcircuit line is {' '.join(subckt)!r}, "
-                        f"expected {' '.join([name, *PORTS])!r}")
-    if ends != 1:
-        problems.append(f"{path.name}: {ends} .ends lines, expected 1")
+    problems = []
+    if block.ports != list(PORTS):
+        problems.append(f"{block.where}: ports {' '.join(block.ports)!r}, expected {' '.join(PORTS)!r}")
 
     # check every device against its placement
     expected = {f"X{placement.name}": placement for placement in DEVICES}
     for extra in sorted(set(devices) - set(expected)):
-        problems.append(f"{devices[extra][0]}: unexpected device {extra}")
+        problems.append(f"{devices[extra].where}: unexpected device {extra}")
     for device_name, placement in expected.items():
         if device_name not in devices:
             problems.append(f"{path.name}: no device {device_name}")
             continue
-        where, nodes, device_model, found = devices[device_name]
+        device = devices[device_name]
+        where, values = device.where, device.values
         size = getattr(unit, placement.role)
         wanted_nodes = [placement.drain, placement.gate, placement.source, "VDD"]
-        if nodes != wanted_nodes:
-            problems.append(f"{where}: {device_name} nodes {nodes}, expected {wanted_nodes}")
-        if device_model != model:
-            problems.append(f"{where}: {device_name} model {device_model}, expected {model}")
-        expect_number(found, "W", size.width, where, problems)
-        expect_number(found, "L", size.length, where, problems)
-        expect_number(found, "nf", size.fingers, where, problems)
-        expect_number(found, "m", units, where, problems)
-        if "mult" in found:
-            expect_number(found, "mult", units, where, problems)
+        if device.nodes != wanted_nodes:
+            problems.append(f"{where}: {device_name} nodes {device.nodes}, expected {wanted_nodes}")
+        if device.model != model:
+            problems.append(f"{where}: {device_name} model {device.model}, expected {model}")
+        expect_number(values, "W", size.width, where, problems)
+        expect_number(values, "L", size.length, where, problems)
+        expect_number(values, "nf", size.fingers, where, problems)
+        expect_number(values, "m", units, where, problems)
+        if "mult" in values:
+            expect_number(values, "mult", units, where, problems)
     if problems:
         raise SchematicError("\n".join(problems))
     return list(devices)

@@ -118,6 +118,8 @@ NETLIST_FAULTS = [
     ("a missing device", "XMswn ", "*XMswn "),
     ("a wrong port order", "VDD VBP VBC", "VBP VDD VBC"),
     ("an unknown line", ".ends", ".include other.spice\n.ends"),
+    ("a missing .ends", ".ends", "*.ends"),
+    ("a second subcircuit", ".ends", ".ends\n.subckt other A\n.ends"),
 ]
 
 
