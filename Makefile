@@ -22,10 +22,11 @@ $(READY): pyproject.toml
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check -e '.[test]'
 	@touch $@
 
-# redraw the committed schematics from the unit sizes, the bias parts, the segmentation and the slot list
+# redraw the committed schematics and testbenches from the unit sizes, the bias parts, the segmentation and the slot list
 schematic: $(READY)
 	$(PYTHON) -m diomat.schematic
 	$(PYTHON) -m diomat.dac10_schematic
+	$(PYTHON) -m diomat.testbench
 	$(PYTHON) -m diomat.tail_array --schematic
 	$(PYTHON) -m diomat.primitives.mirror --schematic
 
@@ -34,10 +35,11 @@ bench: $(READY)
 	$(PYTHON) -m diomat.cellsim --bench benches/unit_zout.sp
 	$(PYTHON) -m diomat.dacbench
 
-# netlist the schematics, which must match the sizes
+# netlist the schematics, which must match the sizes, and the testbenches into the decks that signoff runs
 netlist: $(READY)
 	$(PYTHON) -m diomat.schematic --netlist build/xschem
 	$(PYTHON) -m diomat.dac10_schematic --netlist build/xschem
+	$(PYTHON) -m diomat.testbench --netlist build/xschem
 
 # draw every layout through Magic, or only those named in CELLS
 layout: $(READY)

@@ -155,8 +155,8 @@ def array_text(unit: sizes.UnitSizes = sizes.UNIT, model: str = sizes.MODEL) -> 
         # Use the double-dot index, which netlists as XMT_m0_31 to XMT_m0_0, because ngspice reads
         # a bracket in a device name as an index and cannot reach the device through @m.
         name = f"MT_{cell.name}_" + (f"[{cell.units - 1}..0]" if cell.units > 1 else "0")
-        sheet.mos(200 * index, 0, name, model, (cell.tail, "VBP", "VDD", "VDD"),
-                  unit.tail.length, unit.tail.width, 1)
+        tail = cell.tail_device(unit)
+        sheet.mos(200 * index, 0, name, model, (cell.tail, "VBP", "VDD", "VDD"), tail.length, tail.width, 1)
 
     # draw the cascode and the switch pair of every group under the tails
     for index, group in enumerate(groups(cells)):
@@ -319,10 +319,10 @@ def bias_devices(bias: bias_module.BiasSizes = bias_module.BIAS) -> list[Expecte
 def array_devices(unit: sizes.UnitSizes = sizes.UNIT, model: str = sizes.MODEL) -> list[Expected]:
     found = []
     for cell in segmentation.CELLS:
-        cascode, switch = cell.cascode(unit), cell.switch(unit)
+        cascode, switch, tail = cell.cascode(unit), cell.switch(unit), cell.tail_device(unit)
         for index in reversed(range(cell.units)):
             found.append(mos(f"XMT_{cell.name}_{index}", "tail", (cell.tail, "VBP", "VDD", "VDD"), model,
-                             unit.tail.length, unit.tail.width, 1))
+                             tail.length, tail.width, 1))
         found.append(mos(f"XMC_{cell.name}", "cascode", (cell.casc, "VBC", cell.tail, "VDD"), model,
                          unit.cascode.length, cascode.width, cascode.count))
         for side, output, gate in (("P", "IOUTP", cell.on), ("N", "IOUTN", cell.off)):

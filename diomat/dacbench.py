@@ -69,7 +69,7 @@ def probes() -> list[str]:
         lines += [f"vq_tail_{k} q_tail_{k} 0 2.3",
                   f"vq_casc_{k} q_casc_{k} 0 1.6",
                   f"xq_t_{k} q_tail_{k} q_vbp q_vdd q_vdd {sizes.MODEL} "
-                  f"w={unit.tail.width:g} l={unit.tail.length:g} m=1",
+                  f"w={cell.tail_device(unit).width:g} l={cell.tail_device(unit).length:g} m=1",
                   f"xq_c_{k} q_casc_{k} q_vbc q_tail_{k} q_vdd {sizes.MODEL} "
                   f"w={cell.cascode().width:g} l={unit.cascode.length:g} m=1",
                   f"xq_s_{k} q_out 0 q_casc_{k} q_vdd {sizes.MODEL} "

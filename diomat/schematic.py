@@ -300,14 +300,14 @@ def run_xschem(schematic: Path, folder: Path, options: list[str], settings: list
 
 
 def netlist(schematic: Path, folder: Path = NETLIST_DIR, lvs: bool = False,
-            rcfile: Path | None = None, check=None, comment: list[str] = ()) -> Path:
-    """Netlist one schematic as a SPICE subcircuit into folder and return the netlist.
+            rcfile: Path | None = None, check=None, comment: list[str] = (), top: bool = False) -> Path:
+    """Netlist one schematic as a SPICE subcircuit, or as a top-level deck if top, into folder and return it.
 
     The old netlist stays in place until the new one is written and has passed check.
     Lines of comment, if given, go at the head of the netlist as SPICE comments.
     """
     target = Path(folder).resolve() / f"{Path(schematic).stem}.spice"
-    settings = [f"set lvs_netlist {int(lvs)}", "set top_is_subckt 1"]
+    settings = [f"set lvs_netlist {int(lvs)}", f"set top_is_subckt {int(not top)}"]
     with files.scratch(target.parent) as work:
         run_xschem(schematic, work, ["-n", "-s", "-o", str(work)], settings, rcfile)
         built = work / target.name

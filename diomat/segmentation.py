@@ -69,6 +69,10 @@ class Cell:
     def casc(self) -> str:
         return f"casc_{self.name}"
 
+    def tail_device(self, unit: sizes.UnitSizes = sizes.UNIT) -> sizes.Device:
+        """One tail unit of this cell, as the schematic and the layout draw it."""
+        return unit.tail
+
     def cascode(self, unit: sizes.UnitSizes = sizes.UNIT) -> Fingers:
         return fingers(self.units * unit.cascode.width)
 

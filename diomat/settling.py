@@ -95,14 +95,22 @@ def final_value(time, value, start: float, window: float, least_run: float) -> f
     return float(np.sum(_trapezoid_weights(part_time) * part_value) / window)
 
 
-def settle(time, value, start: float, window: float, least_run: float, band: float) -> Settling:
-    """Settling time from start into +/-band of the final value, or SettleError if it has not settled."""
+def settle(time, value, start: float, window: float, least_run: float, band: float,
+           hold: float | None = None) -> Settling:
+    """Settling time from start into +/-band of the final value, or SettleError if it has not settled.
+
+    The final value is the mean of the last window. Every sample of the last hold (the window if not
+    given) must lie inside the band, and the waveform may not drift by more than the band across it.
+    """
     time, value = _record(time, value, start, window, least_run)
     band = _positive("the band", band)
     final = final_value(time, value, start, window, least_run)
+    hold = window if hold is None else _positive("the hold window", hold)
+    if time[-1] - hold < start:
+        raise SettleError(f"the hold window of {hold:.6e} s reaches back before the start")
 
     # hold every sample of the last part inside the band
-    last = time >= time[-1] - window
+    last = time >= time[-1] - hold
     error = np.abs(value[last] - final)
     worst = int(np.argmax(error))
     if error[worst] > band:
@@ -110,14 +118,14 @@ def settle(time, value, start: float, window: float, least_run: float, band: flo
                           f"{error[worst]:.4g} from the final value {final:.9g}, outside the band of {band:.4g}")
 
     # refuse a slow tail that moves by more than the band across the last part
-    part_time, part_value = _window(time, value, window)
+    part_time, part_value = _window(time, value, hold)
     weights = _trapezoid_weights(part_time)
-    centre = np.sum(weights * part_time) / window
+    centre = np.sum(weights * part_time) / hold
     slope = (np.sum(weights * (part_time - centre) * part_value)
              / np.sum(weights * (part_time - centre) ** 2))
-    drift = float(slope * window)
+    drift = float(slope * hold)
     if abs(drift) > band:
-        raise SettleError(f"not settled: the last {window:.6e} s still drift by {drift:.4g}, "
+        raise SettleError(f"not settled: the last {hold:.6e} s still drift by {drift:.4g}, "
                           f"more than the band of {band:.4g}")
 
     # open the waveform at the start instant
