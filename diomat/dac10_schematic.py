@@ -331,6 +331,10 @@ def array_devices(unit: sizes.UnitSizes = sizes.UNIT, model: str = sizes.MODEL) 
     return found
 
 
+# roles of the block's subcircuit instances, which hold kit devices but are none
+INSTANCE_ROLES = ("array", "bias")
+
+
 def top_devices() -> list[Expected]:
     return [Expected("xarray", "array", tuple(ports(ARRAY)), ARRAY),
             Expected("xbias", "bias", tuple(ports(BIAS)), BIAS)]
@@ -434,8 +438,8 @@ def main(argv: list[str] | None = None) -> int:
                    f"Each device was checked against the sizes by {GENERATOR}."]
         target = schematic.netlist(schematics[name], args.netlist, lvs=args.lvs, comment=comment,
                                    check=lambda path, name=name: counts.update(check_netlist(path, name)))
-        print(f"netlisted {target}, {sum(counts.values())} devices match the sizes ({summary(counts)})",
-              flush=True)
+        kit = sum(count for role, count in counts.items() if role not in INSTANCE_ROLES)
+        print(f"netlisted {target}, {kit} kit devices match the sizes ({summary(counts)})", flush=True)
     return 0
 
 

@@ -3,7 +3,7 @@ Plan review of dac10
 
 The plan of dac10 was checked against concrete cases before design work started. Each row below is a case that broke the plan, worked through at a real corner with real loads. The fix is now part of the design or of a part still to be built. Where the covering test belongs to a part that is not built yet, the row says so, and that part stands in ``signoff/pending``.
 
-A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic at commit 4b99e82, and from ``make bias-report`` at commit 986a2e1, which holds the same circuit.
+A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic at commit 4b99e82, and from ``make bias-report`` at commit 986a2e1, which holds the same circuit. The zout, settle and carry figures come from the same command at commit 92c1c6d, and the fault figures from ``signoff run signoff/dac10.toml --only faults`` at that commit.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - Read as 1/abs(Y) at 1 kHz, the impedance includes 5 pF to 10 pF of switch drains and bus. A cell of exactly 9.6 MOhm reads 8.8 MOhm.
      - medium
      - The figure is 1/Re(Y), compared once with a two-point DC measurement at 0.9 V and 1.0 V.
-     - The two-point test in ``tests/test_cellsim.py``.
+     - The two-point test in ``tests/test_cellsim.py`` on one lumped cell. On dac10 the zout bench prints both figures at every corner, and ``tests/test_dac10_benches.py`` holds them within 15 % at tt (45.3 MOhm and 48.7 MOhm). The secant over 0.9 V to 1.0 V reads 4 % to 23 % higher, because the cell's resistance falls as IOUTP rises.
    * - O5
      - A loop that sums fixed cell currents cannot show the effect of the cell impedance on SFDR.
      - medium
@@ -48,12 +48,12 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - A "last exit from the band" measure never triggers on a monotonic edge, and a band centred on 1.0 V reports 2.74 ns for an edge that settles at 4.74 ns.
      - medium
      - settle_ns is computed from the saved waveform against the mean of the last 1 ns, and the script fails when the last 2 ns are outside the band.
-     - Not covered yet. The settle bench is not built yet.
+     - ``diomat/settle.py`` and ``tests/test_settle.py``: a first-order edge against tau ln(2046) in closed form, an overshooting edge, an edge that never settles, one sample pushed out of the band just inside and just outside the last 2 ns, and missing or garbled waveforms. The settle bench on the dac10 schematic gives 4.74 ns to 5.07 ns.
    * - L3
      - The cascode_min_length fault was expected to fail the impedance row at fs 125 C alone.
      - medium
      - The sizing runs the minimum-L cascode at all five corners and prints the corners that catch it, with the margin.
-     - ``make sizing``, and the fault ``cascode_min_length_cell``, which fails the extracted unit_cell_msb (3.83 MOhm at fs_hot). The cut cascode fails at tt, ss_hot and fs_hot. The fault on dac10 comes with the zout bench.
+     - ``make sizing``, and the fault ``cascode_min_length_cell``, which fails the extracted unit_cell_msb (3.83 MOhm at fs_hot). The cut cascode fails at tt, ss_hot and fs_hot. The fault ``cascode_min_length`` fails zout_msb on the dac10 schematic at fs_hot (4.51 MOhm), ss_hot (5.47 MOhm) and tt (9.41 MOhm), and passes at ff_cold and sf_cold.
    * - B1
      - The CI budget came to 90 min to 165 min on 2 cores.
      - high
@@ -63,12 +63,12 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - Four faults rebuild the whole layout, and the 3 % wide fault reruns 40 samples.
      - high
      - The layout is one Magic cell a primitive. msb_unit_wide fails the carry DNL row in CI, and its yield twin runs only at a release. The layout faults are planted in the stand-alone tail array cell.
-     - ``diomat/build.py`` builds each cell in its own Magic run. The faults dummy_column and guard_tap rebuild only ``tail_array`` (``make layout CELLS=tail_array``) and run ``make layout-check``, which they fail in ``signoff run``'s faults check. msb_unit_wide is not built yet.
+     - ``diomat/build.py`` builds each cell in its own Magic run. The faults dummy_column and guard_tap rebuild only ``tail_array`` (``make layout CELLS=tail_array``) and run ``make layout-check``, which they fail in ``signoff run``'s faults check. msb_unit_wide rebuilds only the schematics and fails carry_dnl on the dac10 schematic at every corner (0.92 LSB to 0.98 LSB at code 512). Its twin msb_unit_wide_yield is entered with release = true and has not been run, because the linearity bench is not built yet.
    * - B3
      - Benches at five corners would take about 67 min on 2 cores.
      - medium
-     - Each bench is timed at one corner on the first extracted netlist, and cascodes and switches are drawn with few, wide fingers (one finger a unit).
-     - Not covered yet. The benches are not built yet.
+     - Each bench is timed at one corner, and the cascodes and switches of dac10 are drawn with a few wide fingers each, while the unit cells keep one finger a unit.
+     - The times of one corner and of five corners of each bench on the dac10 schematic, on 8 cores and on 2, in the README. The extracted netlist is not built yet.
    * - B4
      - Straps sized for current density alone drop 17 mV across the tail array and move full scale by about 3.8 %.
      - high
@@ -79,6 +79,11 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - medium
      - The VBC branch runs at 8 IREF and the replica at 2 IREF. ``make bias-sizing`` computes the gate loads from the unit sizes (74.5 pF of cascodes on VBC, 15.8 pF of tails on VBP at tt).
      - The power-up bench and its own row of 1 us (0.47 us to 0.78 us over the corners, worst at ss_hot).
+   * - B6
+     - The plan assumed about 3 s a point on the extracted array and never counted devices, while ngspice's setup grows faster than the kit device count.
+     - medium
+     - The cascodes and switches of dac10 have a few wide fingers, so its schematic holds 1,148 kit devices. The own decks run with the settings that signoff writes (hsa and ng_nomodcheck) and with KLU. The carry bench is one DC sweep from point to point, with its outputs and the bias held, because left free ngspice needs gmin stepping at every point (about 3.3 s a point).
+     - ``make netlist`` prints the kit device count. At commit 92c1c6d one corner on the schematic took 4.2 s to 4.5 s of setup, and 6.8 s (zout), 37.1 s (settle) and 24.0 s (carry) of analysis. The five corners took 11 s, 45 s and 33 s on 8 cores, and 29 s, 104 s and 95 s on 2 (the README).
    * - S1
      - A stacked replica (a tail copy at VBP under a diode cascode) leaves VBC undefined, because both bias branches see the same tail VSD for any VBC. At power-up the loop through VBP can settle with every tail at about 0.2 V of VSD and the current still near its value.
      - high

@@ -98,3 +98,36 @@ def test_carry_against_the_loop(tmp_path, wide, report):
         assert bench == pytest.approx(expected, rel=0.1)
     else:
         assert abs(bench) < 0.01
+
+
+def free_deck(netlist: Path, codes: list[int]) -> str:
+    """The carry bench with each output into 37.5 ohm and the bias left free, as the circuit runs."""
+    bench = testbench.carry_bench(codes)
+    held = {"vmp", "bhp", "vmn", "bhn", "vbph", "rbph", "vbch", "rbch"}
+    parts = [part.line for part in bench.parts if part.name not in held]
+    loads = [f"rlp ioutp 0 {sizes.LOAD_OHM:g}", f"rln ioutn 0 {sizes.LOAD_OHM:g}"]
+    lines = ["* carry codes with free outputs", *header(), f".include {netlist}", bench.lines()[0], *parts, *loads,
+             f".options klu reltol={testbench.CARRY_RELTOL:g}", ".control", f"dc vidx 0 {len(codes) - 1} 1",
+             "wrdata free.txt v(ioutp) v(code)",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.spice
+def test_held_outputs_against_free_outputs(tmp_path, report):
+    codes = [0, 511, 512, 1023]
+    report(f"running codes {codes} at tt with the outputs held and again with them into 37.5 ohm")
+    held_folder, free_folder = tmp_path / "held", tmp_path / "free"
+    run_carry(require(NETLIST), codes, held_folder)
+    held = carry.read_sweep(held_folder / testbench.CARRY_FILE)[1]
+
+    # the free sweep falls back to gmin stepping at every point, which is slow but lands on the circuit's own solution
+    spice.run(free_deck(NETLIST, codes), free_folder, "free")
+    data = np.loadtxt(free_folder / "free.txt")
+    free = data[:, 1]
+    assert np.allclose(data[:, 3], codes)
+    for code, first, second in zip(codes, held, free):
+        report(f"code {code}: held {first:.9f} V, free {second:.9f} V")
+
+    # the held level departs from the free one by the cells' output conductance times the gain error
+    assert np.abs(held - free).max() < 1e-6

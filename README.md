@@ -224,6 +224,50 @@ The power-up post script `python3 -m diomat.powerup` reads the waveforms that th
 
 The gain error is compared once with a second method. `tests/test_dacbench.py` runs the gain deck at tt with the drain currents of the 37 cascodes added up, and both give -0.0031 %.
 
+### Impedance, settling and carry testbenches
+
+The zout, settle and carry benches are xschem testbenches around the dac10 symbol (`xschem/tb_zout.sch`, `tb_settle.sch` and `tb_carry.sch`), drawn by `python3 -m diomat.testbench`, which `make schematic` runs. `make netlist` netlists them into `build/xschem/tb_NAME.spice`, the decks that signoff runs, and holds every element and the control block of each to what the generator drew. Each feeds 104.27 uA into IREF and drives the switch gates from sources, 0 V to steer a cell to IOUTP and 3.3 V to steer it away. The decks solve with KLU (`.options klu`), which takes about half the time of ngspice's default solver on dac10.
+
+| Bench | What it runs | Figures | Row |
+|---|---|---|---|
+| zout | AC at 1 kHz with IOUTP held at 1.0 V by a source, MSB cell m0 alone on IOUTP and IOUTN into 37.5 ohm, then IOUTP stepped from 0.9 V to 1.0 V at DC | zout_msb_ohm = 1/Re(Y) of IOUTP, and zout_dc_ohm = 0.1 V over the change of current | zout_msb, at least 9.60 MOhm |
+| settle | transient from code 0 to 1023, every gate switched in 200 ps from 1.0 ns, 37.5 ohm and 10 pF on each output, run to 15.1 ns | settle_ns, final_v, edge_ns, least_v, peak_v | settling, at most 10 ns |
+| carry | one DC sweep over 256 codes: 0, both codes of every carry of 8 codes (8k-1 and 8k for k = 1 to 127), and 1023 | dnl_max_lsb, dnl_worst_code, dnl_worst_lsb, msb_dnl_max_lsb, sub_dnl_max_lsb | carry_dnl, at most 0.5 LSB |
+
+The settle post script (`python3 -m diomat.settle`) reads IOUTP and the gate of the IOUTP switches from `settle.txt`. It measures from the instant at which the gate passes half way, takes the final value as the mean of the last 1 ns and the band as +/-0.5 LSB of that value (one LSB is the final value over 1023), and gives the time of the last crossing out of the band, interpolated between samples. It exits 1 when any sample of the last 2 ns lies outside the band or the waveform drifts across them, when the run ends less than 12 ns after the gate edge, when the gate does not pass its midpoint exactly once, or when the final value lies more than 3 % from the ideal 1.0 V. A first-order edge gives tau ln(2046), 0.1 % below the tau ln(2048) of the plan.
+
+The carry post script (`python3 -m diomat.carry`) takes each output voltage as 37.5 ohm times the IOUTP current, the LSB from codes 0 and 1023 of the same sweep, and the DNL at each code 8k as the step from code 8k-1 over the LSB, less one. The MSB carries are the codes 32k, and the others are sub-MSB carries.
+
+ngspice's Newton iteration does not find its way from one DC point of dac10 to the next. With a free output node between about 0.7 V and 1 V, or with the bias free, it falls back to gmin stepping at every point, even where nothing changes between two points, which costs about 3.3 s a point or 14 min a corner for 256 codes. The carry bench therefore holds each output at 37.5 ohm times the ideal current of its code, through a 0 V source that measures the current, and holds VBP and VBC at the bias's own operating point. A first `op` gives that point with each hold source behind 1 TOhm, and the sweep runs with 1 mOhm in its place. At DC the bias drives gates only, so its hold changes nothing. The held output departs from 37.5 ohm times its current by the gain error at most, about 0.2 mV, which the output conductance of the on cells turns into less than 1e-5 LSB. `tests/test_dac10_benches.py` runs codes 0, 511, 512 and 1023 at tt both ways, the free sweep with gmin stepping at every point. The output levels agree within 7 nV, and the test holds them to 1 uV.
+
+The gates follow pwl tables of the sweep index. An index turned into gate levels by floor() and u() gave a false solution after every carry (11 mA missing from IOUTP at code 8). At the default reltol of 1e-3 ngspice accepts a point once the output current changes by less than 27 uA (1 LSB) in an iteration, and one point in about 2,500 came out 1.16 uA off, so the carry deck sets reltol to 1e-6. The post script also refuses a sweep in which the sum of both output currents at any point lies more than 0.1 uA off a quadratic in the code. Every cell is steered to one output or the other, so that sum moves only through the output conductance, smoothly. It lies within 0.03 uA of its quadratic at every corner.
+
+The three benches run on the dac10 schematic at every corner. At commit 92c1c6d, `signoff sim signoff/dac10.toml NAME --schematic` gave:
+
+| Corner | zout_msb_ohm (MOhm) | zout_dc_ohm (MOhm) | settle_ns | least IOUTP in the edge (V) | carry dnl_max_lsb (worst code) |
+|---|---|---|---|---|---|
+| tt | 45.31 | 48.67 | 4.83 | -0.401 | 0.000075 (1016) |
+| ss_hot | 22.87 | 25.30 | 4.96 | -0.397 | 0.000064 (1016) |
+| ff_cold | 55.40 | 58.85 | 4.74 | -0.410 | 0.000110 (1016) |
+| fs_hot | 20.06 | 24.69 | 5.07 | -0.412 | 0.000101 (1016) |
+| sf_cold | 58.59 | 61.45 | 4.80 | -0.392 | 0.000080 (1016) |
+
+The least impedance is 20.06 MOhm at fs_hot, 2.1 times the limit, and the slowest settling is 5.07 ns at fs_hot, 4.93 ns inside the limit. The largest carry DNL is 0.00011 LSB, at the sub-MSB carry into code 1016 at every corner. The two-point figure reads 4 % to 23 % above 1/Re(Y), because it is a secant over 0.9 V to 1.0 V and the cell's resistance falls as IOUTP rises, most at fs_hot where the on switch has the least margin. As the gates fall, their charge pulls IOUTP to about -0.4 V for a few hundred picoseconds before it rises. The settling time counts that excursion.
+
+The carry figure is compared once with the behavioural loop of `diomat/linearity.py`. `tests/test_dac10_benches.py` runs codes 0, 511, 512 and 1023 at tt, reads every cascode's current at code 1023, and feeds the 37 currents to the loop. Both give -0.00005 LSB at code 512, and with the tails of m15 widened as the msb_unit_wide fault does, the bench gives +0.95043 LSB and the loop +0.95040 LSB.
+
+The fault msb_unit_wide (`tests/faults/msb_unit_wide.patch`) draws every tail unit of m15 3.865 um wide, 3.1 % over 3.75 um and the nearest width on the 5 nm grid at or above 3 %. It edits `Cell.tail_device` in `diomat/segmentation.py`, which the schematic generator and its netlist check both read, so the netlist still matches its sizes, and it must fail carry_dnl. Its twin msb_unit_wide_yield applies the same patch against dnl_yield and runs only with `--release`. The fault cascode_min_length (`tests/faults/cascode_min_length.patch`) cuts every cascode to L 0.5 um (W 5 um a unit, in the array and in the bias's copies) and must fail zout_msb. dac10 has no layout yet, so signoff judges both on the schematic. At commit 92c1c6d, `signoff run signoff/dac10.toml --only faults` gave:
+
+| Corner | msb_unit_wide, carry DNL at code 512 (LSB) | cascode_min_length, zout_msb_ohm (MOhm) |
+|---|---|---|
+| tt | 0.950 | 9.41 |
+| ss_hot | 0.977 | 5.47 |
+| ff_cold | 0.920 | 11.86 |
+| fs_hot | 0.965 | 4.51 |
+| sf_cold | 0.933 | 12.31 |
+
+msb_unit_wide is caught at every corner, 0.42 LSB to 0.48 LSB past the limit. cascode_min_length is caught at fs_hot by 5.09 MOhm, at ss_hot, and at tt by only 0.19 MOhm, and passes at both cold corners. The release twin has not been run, because the linearity bench that its row needs is not built yet.
+
 ## Placement study
 
 `make study` runs `python3 -m diomat.study`. It applies the three gradients of the paper's section III-B (symmetrical linear, symmetrical square, directional linear), 2 % from the array centre to the corner unit, to the unit slots of row order and of split and shift. It uses the drawn unit pitch and prints the worst DNL and INL of each case with its code, with the paper's 0.15 LSB beside them for comparison only. The plots go to `build/study/`. The library's own limit holds split and shift to 0.1 LSB of gradient DNL, a fifth of the 0.5 LSB specification, and the command exits 1 past it. `make study-limit` runs the same limit as a test, and the fault `sequence_swap` must fail it. `doc/placement_study.rst` gives the definitions and the figures.
@@ -237,9 +281,9 @@ The gain error is compared once with a second method. `tests/test_dacbench.py` r
 | Command | Result |
 |---|---|
 | `make env` | creates the Python environment in `build/venv` |
-| `make schematic` | redraws `xschem/*.sch` and `*.sym` of the unit cells, `dac10_bias`, `dac10_array` and `dac10` from the sizes, and `spice/tail_array.spice` and `spice/mirror_n.spice` (generated files, committed) |
+| `make schematic` | redraws `xschem/*.sch` and `*.sym` of the unit cells, `dac10_bias`, `dac10_array` and `dac10` from the sizes, the testbenches `xschem/tb_zout.sch`, `tb_settle.sch` and `tb_carry.sch`, and `spice/tail_array.spice` and `spice/mirror_n.spice` (generated files, committed) |
 | `make bench` | writes `benches/unit_zout.sp` from the sizes, and `benches/bias.sp`, `gain.sp` and `powerup.sp` from the segmentation (generated, committed) |
-| `make netlist` | netlists them into `build/xschem/` with xschem in batch |
+| `make netlist` | netlists them into `build/xschem/` with xschem in batch, the testbenches as top-level decks, and prints the kit device count of each dac10 cell |
 | `make layout` | draws every layout through Magic into `build/mag/` and `build/gds/`; `CELLS=name` draws only those |
 | `make layout-check` | checks the dummy ring, the guard-ring taps and the straps of the built tail array, and the centroids of mirror_n and of the mirror in dac10_bias |
 | `make study` | prints the placement study and saves its plots in `build/study/` |
@@ -255,8 +299,8 @@ Every netlist, .mag, GDS and generated file is written under a temporary name in
 
 | Folder | Contents |
 |---|---|
-| diomat/ | sizes, sizing, equations, mismatch fit, linearity loop, cell testbench, bias and its sizing, segmentation, dac10 schematics and testbenches, settling and power-up figures, Magic writer, primitives, placement study, layout check, supply drop, file and command helpers |
-| xschem/ | generated schematics and symbols |
+| diomat/ | sizes, sizing, equations, mismatch fit, linearity loop, cell testbench, bias and its sizing, segmentation, dac10 schematics and testbenches, settling, power-up and carry figures, Magic writer, primitives, placement study, layout check, supply drop, file and command helpers |
+| xschem/ | generated schematics, symbols and testbenches |
 | spice/ | generated schematic netlists |
 | benches/ | ngspice decks |
 | signoff/ | `dac10.toml`, the locked limits and the pending list |
@@ -304,3 +348,13 @@ The stages of CI were timed at commit 0e91487 in clean clones beside `../shared`
 Inside `signoff run` at 0e91487 the checks took DRC 28 s (28 s on 2 cores), LVS 13 s (43 s), extraction 22 s (57 s), spec 55 s (179 s) and faults 16 s (19 s). The spec check runs the bias, gain and power-up benches on the dac10 schematic at five corners besides unit_zout. Run alone with `signoff sim` on 8 cores, the bias bench took 32 s, the gain bench 17 s and the power-up bench 58 s, and one power-up run at tt took 44 s of one core. `make bias-sizing`, which is not part of CI, took 30 s on 8 cores.
 
 At commit ad6e31e, before the bias, the same checks took DRC 23 s (22 s on 2 cores), LVS 18 s (38 s), extraction 17 s (38 s) and faults 18 s (21 s). The faults check runs cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. On `mirror_n` alone, with a configuration in `build/` that lists only that cell, at commit b86478e, DRC took 7 s on 8 cores and 8 s on 2, and LVS and extraction 1 s each. `make supply-drop`, which is not part of CI, took 37 s on 8 cores at commit 403af0a, most of it in Magic's resistance extraction. `make sizing`, also not part of CI, took 41 s on 8 cores and 106 s on 2 at commit bf94a0b.
+
+The dac10 schematic holds 1,148 kit devices (1,023 tails, 37 cascodes, 74 switches and 14 bias devices), which `make netlist` prints. Each bench was timed at commit 92c1c6d on the deck that signoff wrote for tt, run alone with ngspice's `rusage all` before and after the analysis, once on all 8 cores and once under `taskset -c 0,1`, and then as `signoff sim signoff/dac10.toml NAME --schematic` over the five corners on both. Setup is the time up to the first analysis, the parsing and the expansion of the kit's device subcircuits included.
+
+| Bench | Setup, 8 cores / 2 cores | Analysis, 8 cores / 2 cores | Five corners, 8 cores / 2 cores |
+|---|---|---|---|
+| zout (DC of 2 points and AC, 819 iterations) | 4.5 s / 4.0 s | 6.8 s / 6.8 s | 11 s / 29 s |
+| settle (1,529 time points, 3,140 iterations) | 4.5 s / 3.2 s | 37.1 s / 33.3 s | 45 s / 104 s |
+| carry (256 points, 2,605 iterations) | 4.2 s / 3.2 s | 24.0 s / 21.2 s | 33 s / 95 s |
+
+A single run uses one thread, so it takes about as long on 2 cores, and the five corners share the cores. The faults msb_unit_wide and cascode_min_length repeat the carry and zout benches at five corners. `signoff run signoff/dac10.toml --only faults` took 804 s on 8 cores at commit 92c1c6d, because without the spec check beside it signoff first runs every row of the unpatched design one job at a time (775 s). A whole `signoff run` reuses its own spec check instead.
