@@ -1,13 +1,11 @@
 """DNL at the carry codes of the carry bench"""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from diomat import cli
+from diomat import cli, wrdata
 from diomat.cli import FlowError
 
 FILE_NAME = "carry.txt"
@@ -38,33 +36,11 @@ def carry_codes() -> list[int]:
 
 def read_sweep(path: Path) -> tuple[np.ndarray, np.ndarray]:
     """The codes and the output voltages (37.5 ohm times the IOUTP current) of the sweep."""
-    path = Path(path)
-    if not path.is_file():
-        raise CarryError(f"{path} is missing")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise CarryError(f"cannot read {path}: {error}") from error
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if len(fields) != COLUMNS:
-            raise CarryError(f"{path} line {number} holds {len(fields)} fields, not {COLUMNS}: {line.strip()!r}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise CarryError(f"{path} line {number} does not parse: {line.strip()!r}") from error
-        if not all(np.isfinite(values)):
-            raise CarryError(f"{path} line {number} holds a value that is not a number: {line.strip()!r}")
-        rows.append(values)
-    if not rows:
-        raise CarryError(f"{path} holds no data")
-    data = np.array(rows)
-    sweep = data[:, 0::2]
-    unequal = np.flatnonzero((sweep != sweep[:, :1]).any(axis=1))
-    if unequal.size:
-        line = int(unequal[0]) + 1
-        raise CarryError(f"{path} line {line}: the sweep columns differ ({' '.join(f'{x:g}' for x in sweep[line - 1])})")
+    data = wrdata.read(path, COLUMNS, CarryError)
+    bad = np.flatnonzero(~np.isfinite(data).all(axis=1))
+    if bad.size:
+        raise CarryError(f"{path} line {int(bad[0]) + 1} holds a value that is not a number")
+    wrdata.scale(data, path, "sweep", CarryError)
     positive, negative, code = data[:, 1], data[:, 3], data[:, 5]
 
     # refuse a point whose total output current leaves the smooth curve of the others
@@ -138,20 +114,8 @@ def measure(path: Path, expected: list[int] | None = None) -> dict[str, float]:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m diomat.carry",
-                                     description="DNL at the carry codes of the carry bench")
-    parser.add_argument("file", type=Path, nargs="?",
-                        help=f"the wrdata file to read instead of $SIGNOFF_DIR/{FILE_NAME}")
-    args = parser.parse_args(argv)
-    path = args.file
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise CarryError("SIGNOFF_DIR is not set")
-        path = Path(folder) / FILE_NAME
-    for name, value in measure(path).items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wrdata.post(argv, "python3 -m diomat.carry", "DNL at the carry codes of the carry bench", FILE_NAME,
+                       measure, CarryError)
 
 
 if __name__ == "__main__":

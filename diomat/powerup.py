@@ -1,13 +1,11 @@
 """Power-up settling of the DAC"""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from diomat import cli
+from diomat import cli, wrdata
 from diomat.cli import FlowError
 from diomat.settling import SettleError, Settling, final_value, settle
 
@@ -31,35 +29,9 @@ class PowerupError(FlowError):
 
 def read_waveforms(path: Path) -> tuple[np.ndarray, dict[str, np.ndarray]]:
     """Time and the waveforms of IOUTP, VBP and VBC from the deck's wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise PowerupError(f"{path} is missing")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise PowerupError(f"cannot read {path}: {error}") from error
-
-    # parse six numbers a line
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if len(fields) != COLUMNS:
-            raise PowerupError(f"{path} line {number} holds {len(fields)} fields, not {COLUMNS}: {line.strip()!r}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise PowerupError(f"{path} line {number} does not parse: {line.strip()!r}") from error
-    if not rows:
-        raise PowerupError(f"{path} holds no data")
-    data = np.array(rows)
-
-    # require one time scale for all three vectors
-    unequal = np.flatnonzero((data[:, 0] != data[:, 2]) | (data[:, 0] != data[:, 4]))
-    if unequal.size:
-        line = int(unequal[0]) + 1
-        raise PowerupError(f"{path} line {line}: the time columns differ "
-                           f"({data[line - 1, 0]:.9e}, {data[line - 1, 2]:.9e}, {data[line - 1, 4]:.9e} s)")
-    return data[:, 0], {"ioutp": data[:, 1], "vbp": data[:, 3], "vbc": data[:, 5]}
+    data = wrdata.read(path, COLUMNS, PowerupError)
+    time = wrdata.scale(data, path, "time", PowerupError)
+    return time, {"ioutp": data[:, 1], "vbp": data[:, 3], "vbc": data[:, 5]}
 
 
 def settle_named(name: str, time: np.ndarray, value: np.ndarray, band: float) -> Settling:
@@ -98,22 +70,8 @@ def measure(path: Path) -> dict[str, float]:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m diomat.powerup",
-                                     description="Settling figures of the power-up bench")
-    parser.add_argument("file", type=Path, nargs="?",
-                        help=f"the wrdata file to read instead of $SIGNOFF_DIR/{FILE_NAME}")
-    args = parser.parse_args(argv)
-
-    path = args.file
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise PowerupError("SIGNOFF_DIR is not set")
-        path = Path(folder) / FILE_NAME
-    figures = measure(path)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6f}")
-    return 0
+    return wrdata.post(argv, "python3 -m diomat.powerup", "Settling figures of the power-up bench", FILE_NAME,
+                       measure, PowerupError, ".6f")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,11 @@
 """Full-scale settling of the settle bench"""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from diomat import cli
+from diomat import cli, wrdata
 from diomat.cli import FlowError
 from diomat.settling import SettleError, final_value, settle
 
@@ -31,33 +29,9 @@ class SettleBenchError(FlowError):
 
 
 def read_waveforms(path: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
-    """Time, IOUTP and the on gate from the deck's wrdata file (time and value for each vector)."""
-    path = Path(path)
-    if not path.is_file():
-        raise SettleBenchError(f"{path} is missing")
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise SettleBenchError(f"cannot read {path}: {error}") from error
-    rows = []
-    for number, line in enumerate(text.splitlines(), start=1):
-        fields = line.split()
-        if len(fields) != COLUMNS:
-            raise SettleBenchError(f"{path} line {number} holds {len(fields)} fields, not {COLUMNS}: "
-                                   f"{line.strip()!r}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise SettleBenchError(f"{path} line {number} does not parse: {line.strip()!r}") from error
-    if not rows:
-        raise SettleBenchError(f"{path} holds no data")
-    data = np.array(rows)
-    unequal = np.flatnonzero(data[:, 0] != data[:, 2])
-    if unequal.size:
-        line = int(unequal[0]) + 1
-        raise SettleBenchError(f"{path} line {line}: the time columns differ "
-                               f"({data[line - 1, 0]:.9e} and {data[line - 1, 2]:.9e} s)")
-    return data[:, 0], data[:, 1], data[:, 3]
+    """Time, IOUTP and the on gate from the deck's wrdata file."""
+    data = wrdata.read(path, COLUMNS, SettleBenchError)
+    return wrdata.scale(data, path, "time", SettleBenchError), data[:, 1], data[:, 3]
 
 
 def gate_midpoint(time: np.ndarray, gate: np.ndarray) -> float:
@@ -103,20 +77,8 @@ def measure(path: Path) -> dict[str, float]:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python3 -m diomat.settle",
-                                     description="Settling time of the settle bench from its waveform")
-    parser.add_argument("file", type=Path, nargs="?",
-                        help=f"the wrdata file to read instead of $SIGNOFF_DIR/{FILE_NAME}")
-    args = parser.parse_args(argv)
-    path = args.file
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise SettleBenchError("SIGNOFF_DIR is not set")
-        path = Path(folder) / FILE_NAME
-    for name, value in measure(path).items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return wrdata.post(argv, "python3 -m diomat.settle", "Settling time of the settle bench from its waveform",
+                       FILE_NAME, measure, SettleBenchError)
 
 
 if __name__ == "__main__":

@@ -6,6 +6,8 @@ import pytest
 from diomat import carry, cli
 from diomat.spice import FIGURE
 
+import postrun
+
 NAMES = ["dnl_max_lsb", "dnl_worst_code", "dnl_worst_lsb", "msb_dnl_max_lsb", "sub_dnl_max_lsb"]
 UNIT = 104.27e-6 / 4
 CODES = carry.carry_codes()
@@ -56,23 +58,11 @@ def run_main(argv):
 
 
 def figures(capsys, argv):
-    status = run_main(argv)
-    captured = capsys.readouterr()
-    found = {match.group(1): float(match.group(2)) for match in map(FIGURE.match, captured.out.splitlines())
-             if match}
-    assert status == 0 and captured.err == "", captured.err
-    assert list(found) == NAMES
-    return found
+    return postrun.figures(carry.main, capsys, argv, NAMES)
 
 
 def refused(capsys, argv, match):
-    status = run_main(argv)
-    captured = capsys.readouterr()
-    errors = captured.err.strip().splitlines()
-    assert status == 1
-    assert len(errors) == 1 and errors[0].startswith("error: ") and match in errors[0], errors
-    assert not FIGURE.search(captured.out)
-    return errors[0]
+    return postrun.refused(carry.main, capsys, argv, match)
 
 
 def edit_line(path, index, change):

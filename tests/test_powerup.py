@@ -12,6 +12,8 @@ import pytest
 from diomat import cli, powerup
 from diomat.spice import FIGURE
 
+import postrun
+
 ROOT = Path(__file__).resolve().parent.parent
 START = powerup.IREF_STEP
 END = START + powerup.LEAST_RUN
@@ -21,12 +23,7 @@ VBP_FINAL, VBC_FINAL = 2.3, 1.6
 
 
 def grid(end=END, seed=11):
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.3, 1.7, int(end / 1e-9))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time *= end / time[-1]
-    time[-1] = end
-    return time
+    return postrun.uneven_grid(end, seed, 1e-9)
 
 
 def waveforms(time, gain=0.0):
@@ -58,13 +55,7 @@ def run_main(argv):
 
 
 def refused(capsys, argv, match):
-    status = run_main(argv)
-    captured = capsys.readouterr()
-    errors = captured.err.strip().splitlines()
-    assert status == 1
-    assert len(errors) == 1 and errors[0].startswith("error: ") and match in errors[0], errors
-    assert not FIGURE.search(captured.out)
-    return errors[0]
+    return postrun.refused(powerup.main, capsys, argv, match)
 
 
 @pytest.fixture

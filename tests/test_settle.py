@@ -8,6 +8,8 @@ import pytest
 from diomat import cli, settle
 from diomat.spice import FIGURE
 
+import postrun
+
 NAMES = ["settle_ns", "final_v", "edge_ns", "least_v", "peak_v"]
 FULL = settle.IDEAL_FULL_SCALE
 BAND = settle.BAND_LSB / settle.CODES
@@ -20,12 +22,7 @@ TAU = 0.5e-9
 
 def grid(end=END, seed=21, mean_step=5e-12):
     """Steps from 0.3 to 1.7 times the mean, stretched to end exactly at end."""
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.3, 1.7, int(end / mean_step))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time *= end / time[-1]
-    time[-1] = end
-    return time
+    return postrun.uneven_grid(end, seed, mean_step)
 
 
 def gate(time):
@@ -67,23 +64,11 @@ def run_main(argv):
 
 
 def figures(capsys, argv):
-    status = run_main(argv)
-    captured = capsys.readouterr()
-    found = {match.group(1): float(match.group(2)) for match in map(FIGURE.match, captured.out.splitlines())
-             if match}
-    assert status == 0 and captured.err == "", captured.err
-    assert list(found) == NAMES
-    return found
+    return postrun.figures(settle.main, capsys, argv, NAMES)
 
 
 def refused(capsys, argv, match):
-    status = run_main(argv)
-    captured = capsys.readouterr()
-    errors = captured.err.strip().splitlines()
-    assert status == 1
-    assert len(errors) == 1 and errors[0].startswith("error: ") and match in errors[0], errors
-    assert not FIGURE.search(captured.out)
-    return errors[0]
+    return postrun.refused(settle.main, capsys, argv, match)
 
 
 @pytest.fixture

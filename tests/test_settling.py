@@ -8,6 +8,8 @@ from scipy.optimize import brentq
 
 from diomat.settling import SettleError, final_value, settle
 
+import postrun
+
 START = 1.1e-6
 LEAST_RUN = 3e-6
 WINDOW = 0.5e-6
@@ -21,12 +23,7 @@ def even_grid(step=1e-9, end=END):
 
 def uneven_grid(seed=1, end=END, mean_step=1e-9):
     """Steps from 0.3 to 1.7 times the mean, stretched to end exactly at end."""
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.3, 1.7, int(end / mean_step))
-    time = np.concatenate(([0.0], np.cumsum(steps)))
-    time *= end / time[-1]
-    time[-1] = end
-    return time
+    return postrun.uneven_grid(end, seed, mean_step)
 
 
 def first_order(time, step=1.0, tau=100e-9, start=START):
