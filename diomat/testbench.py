@@ -1,4 +1,4 @@
-"""dac10 testbench schematics: output impedance, full-scale settling and the carry codes"""
+"""dac10 testbench schematics"""
 
 import re
 import sys
@@ -8,12 +8,11 @@ from pathlib import Path
 from diomat import cli, dac10_schematic, files, schematic, segmentation, sizes
 from diomat.carry import carry_codes
 from diomat.dacbench import steering
-from diomat.schematic import NETLIST_DIR, SCHEMATIC_DIR, SchematicError
+from diomat.schematic import SCHEMATIC_DIR, SchematicError
 
 COMMAND = "python3 -m diomat.testbench"
 GENERATOR = "diomat/testbench.py"
 SOURCE = "diomat/segmentation.py and diomat/testbench.py"
-NAMES = ("zout", "settle", "carry")
 REFERENCE = 104.27e-6
 LOAD = sizes.LOAD_OHM
 FULL_CODE = 1023
@@ -250,6 +249,7 @@ def carry_bench(codes: list[int] | None = None) -> Bench:
 
 
 BENCHES = {"zout": zout_bench, "settle": settle_bench, "carry": carry_bench}
+NAMES = tuple(BENCHES)
 
 
 def sheet_text(bench: Bench) -> str:
