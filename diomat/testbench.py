@@ -95,7 +95,7 @@ class Bench:
     pins: dict
     parts: list = field(default_factory=list)
     control: list = field(default_factory=list)
-    # KLU solves these decks in about half the time of ngspice's default sparse solver
+    # KLU cut the time of these decks by 30 % to 50 % against ngspice's default sparse solver
     options: list = field(default_factory=lambda: [".options klu"])
 
     def instance_nodes(self) -> list[str]:

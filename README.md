@@ -226,7 +226,7 @@ The gain error is compared once with a second method. `tests/test_dacbench.py` r
 
 ### Impedance, settling and carry testbenches
 
-The zout, settle and carry benches are xschem testbenches around the dac10 symbol (`xschem/tb_zout.sch`, `tb_settle.sch` and `tb_carry.sch`), drawn by `python3 -m diomat.testbench`, which `make schematic` runs. `make netlist` netlists them into `build/xschem/tb_NAME.spice`, the decks that signoff runs, and holds every element and the control block of each to what the generator drew. Each feeds 104.27 uA into IREF and drives the switch gates from sources, 0 V to steer a cell to IOUTP and 3.3 V to steer it away. The decks solve with KLU (`.options klu`), which takes about half the time of ngspice's default solver on dac10.
+The zout, settle and carry benches are xschem testbenches around the dac10 symbol (`xschem/tb_zout.sch`, `tb_settle.sch` and `tb_carry.sch`), drawn by `python3 -m diomat.testbench`, which `make schematic` runs. `make netlist` netlists them into `build/xschem/tb_NAME.spice`, the decks that signoff runs, and holds every element and the control block of each to what the generator drew. Each feeds 104.27 uA into IREF and drives the switch gates from sources, 0 V to steer a cell to IOUTP and 3.3 V to steer it away. The decks solve with KLU (`.options klu`), which cut the time of the zout and carry decks by 30 % and 50 % against ngspice's default solver.
 
 | Bench | What it runs | Figures | Row |
 |---|---|---|---|
@@ -333,19 +333,19 @@ The kit models the mismatch of pfet_g5v0d10v5 as a threshold shift only, so the 
 
 ## Run times
 
-The stages of CI were timed at commit 0e91487 in clean clones beside `../shared`, with an empty HOME, one on all 8 cores and one under `taskset -c 0,1`. The package cache of this machine was warm, so `make env` took 31 s, against 49 s with a cold download at commit ad6e31e. The 2-core times come from a time stamp on every line of the run. The 8-core run was timed as a whole, with pytest and the checks of `signoff run` timed by the tools themselves.
+The stages of CI were timed at commit 3cc7196 in clean clones beside `../shared`, with an empty HOME, one on all 8 cores and one under `taskset -c 0,1`, both from a time stamp on every line of the run. The package cache of this machine was warm, so `make env` took about 35 s, against 49 s with a cold download at commit ad6e31e.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| `make env` | 31 s | 30 s |
-| `make netlist` and `make layout` (6 cells) | not timed apart | 9 s |
-| pytest (575 tests) | 67 s | 61 s |
-| `make layout-check` (tail_array, mirror_n, dac10_bias) | not timed apart | 1 s |
-| `signoff run` | about 75 s | 199 s |
-| `.ci/run` | 181 s | 300 s |
+| `make env` | 36 s | 34 s |
+| `make netlist` and `make layout` (6 cells) | 8 s | 10 s |
+| pytest (659 tests) | 117 s | 123 s |
+| `make layout-check` (tail_array, mirror_n, dac10_bias) | 1 s | 1 s |
+| `signoff run` | 233 s | 545 s |
+| `.ci/run` | 394 s | 714 s |
 | `make study`, not part of CI (at ad6e31e) | 5.4 s | 4.1 s |
 
-Inside `signoff run` at 0e91487 the checks took DRC 28 s (28 s on 2 cores), LVS 13 s (43 s), extraction 22 s (57 s), spec 55 s (179 s) and faults 16 s (19 s). The spec check runs the bias, gain and power-up benches on the dac10 schematic at five corners besides unit_zout. Run alone with `signoff sim` on 8 cores, the bias bench took 32 s, the gain bench 17 s and the power-up bench 58 s, and one power-up run at tt took 44 s of one core. `make bias-sizing`, which is not part of CI, took 30 s on 8 cores.
+Inside `signoff run` at 3cc7196 the checks took DRC 31 s (39 s on 2 cores), LVS 15 s (56 s), extraction 27 s (82 s), spec 100 s (368 s) and faults 132 s (175 s). The spec check runs the bias, gain, power-up, zout, settle and carry benches on the dac10 schematic at five corners besides unit_zout. The faults check runs the carry bench again under msb_unit_wide and the zout bench under cascode_min_length, each at five corners, besides cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. At commit 0e91487, before the three benches, `.ci/run` took 181 s on 8 cores and 300 s on 2. Run alone with `signoff sim` on 8 cores at that commit, the bias bench took 32 s, the gain bench 17 s and the power-up bench 58 s, and one power-up run at tt took 44 s of one core. `make bias-sizing`, which is not part of CI, took 30 s on 8 cores.
 
 At commit ad6e31e, before the bias, the same checks took DRC 23 s (22 s on 2 cores), LVS 18 s (38 s), extraction 17 s (38 s) and faults 18 s (21 s). The faults check runs cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. On `mirror_n` alone, with a configuration in `build/` that lists only that cell, at commit b86478e, DRC took 7 s on 8 cores and 8 s on 2, and LVS and extraction 1 s each. `make supply-drop`, which is not part of CI, took 37 s on 8 cores at commit 403af0a, most of it in Magic's resistance extraction. `make sizing`, also not part of CI, took 41 s on 8 cores and 106 s on 2 at commit bf94a0b.
 
@@ -357,4 +357,4 @@ The dac10 schematic holds 1,148 kit devices (1,023 tails, 37 cascodes, 74 switch
 | settle (1,529 time points, 3,140 iterations) | 4.5 s / 3.2 s | 37.1 s / 33.3 s | 45 s / 104 s |
 | carry (256 points, 2,605 iterations) | 4.2 s / 3.2 s | 24.0 s / 21.2 s | 33 s / 95 s |
 
-A single run uses one thread, so it takes about as long on 2 cores, and the five corners share the cores. The faults msb_unit_wide and cascode_min_length repeat the carry and zout benches at five corners. `signoff run signoff/dac10.toml --only faults` took 804 s on 8 cores at commit 92c1c6d, because without the spec check beside it signoff first runs every row of the unpatched design one job at a time (775 s). A whole `signoff run` reuses its own spec check instead.
+A single run uses one thread, so it takes about as long on 2 cores, and the five corners share the cores. The faults msb_unit_wide and cascode_min_length repeat the carry and zout benches at five corners. `signoff run signoff/dac10.toml --only faults` took 804 s on 8 cores at commit 92c1c6d, because without the spec check beside it signoff first runs every row of the unpatched design one job at a time (775 s). A whole `signoff run` reuses its own spec check instead, and its faults check took 132 s at commit 3cc7196.
