@@ -266,11 +266,12 @@ def sheet_text(bench: Bench) -> str:
         labels += 1
         lines.append(schematic.label(x, y, net, f"l{labels}", flip))
 
+    used = {net for part in bench.parts for net in (part.plus, part.minus)}
     for port in dac10_schematic.PORTS[dac10_schematic.TOP]:
         x, y = symbol.pins[port]
         label(x, y, bench.pins[port], x > 0)
-        # VBP and VBC come out for probing only; a no-connect mark tells xschem that they are left open
-        if port in ("VBP", "VBC"):
+        # mark VBP and VBC open where no source holds them, because xschem warns of a net with one pin
+        if port in ("VBP", "VBC") and bench.pins[port] not in used:
             lines.append(f"C {{noconn.sym}} {x} {y} 0 0 {{name=n{port.lower()}}}")
     for index, part in enumerate(bench.parts):
         x, y = 400 + PITCH * (index % 16), 200 * (index // 16)

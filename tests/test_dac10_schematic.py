@@ -15,10 +15,11 @@ sys.path.insert(0, str(ROOT))
 from diomat import bias, dac10_schematic as dac10, schematic, segmentation, sizes  # noqa: E402
 from diomat.primitives import placer  # noqa: E402
 
+import resave  # noqa: E402
+
 NAMES = list(dac10.NAMES)
 
 # stub the Simulate menu, which xschem 3.4.7 updates after a save even when it runs without X
-SAVE_SETTINGS = ["set simulate_bg white", "proc .menubar args {}"]
 
 
 @pytest.fixture(scope="module")
@@ -109,11 +110,8 @@ def test_xschem_resave_keeps_files(generated, tmp_path, report):
     for name in NAMES:
         for suffix, kind in ((".sch", "schematic"), (".sym", "symbol")):
             source = generated / f"{name}{suffix}"
-            copy = tmp_path / source.name
             report(f"re-saving {source.name} with xschem")
-            schematic.run_xschem(source, tmp_path, ["--command", f"xschem saveas {{{copy}}} {kind}"],
-                                 SAVE_SETTINGS)
-            assert copy.read_text() == source.read_text()
+            assert resave.resaved(source, tmp_path, kind) == source.read_text()
 
 
 def test_array_sheet_is_small(generated, report):

@@ -14,10 +14,11 @@ sys.path.insert(0, str(ROOT))
 
 from diomat import schematic, sizes  # noqa: E402
 
+import resave  # noqa: E402
+
 CELLS = list(sizes.CELLS.items())
 
 # stub the Simulate menu, which xschem 3.4.7 updates after a save even when it runs without X
-SAVE_SETTINGS = ["set simulate_bg white", "proc .menubar args {}"]
 
 
 @pytest.fixture(scope="module")
@@ -176,11 +177,8 @@ def test_xschem_resave_keeps_files(generated, tmp_path, report):
     for cell, _ in CELLS:
         for suffix, kind in ((".sch", "schematic"), (".sym", "symbol")):
             source = folder / f"{schematic.cell_name(cell)}{suffix}"
-            copy = tmp_path / source.name
             report(f"re-saving {source.name} with xschem")
-            schematic.run_xschem(source, tmp_path, ["--command", f"xschem saveas {{{copy}}} {kind}"],
-                                 SAVE_SETTINGS)
-            assert copy.read_text() == source.read_text()
+            assert resave.resaved(source, tmp_path, kind) == source.read_text()
 
 
 def test_top_level_instances_cells(tmp_path, report):

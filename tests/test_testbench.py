@@ -10,6 +10,8 @@ from diomat import cli, dacbench, schematic, segmentation, spice, testbench
 from diomat.carry import carry_codes
 from diomat.schematic import SchematicError
 
+import resave
+
 ROOT = Path(__file__).resolve().parent.parent
 SHEETS = ["tb_zout.sch", "tb_settle.sch", "tb_carry.sch"]
 TABLE = re.compile(r"^(?:vdd \* )?pwl\(v\(idx\), (.*)\)$")
@@ -229,3 +231,12 @@ def test_main_refuses_lvs(report, capsys, tmp_path, argv):
     report(f"{' '.join(argv)}: exit {status}, {errors}")
     assert status == 1 and errors == ["error: a testbench has no LVS netlist"]
     assert not (tmp_path / "out").exists()
+
+
+# re-save each committed testbench with xschem, which must write it back unchanged
+@pytest.mark.spice
+def test_xschem_resave_keeps_sheets(tmp_path, report):
+    for name in testbench.texts():
+        source = ROOT / "xschem" / name
+        report(f"re-saving {name} with xschem")
+        assert resave.resaved(source, tmp_path, "schematic") == source.read_text()
