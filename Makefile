@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 PYTHON := python3
 
-.PHONY: all env schematic bench netlist layout layout-check sizing sizing-report bias-sizing bias-report study study-limit supply-drop test pytest signoff pending clean distclean
+.PHONY: all env schematic bench netlist layout layout-check sizing sizing-report bias-sizing bias-report slots study study-limit supply-drop test pytest signoff pending clean distclean
 
 all: netlist layout layout-check sizing bias-sizing study signoff
 
@@ -61,13 +61,17 @@ bias-sizing: $(READY)
 bias-report: $(READY)
 	$(PYTHON) -m diomat.biassim --report doc/bias.txt
 
-# print the gradient DNL and INL of both sequences, and save the plots in build/study
+# choose the owners of the free pair slots of split and shift again, and rewrite the committed list
+slots: $(READY)
+	$(PYTHON) -m diomat.primitives.slot_search
+
+# print the DNL, INL and full-scale shift of both sequences under the gradients, the fixed fields and the random score
 study: $(READY)
 	$(PYTHON) -m diomat.study
 
-# hold split and shift to the study's own gradient DNL limit
+# hold split and shift to the study's own DNL and full-scale shift limits
 study-limit: $(READY)
-	$(PYTHON) -m pytest tests/test_study.py::test_split_and_shift_holds_own_limit
+	$(PYTHON) -m pytest tests/test_study.py::test_split_and_shift_holds_own_limit tests/test_study.py::test_replica_holds_shift_limit
 
 # extract the built tail array with resistance and solve its VDD network against the strap model
 supply-drop: $(READY)

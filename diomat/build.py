@@ -60,12 +60,15 @@ def main(argv=None) -> int:
     # draw each cell in its own Magic run
     for name in names:
         start = time.monotonic()
-        views = build(known[name](), out)
+        cell = known[name]()
+        views = build(cell, out)
         width, height = gds_size(views["gds"], name)
         devices = device_count(name)
+        tracks = (getattr(cell, "description", None) or {}).get("tracks")
         print(f"built {name}: {views['gds'].relative_to(out.parent)} "
               f"in {time.monotonic() - start:.1f} s, {width:.3f} um by {height:.3f} um, "
-              f"{width * height:.0f} um2" + (f", {devices} devices" if devices else ""), flush=True)
+              f"{width * height:.0f} um2" + (f", {devices} devices" if devices else "")
+              + (f", at most {tracks} drain tracks in a pair column" if tracks else ""), flush=True)
     return 0
 
 

@@ -74,10 +74,10 @@ def test_clean_cell_passes(built, report, capsys):
     status = layout_check.main([str(built["gds"])])
     out = capsys.readouterr().out
     assert status == 0, out
-    assert "170 taps, worst gap 4.000 um" in out
+    assert "174 taps, worst gap 4.000 um" in out
     assert "PASS  strap drop: worst 1.991 mV at column strap 7" in out
-    assert "PASS  strap density" in out and "PASS  bus density: 38 buses" in out
-    for side, count in (("bottom", 18), ("top", 18), ("left", 32), ("right", 32)):
+    assert "PASS  strap density" in out and "PASS  bus density: 39 buses" in out
+    for side, count in (("bottom", 18), ("top", 18), ("left", 33), ("right", 33)):
         assert f"PASS  dummy ring {side}: {count} of {count} slots" in out
 
 
@@ -95,7 +95,7 @@ def test_dropped_tap_fails(built, tmp_path, report):
     gds, description = edit(built, tmp_path, drop_tap(described(built), 7))
     found = findings_by_name(gds, description)["guard ring taps"]
     assert not found.passed
-    assert "169 taps, worst gap 8.000 um" in found.message
+    assert "173 taps, worst gap 8.000 um" in found.message
 
 
 @pytest.mark.parametrize("dropped,after", [((3, 20, 21), 19), ((3, 4, 20), 2)], ids=["larger later", "larger first"])
@@ -113,7 +113,7 @@ def test_worst_of_two_gaps_is_reported(built, tmp_path, dropped, after, report):
     assert f"worst gap 12.000 um after the tap at ({x:.3f}, {y:.3f})" in found.message
 
 
-SIDES = {"bottom": (-1, 5), "top": (32, 0), "left": (10, -1), "right": (31, 16)}
+SIDES = {"bottom": (-1, 5), "top": (33, 0), "left": (10, -1), "right": (32, 16)}
 
 
 @pytest.mark.parametrize("side", list(SIDES))
@@ -140,7 +140,7 @@ def test_dummy_one_grid_step_off_fails(built, tmp_path, report):
     description = described(built)
 
     def change(layout, top):
-        shapes = shapes_at(layout, top, layout_check.DIFF, slot_diffusion(description, 32, 8))
+        shapes = shapes_at(layout, top, layout_check.DIFF, slot_diffusion(description, 33, 8))
         shapes[0].transform(db.DTrans(0.0, GRID))
 
     gds, path = edit(built, tmp_path, change)

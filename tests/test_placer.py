@@ -5,8 +5,8 @@ from collections import Counter
 import pytest
 
 from diomat.primitives import placer
-from diomat.primitives.placer import (CELLS, GROUP_COLUMNS, GROUP_ROWS, MSB, PAIR_COLUMNS, QUADRANTS, ROWS,
-                                      SPARE, UNITS, PairSlot, PlacementError, place)
+from diomat.primitives.placer import (CELLS, CENTRE, CENTRE_ROW, DUMMY, GROUP_COLUMNS, GROUP_ROWS, MSB, PAIR_COLUMNS,
+                                      QUADRANTS, REGIONS, REPLICA, ROWS, SPARE, UNITS, PairSlot, PlacementError, place)
 
 
 def unit_counts(placement: placer.Placement) -> Counter:
@@ -19,32 +19,49 @@ def test_sequence_gives_every_cell_its_units(name, report):
     placement = placer.generate(name)
     assert len(placement.slots) == ROWS * PAIR_COLUMNS
     assert unit_counts(placement) == Counter(UNITS)
-    assert sum(UNITS.values()) == 32 * 32
+    assert sum(UNITS.values()) == 33 * 32
+    assert (UNITS[REPLICA], UNITS[DUMMY], UNITS[SPARE]) == (8, 24, 1)
+
+
+def test_replica_units_follow_the_bias(report):
+    from diomat import bias
+    report(f"checking the replica's {UNITS[REPLICA]} slots against the bias's {bias.BIAS.replica_units} units")
+    assert UNITS[REPLICA] == bias.BIAS.replica_units
+    placer.check_replica()
+
+
+def test_replica_count_other_than_the_bias_is_refused(monkeypatch, report):
+    report("checking that a unit table that gives the replica 12 units is refused against the bias")
+    monkeypatch.setitem(placer.UNITS, REPLICA, 12)
+    with pytest.raises(PlacementError, match="gives the replica 12 units, the bias sizes give it 8"):
+        placer.generate("split and shift")
 
 
 @pytest.mark.parametrize("name", list(placer.GENERATORS))
-def test_sequence_is_an_explicit_list_for_each_quadrant(name, report):
-    report(f"checking that {name} is stored as four lists of pair slots")
-    quadrants = placer.GENERATORS[name]()
-    assert sorted(quadrants) == sorted(QUADRANTS)
-    for quadrant, entries in quadrants.items():
-        assert len(entries) == ROWS * PAIR_COLUMNS // 4
+def test_sequence_is_an_explicit_list_for_each_region(name, report):
+    report(f"checking that {name} is stored as four quadrant lists and a centre row list")
+    regions = placer.GENERATORS[name]()
+    assert sorted(regions) == sorted(REGIONS)
+    for region, entries in regions.items():
+        wanted = PAIR_COLUMNS if region == CENTRE else (ROWS - 1) * PAIR_COLUMNS // 4
+        assert len(entries) == wanted
         assert all(isinstance(entry, PairSlot) for entry in entries)
-        assert all(placer.quadrant_of(entry.row, entry.column) == quadrant for entry in entries)
+        assert all(placer.region_of(entry.row, entry.column) == region for entry in entries)
 
 
 def test_row_order_runs_along_the_rows(report):
-    report("checking that row order gives MSB cell k the whole row k")
+    report("checking that row order gives MSB cell k the whole row k, and the replica and dummies the top row")
     placement = placer.generate("row order")
     units = placement.units()
     for index, cell in enumerate(MSB):
         assert set(units[index]) == {cell}
-    assert units[-1][-2:] == ["b1", SPARE]
+    assert units[31][-2:] == ["b1", SPARE]
+    assert units[32] == [REPLICA] * 8 + [DUMMY] * 24
 
 
 def local_slot(row: int, column: int) -> tuple[int, int]:
-    """Slot counted from the array centre outwards, the same in every quadrant."""
-    local_row = row - ROWS // 2 if row >= ROWS // 2 else ROWS // 2 - 1 - row
+    """Slot counted outwards from the centre row and the centre column, the same in every quadrant."""
+    local_row = row - CENTRE_ROW - 1 if row > CENTRE_ROW else CENTRE_ROW - 1 - row
     local_column = column - PAIR_COLUMNS // 2 if column >= PAIR_COLUMNS // 2 else PAIR_COLUMNS // 2 - 1 - column
     return local_row, local_column
 
@@ -52,7 +69,8 @@ def local_slot(row: int, column: int) -> tuple[int, int]:
 def test_split_and_shift_gives_each_msb_cell_one_pair_in_every_group(report):
     report("checking one drain-sharing pair of every MSB cell in each group of each quadrant")
     quadrants = placer.split_and_shift()
-    for quadrant, entries in quadrants.items():
+    for quadrant in QUADRANTS:
+        entries = quadrants[quadrant]
         for group in range(placer.GROUPS):
             owners = [entry.left for entry in entries
                       if local_slot(entry.row, entry.column)[0] // GROUP_ROWS == group and entry.shared_drain]
@@ -64,6 +82,8 @@ def test_split_and_shift_mirrors_the_quadrants(report):
     placement = placer.generate("split and shift")
     local = {}
     for (row, column), slot in placement.slots.items():
+        if row == CENTRE_ROW:
+            continue
         local.setdefault(local_slot(row, column), set()).add(slot.left if slot.shared_drain else "other")
     # every MSB slot holds the same cell in all four quadrants
     for owners in local.values():
@@ -101,16 +121,73 @@ def test_split_and_shift_balances_rows_and_columns(report):
     assert len({tuple(value) for value in sums.values()}) == 1
 
 
-def test_split_and_shift_places_the_small_cells_about_the_centre(report):
-    report("checking the sub-MSB and binary cells and the spare")
-    quadrants = placer.split_and_shift()
-    for cell in placer.SUB:
-        found = [quadrant for quadrant, entries in quadrants.items() for entry in entries if entry.left == cell]
-        assert sorted(found) == sorted(QUADRANTS)
-    b4 = [quadrant for quadrant, entries in quadrants.items() for entry in entries if entry.left == "b4"]
-    assert sorted(b4) == ["lower_left", "upper_right"]
-    mixed = [entry for entries in quadrants.values() for entry in entries if not entry.shared_drain]
+def test_split_and_shift_reads_the_free_slots(report):
+    report("checking that the free-slot list fills exactly the slots that the MSB pairs leave")
+    free = placer.free_slots()
+    assert len(free) == 32
+    assert sum(row == CENTRE_ROW for row, _ in free) == PAIR_COLUMNS
+    placement = placer.generate("split and shift")
+    owners = placer.read_free_slots()
+    for position in free:
+        slot = placement.slots[position]
+        assert (slot.left, slot.right) == owners[position]
+    mixed = [slot for slot in placement.slots.values() if not slot.shared_drain]
     assert len(mixed) == 1 and {mixed[0].left, mixed[0].right} == {"b1", SPARE}
+
+
+def test_replica_sits_in_mirrored_groups(report):
+    placement = placer.generate("split and shift")
+    replica = sorted(position for position, slot in placement.slots.items() if slot.left == REPLICA)
+    images = sorted((ROWS - 1 - row, PAIR_COLUMNS - 1 - column) for row, column in replica)
+    report(f"replica pairs at {replica}")
+    assert len(replica) == 4 and replica == images
+    assert all(placement.slots[position].right == REPLICA for position in replica)
+
+
+FREE_LINES = placer.FREE_SLOTS.read_text().splitlines()
+
+
+def free_list(tmp_path, lines) -> "Path":
+    path = tmp_path / "free_slots.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def data_lines() -> list[int]:
+    return [index for index, line in enumerate(FREE_LINES) if line and not line.startswith("#")]
+
+
+FREE_REFUSED = [
+    ("a short line", lambda lines: lines.__setitem__(data_lines()[0], "16 0 dummy"), "expected row, column"),
+    ("a garbled row", lambda lines: lines.__setitem__(data_lines()[0], "x 0 dummy dummy"), "must be integers"),
+    ("a slot listed twice", lambda lines: lines.append(lines[data_lines()[0]]), "listed twice"),
+    ("a missing slot", lambda lines: lines.pop(data_lines()[-1]), "exactly the 32 slots"),
+    ("an MSB slot", lambda lines: lines.__setitem__(data_lines()[0], "16 16 dummy dummy"), "exactly the 32 slots"),
+]
+
+
+@pytest.mark.parametrize("case,change,message", FREE_REFUSED, ids=[case[0] for case in FREE_REFUSED])
+def test_free_slot_list_refuses(case, change, message, tmp_path, report):
+    report(f"checking that a free-slot list with {case} is refused")
+    lines = list(FREE_LINES)
+    change(lines)
+    with pytest.raises(PlacementError, match=message):
+        placer.read_free_slots(free_list(tmp_path, lines))
+
+
+def test_missing_free_slot_list_fails(tmp_path, report):
+    report("checking that a missing free-slot list stops the generator")
+    with pytest.raises(PlacementError, match="cannot read the free-slot list"):
+        placer.read_free_slots(tmp_path / "absent.txt")
+
+
+def test_free_slot_list_with_the_wrong_replica_count_is_refused(report):
+    report("checking that a free-slot list that gives the replica 6 units is refused")
+    owners = placer.read_free_slots()
+    position = next(position for position, pair in sorted(owners.items()) if pair == (REPLICA, REPLICA))
+    owners[position] = (DUMMY, DUMMY)
+    with pytest.raises(PlacementError, match="replica has 6 units in the slot list, it needs 8"):
+        place(placer.split_and_shift(owners), "edited")
 
 
 def test_column_tracks(report):
@@ -118,8 +195,10 @@ def test_column_tracks(report):
     split = placer.generate("split and shift")
     rows = placer.generate("row order")
     assert max(len(split.cells_in_column(column)) for column in range(PAIR_COLUMNS)) == 17
-    assert all(len(rows.cells_in_column(column)) == 32 for column in range(PAIR_COLUMNS))
-    assert all(SPARE not in split.cells_in_column(column) for column in range(PAIR_COLUMNS))
+    assert all(len(rows.cells_in_column(column)) == 33 for column in range(4))
+    assert all(len(rows.cells_in_column(column)) == 32 for column in range(4, PAIR_COLUMNS))
+    for column in range(PAIR_COLUMNS):
+        assert SPARE not in split.cells_in_column(column) and DUMMY not in split.cells_in_column(column)
 
 
 def edited(change) -> dict:
@@ -138,13 +217,18 @@ REFUSED = [
      "has 30 units in the slot list, it needs 32"),
     ("a slot listed twice", lambda q: q["upper_right"].append(q["upper_right"][0]), "listed twice"),
     ("an empty slot", lambda q: q["lower_left"].pop(), "pair slots are empty"),
-    ("a missing quadrant", lambda q: q.pop("upper_left"), "no slot list for quadrant upper_left"),
+    ("a missing quadrant", lambda q: q.pop("upper_left"), "no slot list for region upper_left"),
+    ("a missing centre row", lambda q: q.pop(CENTRE), "no slot list for region centre"),
     ("a slot in the wrong quadrant",
-     lambda q: q["upper_right"].append(q["lower_left"].pop(0)), "lies in quadrant lower_left"),
-    ("an unknown cell", lambda q: retag(q, "upper_right", 3, "m31"), "unknown cell 'm31'"),
+     lambda q: q["upper_right"].append(q["lower_left"].pop(0)), "lies in region lower_left"),
+    ("a centre slot in a quadrant list",
+     lambda q: q["upper_right"].append(q[CENTRE].pop(0)), "lies in region centre"),
+    ("an unknown cell", lambda q: retag(q, "upper_right", 3, "m31"), "unknown owner 'm31'"),
     ("a slot outside the array",
-     lambda q: q["upper_right"].append(PairSlot(ROWS, 0, "m0", "m0")), "outside the 32 by 16 array"),
-    ("an unknown quadrant", lambda q: q.update(middle=[]), "unknown quadrant middle"),
+     lambda q: q["upper_right"].append(PairSlot(ROWS, 0, "m0", "m0")), "outside the 33 by 16 array"),
+    ("an unknown region", lambda q: q.update(middle=[]), "unknown region middle"),
+    ("a pair of two drains", lambda q: q[CENTRE].__setitem__(
+        0, PairSlot(q[CENTRE][0].row, q[CENTRE][0].column, "b1", REPLICA)), "holds two drains"),
     ("an entry that is no slot", lambda q: q["upper_right"].append((0, 0, "m0")), "is not a pair slot"),
 ]
 

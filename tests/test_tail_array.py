@@ -29,19 +29,20 @@ def test_committed_schematic_is_current(report):
 
 
 def test_schematic_lists_every_cell_with_its_units(report):
-    report("checking one tail device a cell, its units as m")
+    report("checking one tail device a cell and one for the replica, its units as m, the replica's drain on RT")
     lines = [line for line in array.schematic_text().splitlines() if line.startswith("XM")]
-    assert len(lines) == 37
+    assert len(lines) == 38
     units = {line.split()[0][2:]: int(line.split("m=")[1]) for line in lines}
-    assert units == {name: count for name, count in placer.UNITS.items() if name != placer.SPARE}
-    assert sum(units.values()) == 1023
+    assert units == {name: count for name, count in placer.UNITS.items() if name not in placer.TIED}
+    assert sum(units.values()) == 1023 + 8
+    assert lines[-1].split()[1] == "RT"
 
 
 def test_column_pitch_follows_the_tracks(report):
     report("checking the pair column pitch of both sequences")
     assert array.column_pitch(placer.generate("split and shift")) == 6.35
-    # row order needs 32 tracks in every column: 31 * 0.35 + 0.74 rounded up to 0.05
-    assert array.column_pitch(placer.generate("row order")) == 11.6
+    # row order needs 33 tracks in its first four columns: 32 * 0.35 + 0.74 rounded up to 0.05
+    assert array.column_pitch(placer.generate("row order")) == 11.95
 
 
 def test_lane_clears_the_tracks_on_both_sides(report):
@@ -55,16 +56,16 @@ def test_lane_clears_the_tracks_on_both_sides(report):
 
 
 def test_every_unit_is_drawn(cell, report):
-    report("checking 1024 slots and 200 dummy fingers on the diffusions")
+    report("checking 1056 slots and 204 ring dummy fingers on the diffusions")
     diffusions = [rect for layer, rect in cell.shapes if layer == "mvpdiff"]
-    assert len(diffusions) == 512 + len(ring_slots(32, 16))
-    assert len(ring_slots(32, 16)) == 2 * 18 + 2 * 32
+    assert len(diffusions) == 528 + len(ring_slots(33, 16))
+    assert len(ring_slots(33, 16)) == 2 * 18 + 2 * 33
     assert all(abs(rect.width - GEOMETRY.span) < 1e-9 and abs(rect.height - GEOMETRY.width) < 1e-9
                for rect in diffusions)
 
 
 def test_every_cell_reaches_its_port(cell, report):
-    report("checking one labelled channel bus for each of the 37 cells")
+    report("checking one labelled channel bus for each of the 37 cells and for the replica")
     labels = Counter(item.text for item in cell.labels)
     assert set(labels) == set(array.PORTS)
     # VDD is labelled at both ends of the top strap
@@ -76,17 +77,19 @@ def test_drain_vias_match_the_pairs(cell, report):
     report("checking a via1 in a jog for every pair with a drain, enough at each channel bus, one in each VDD stack")
     placement = placer.generate("split and shift")
     drains = sum(1 for slot in placement.slots.values() for owner in {slot.left, slot.right}
-                 if owner != placer.SPARE)
-    track_vias = 0
+                 if owner not in placer.TIED)
+    # every track of an owner lands on its bus with as many via1s as the owner's busiest track needs
+    needed = {}
     for column in range(16):
         for owner in placement.cells_in_column(column):
             units = sum((slot.left == owner) + (slot.right == owner)
                         for (row, where), slot in placement.slots.items() if where == column)
-            track_vias += vias_needed("via1", units * UNIT_CURRENT)
+            needed.setdefault(owner, []).append(vias_needed("via1", units * UNIT_CURRENT))
+    track_vias = sum(len(counts) * max(counts) for counts in needed.values())
     # an MSB track carries two pairs, which is more than one via1 may carry at 125 C
     assert track_vias > sum(len(placement.cells_in_column(column)) for column in range(16))
     vias = [rect for layer, rect in cell.shapes if layer == "via1"]
-    assert len(vias) == drains + track_vias + 16 * 32
+    assert len(vias) == drains + track_vias + 16 * 33
 
 
 def test_straps_follow_the_model(cell, report):
@@ -97,7 +100,7 @@ def test_straps_follow_the_model(cell, report):
     assert straps["column_width"] == mesh.column_width(1e-3)
     assert straps["top_width"] >= mesh.top_width(1e-3)
     assert mesh.drop([straps["column_width"]] * 16, straps["top_width"]) <= 2e-3
-    assert mesh.total_current == pytest.approx(1024 * UNIT_CURRENT)
+    assert mesh.total_current == pytest.approx(1056 * UNIT_CURRENT)
     metal3 = [rect for layer, rect in cell.shapes if layer == "metal3"]
     assert len(metal3) == 16 and all(abs(rect.width - straps["column_width"]) < 1e-9 for rect in metal3)
     metal5 = [rect for layer, rect in cell.shapes if layer == "metal5"]
@@ -140,7 +143,7 @@ def test_dummy_ring_cell(report):
 def test_description(cell, report):
     report("checking the description that the layout check reads")
     described = cell.description
-    assert described["slots"]["rows"] == 32 and described["slots"]["columns"] == 16
+    assert described["slots"]["rows"] == 33 and described["slots"]["columns"] == 16
     assert described["slots"]["origin"] == [6.35, GEOMETRY.row_pitch]
     assert described["slots"]["pitch"] == [6.35, GEOMETRY.row_pitch]
     assert described["guard_ring"]["tap_pitch"] == TAP_PITCH
@@ -151,8 +154,17 @@ def test_description(cell, report):
 def test_row_order_can_be_drawn(report):
     report("checking that the placer's other sequence draws as well")
     cell = array.tail_array(placer.generate("row order"))
-    assert len([1 for layer, _ in cell.shapes if layer == "mvpdiff"]) == 612
+    assert len([1 for layer, _ in cell.shapes if layer == "mvpdiff"]) == 630
     assert cell.description["sequence"] == "row order"
+
+
+def test_replica_bus_is_labelled_for_the_bias(cell, report):
+    buses = {bus["name"]: bus for bus in cell.description["straps"]["buses"]}
+    report(f"replica bus RT at {buses['RT']['point']}, carrying {buses['RT']['current'] * 1e6:.1f} uA")
+    assert buses["RT"]["current"] == pytest.approx(8 * UNIT_CURRENT)
+    assert "D_replica" not in buses
+    channel = [bus for bus in buses.values() if bus["direction"] == "horizontal"]
+    assert all(bus["point"][1] < GEOMETRY.row_pitch for bus in channel)
 
 
 def test_pair_of_two_cells_is_refused(report):
