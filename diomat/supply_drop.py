@@ -32,18 +32,20 @@ class DropError(FlowError):
 class Network:
     resistors: list       # (node, node, ohm) inside the supply net
     sources: list         # source node of every tail
+    replica: list = ()    # indices into sources of the bias replica's tails
 
 
 def _net(node: str) -> str:
     return node.split(".")[0]
 
 
-def read_netlist(path: Path, supply: str = "VDD", gate: str = "VBP", drain_prefix: str = "D_") -> Network:
-    """Read the supply's resistors and the tails' source nodes from an extracted netlist."""
+def read_netlist(path: Path, supply: str = "VDD", gate: str = "VBP", drain_prefix: str = "D_",
+                 replica_net: str = "RT") -> Network:
+    """Read the supply's resistors and the tails' source nodes, the replica's apart, from an extracted netlist."""
     path = Path(path)
     if not path.is_file():
         raise DropError(f"no extracted netlist at {path}")
-    resistors, sources = [], []
+    resistors, sources, replica = [], [], []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         fields = line.split()
         if not fields or fields[0].startswith(("*", ".", "+")) or fields[0][0] in "Cc":
@@ -66,17 +68,22 @@ def read_netlist(path: Path, supply: str = "VDD", gate: str = "VBP", drain_prefi
             drain, gate_node, source = fields[1:4]
             if _net(gate_node) != gate:
                 continue
-            if _net(drain).startswith(drain_prefix) and _net(source) == supply:
+            if _net(source) != supply:
+                drain, source = source, drain
+            if _net(source) != supply:
+                continue
+            if _net(drain) == replica_net:
+                replica.append(len(sources))
                 sources.append(source)
-            elif _net(source).startswith(drain_prefix) and _net(drain) == supply:
-                sources.append(drain)
+            elif _net(drain).startswith(drain_prefix):
+                sources.append(source)
         else:
             raise DropError(f"{path}:{number}: unknown line: {line.strip()}")
     if not resistors:
         raise DropError(f"{path} has no resistor inside net {supply}; was it extracted with resistance?")
     if not sources:
         raise DropError(f"{path} has no device gated by {gate} between {supply} and a {drain_prefix} net")
-    return Network(resistors, sources)
+    return Network(resistors, sources, replica)
 
 
 def solve(network: Network, current: float, feed: str = "VDD") -> np.ndarray:
@@ -186,9 +193,16 @@ def main(argv=None) -> int:
         netlist = extract(args.gds, args.cell, args.work)
     network = read_netlist(netlist)
     drops = solve(network, sizes.UNIT_CURRENT)
-    print(f"{len(network.sources)} tail sources, {len(network.resistors)} resistors in VDD")
+    print(f"{len(network.sources)} tail sources ({len(network.replica)} of the replica), "
+          f"{len(network.resistors)} resistors in VDD")
     print(f"extracted drop at the tail sources: worst {drops.max() * 1e3:.3f} mV, mean {drops.mean() * 1e3:.3f} mV, "
           f"least {drops.min() * 1e3:.3f} mV, spread {(drops.max() - drops.min()) * 1e3:.3f} mV")
+    if network.replica:
+        replica = np.zeros(len(drops), dtype=bool)
+        replica[list(network.replica)] = True
+        cells, tails = drops[~replica].mean(), drops[replica].mean()
+        print(f"mean drop of the replica's tails {tails * 1e3:.3f} mV against the cells' {cells * 1e3:.3f} mV, "
+              f"{(tails - cells) * 1e3:+.3f} mV")
     description = args.gds.with_suffix(".json")
     if args.netlist is None and description.is_file():
         for name, (worst, least) in model_drops(description).items():

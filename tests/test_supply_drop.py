@@ -123,10 +123,29 @@ def test_command_line_on_the_ladder(report):
     assert result.returncode == 0, result.stderr
     worst = 6 * 10.0 * UNIT * 1e3
     lines = result.stdout.splitlines()
-    assert lines[0] == "3 tail sources, 3 resistors in VDD"
+    assert lines[0] == "3 tail sources (0 of the replica), 3 resistors in VDD"
     assert lines[1].startswith(f"extracted drop at the tail sources: worst {worst:.3f} mV,")
     assert worst == pytest.approx(1.564, abs=5e-4)
     assert len(lines) == 2
+
+
+@pytest.mark.parametrize("tail", ["X3", "X1"], ids=["replica_last", "replica_first"])
+def test_replica_tail_is_told_apart(tail, tmp_path, report):
+    # the replica at n3 sees 6 steps against the cells' mean of 4, at n1 3 against 5.5
+    lines = {"X1": "X1 D_m0.t0 VBP.t0 VDD.n1 VDD.n9 sky130_fd_pr__pfet_g5v0d10v5 w=3.75 l=2",
+             "X3": "X3 D_m2.t0 VBP.t2 VDD.n3 VDD.n9 sky130_fd_pr__pfet_g5v0d10v5 w=3.75 l=2"}
+    path = edited(tmp_path, {lines[tail]: lines[tail].replace(lines[tail].split()[1], "RT.t0")})
+    network = read_netlist(path)
+    assert len(network.sources) == 3 and len(network.replica) == 1
+    result = run_command("--netlist", str(path))
+    assert result.returncode == 0, result.stderr
+    step = 10.0 * UNIT * 1e3
+    replica, cells = (6 * step, 4 * step) if tail == "X3" else (3 * step, 5.5 * step)
+    printed = result.stdout.splitlines()
+    report(f"replica at {tail}: {printed[-1]}")
+    assert printed[0] == "3 tail sources (1 of the replica), 3 resistors in VDD"
+    assert printed[-1] == (f"mean drop of the replica's tails {replica:.3f} mV against the cells' {cells:.3f} mV, "
+                           f"{replica - cells:+.3f} mV")
 
 
 def test_command_line_gives_one_error_line(tmp_path, report):
