@@ -3,7 +3,7 @@ Plan review of dac10
 
 The plan of dac10 was checked against concrete cases before design work started. Each row below is a case that broke the plan, worked through at a real corner with real loads. The fix is now part of the design or of a part still to be built. Where the covering test belongs to a part that is not built yet, the row says so, and that part stands in ``signoff/pending``.
 
-A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic at commit 4b99e82, and from ``make bias-report`` at commit 986a2e1, which holds the same circuit. The zout, settle and carry figures come from the same command at commit 92c1c6d, and the fault figures from ``signoff run signoff/dac10.toml --only faults`` at that commit.
+A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic at commit 4b99e82, and from ``make bias-report`` at commit 986a2e1, which holds the same circuit. The zout, settle and carry figures come from the same command at commit 92c1c6d, and the fault figures from ``signoff run signoff/dac10.toml --only faults`` at that commit. A review of the landed placement added P1, R2 and R5, with figures from ``make study`` at commit 62c6bc7.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +43,7 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - Swapping two entries of a shifted sequence only relabels two MSB cells, so the sequence_swap fault cannot be caught.
      - high
      - The sequence is an explicit slot list, and the fault exchanges a centre pair and a corner pair between two cells. The library's own gradient DNL limit is 0.1 LSB.
-     - The placer (``diomat/primitives/placer.py``) takes an explicit list of pair slots for each quadrant, and ``tests/test_placer.py`` holds both generators to it. ``make study`` holds split and shift to 0.1 LSB under all three gradients (worst 0.057 LSB). The fault sequence_swap exchanges the pair of m1 beside the centre with the corner pair of m0 in every quadrant, and fails ``make study-limit`` at 0.162 LSB and 0.184 LSB. ``tests/test_study.py`` checks that the sorted cell currents change after the patch. The same swap in one quadrant only reaches 0.068 LSB and is not caught.
+     - The placer (``diomat/primitives/placer.py``) takes an explicit list of pair slots for each quadrant and the centre row, and ``tests/test_placer.py`` holds both generators to it. ``make study`` holds split and shift to 0.1 LSB under all three gradients and the 25 fixed fields of P1 (worst 0.053 LSB at commit 62c6bc7). The fault sequence_swap exchanges the pair of m1 beside the centre row with the corner pair of m0 in every quadrant, and fails ``make study-limit`` at 0.161 LSB and 0.199 LSB under the symmetrical gradients and 0.212 LSB under v². ``tests/test_study.py`` checks that the sorted cell currents change after the patch. R2 gives the bound for one quadrant.
    * - L2
      - A "last exit from the band" measure never triggers on a monotonic edge, and a band centred on 1.0 V reports 2.74 ns for an edge that settles at 4.74 ns.
      - medium
@@ -104,3 +104,18 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - medium
      - The VBC branch runs at 8 IREF, so it discharges the cascode gates as fast as the replica at 2 IREF pulls VBP down, and VBP carries only 1.7 pF of added capacitance.
      - The power-up bench prints the settling of VBP and VBC to 1 mV and the peak of IOUTP. On the schematic the peak stays within 0.2 mV of the final value at every corner, and VBP settles 0.04 us to 0.12 us before VBC. VBC therefore does not settle first, and no race is seen.
+   * - P1
+     - The paper's three gradients are rotationally symmetric or linear, and quadrant mirroring cancels only odd fields. Each sub-MSB cell took the same slot of one group in all four quadrants, and b2 and b1 sat in one quadrant each, so a second-order field scaled to 2 % gave 0.197 LSB (u²-v², at code 8) while the study printed 0.057 LSB at worst.
+     - high
+     - The study adds 25 fixed second-order fields in u and v under the same 0.1 LSB limit, and a score over 1,000 random fields that gates nothing. The 32 free pair slots (the other pair of every group and the new centre row) are given to the small cells, the replica and the dummies by a slot search on the cells' first and second moments, written as data that the split-and-shift generator reads.
+     - ``make study`` and ``make study-limit`` (``tests/test_study.py``): worst 0.053 LSB over the fixed list (v² at code 32), score 0.026 LSB median and 0.048 LSB worst, against 0.197 LSB and 0.157 LSB for the old slot list. The aim of 0.05 LSB is missed by 0.003 LSB, set by the spread of the MSB cells themselves (0.040 LSB under v²). ``tests/test_study.py`` checks one field against the unit sums, and ``tests/test_slot_search.py`` the search's estimate against the study within 3 %.
+   * - R2
+     - Under fields scaled to 2 %, exchanging one pair moves an MSB cell by at most 2 units times 2 %, about 0.04 LSB, so a single-pair sequence_swap can never pass the 0.1 LSB limit.
+     - medium
+     - The patch exchanges the pair in all four quadrant lists, as a fault of the generator would, and was moved onto the new slot list.
+     - The fault sequence_swap in ``signoff run`` (``make study-limit``): 0.161 LSB and 0.199 LSB under the symmetrical gradients and 0.212 LSB under v². A scratch variant that made the same swap in one quadrant only, on the 32-row slot list of commit 48934d8, gave 0.068 LSB and was not caught; it is not committed.
+   * - R5
+     - The 32 by 32 slots were full, so a replica beside the array sits at one edge, where a 2 % gradient moves it 1.4 % to 2 % from the cells' mean and the full-scale current with it.
+     - medium
+     - The array grows by one pair row at its centre, inside the dummy ring. The replica's 8 units take one mirrored group of 4 pairs chosen by the same moment rule, and its drains end on a bus of their own (``RT``). The study takes the replica as one more owner and holds the full-scale shift to 0.5 %.
+     - ``make study``: worst shift +0.344 % over the fixed list (v²), 0.304 % worst over the random score. Row order, whose replica sits in the top row, reaches 2.02 %. tail_array with the replica passes DRC, LVS and extraction in ``signoff run``, and the layout check. ``make supply-drop`` puts the replica's mean drop 0.024 mV above the cells' (commit 5e117be).
