@@ -507,28 +507,18 @@ def skip_plots(monkeypatch, folder: Path) -> None:
     monkeypatch.setattr(study, "plot_placements", lambda output, pitch: folder / "placements.png")
 
 
-def test_study_exits_1_past_the_dnl_limit(tmp_path, monkeypatch, capsys, tree_cases, report):
-    worst = study.worst_of(checked_cases(tree_cases), "dnl_lsb")
+@pytest.mark.parametrize("limit, figure, step", [("OWN_LIMIT", "dnl_lsb", 1e-6), ("SHIFT_LIMIT", "shift_abs", 1e-9)],
+                         ids=["dnl", "shift"])
+def test_study_exits_1_past_a_limit(limit, figure, step, tmp_path, monkeypatch, capsys, tree_cases, report):
+    worst = getattr(study.worst_of(checked_cases(tree_cases), figure), figure)
     skip_plots(monkeypatch, tmp_path)
-    monkeypatch.setattr(study, "OWN_LIMIT", worst.dnl_lsb - 1e-6)
-    report(f"running the study with the DNL limit 1e-6 LSB under {worst.dnl_lsb:.6f} LSB, plots skipped")
+    monkeypatch.setattr(study, limit, worst - step)
+    report(f"running the study with {limit} {step:g} under the worst {worst:.6f}, plots skipped")
     status = study.main(["--output", str(tmp_path)])
     last = capsys.readouterr().out.splitlines()[-1]
     report(f"exit {status}; last line: {last}")
     assert status == 1 and last.startswith("FAIL  split and shift worst DNL"), \
-        f"the study judges by another limit than the OWN_LIMIT it prints: exit {status}, {last}"
-
-
-def test_study_exits_1_past_the_shift_limit(tmp_path, monkeypatch, capsys, tree_cases, report):
-    worst = study.worst_of(checked_cases(tree_cases), "shift_abs")
-    skip_plots(monkeypatch, tmp_path)
-    monkeypatch.setattr(study, "SHIFT_LIMIT", worst.shift_abs - 1e-9)
-    report(f"running the study with the shift limit 1e-9 under {100 * worst.shift_abs:.6f} %, plots skipped")
-    status = study.main(["--output", str(tmp_path)])
-    last = capsys.readouterr().out.splitlines()[-1]
-    report(f"exit {status}; last line: {last}")
-    assert status == 1 and last.startswith("FAIL  split and shift worst DNL"), \
-        f"the study judges by another limit than the SHIFT_LIMIT it prints: exit {status}, {last}"
+        f"the study judges by another limit than the {limit} it prints: exit {status}, {last}"
 
 
 def test_study_prints_chosen_fields(capsys, report):
