@@ -342,19 +342,21 @@ The kit models the mismatch of pfet_g5v0d10v5 as a threshold shift only, so the 
 
 ## Run times
 
-The stages of CI were timed at commit 3cc7196 in clean clones beside `../shared`, with an empty HOME, one on all 8 cores and one under `taskset -c 0,1`, both from a time stamp on every line of the run. The package cache of this machine was warm, so `make env` took about 35 s, against 49 s with a cold download at commit ad6e31e.
+The stages of CI were timed in clean clones beside `../shared`, with an empty HOME, one on all 8 cores at commit 1797281 and one under `taskset -c 0,1` at commit e09dee2, which changed only one test, both from a time stamp on every line of the run. The package cache of this machine was warm, so `make env` took about 43 s, against 49 s with a cold download at commit ad6e31e.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| `make env` | 36 s | 34 s |
-| `make netlist` and `make layout` (6 cells) | 8 s | 10 s |
-| pytest (659 tests) | 117 s | 123 s |
+| `make env` | 44 s | 42 s |
+| `make netlist` and `make layout` (6 cells) | 14 s | 16 s |
+| pytest (827 tests) | 157 s | 140 s |
 | `make layout-check` (tail_array, mirror_n, dac10_bias) | 1 s | 1 s |
-| `signoff run` | 233 s | 545 s |
-| `.ci/run` | 394 s | 714 s |
+| `signoff run` | 292 s | 585 s |
+| `.ci/run` | 509 s | 785 s |
 | `make study`, not part of CI (at 62c6bc7) | 7.1 s | 7.0 s |
 
-Inside `signoff run` at 3cc7196 the checks took DRC 31 s (39 s on 2 cores), LVS 15 s (56 s), extraction 27 s (82 s), spec 100 s (368 s) and faults 132 s (175 s). The spec check runs the bias, gain, power-up, zout, settle and carry benches on the dac10 schematic at five corners besides unit_zout. The faults check runs the carry bench again under msb_unit_wide and the zout bench under cascode_min_length, each at five corners, besides cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. At commit 0e91487, before the three benches, `.ci/run` took 181 s on 8 cores and 300 s on 2. Run alone with `signoff sim` on 8 cores at that commit, the bias bench took 32 s, the gain bench 17 s and the power-up bench 58 s, and one power-up run at tt took 44 s of one core. `make bias-sizing`, which is not part of CI, took 30 s on 8 cores.
+Inside `signoff run` the checks took DRC 42 s (34 s on 2 cores), LVS 22 s (54 s), extraction 34 s (74 s), spec 127 s (393 s) and faults 163 s (191 s). At commit 3cc7196, before the second-order study and the grown tail array, `.ci/run` took 394 s on 8 cores and 714 s on 2, with pytest (659 tests) at 117 s and 123 s and `signoff run` at 233 s and 545 s. The 168 new tests, most of them on the study's 28 fields, account for the growth of pytest. The checks inside `signoff run` run the same benches as before, except that the sequence_swap fault now runs `make study-limit` over 56 tests. The time of each fault was not taken apart.
+
+At 3cc7196 the checks inside `signoff run` took DRC 31 s (39 s on 2 cores), LVS 15 s (56 s), extraction 27 s (82 s), spec 100 s (368 s) and faults 132 s (175 s). The spec check runs the bias, gain, power-up, zout, settle and carry benches on the dac10 schematic at five corners besides unit_zout. The faults check runs the carry bench again under msb_unit_wide and the zout bench under cascode_min_length, each at five corners, besides cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. At commit 0e91487, before the three benches, `.ci/run` took 181 s on 8 cores and 300 s on 2. Run alone with `signoff sim` on 8 cores at that commit, the bias bench took 32 s, the gain bench 17 s and the power-up bench 58 s, and one power-up run at tt took 44 s of one core. `make bias-sizing`, which is not part of CI, took 30 s on 8 cores.
 
 At commit ad6e31e, before the bias, the same checks took DRC 23 s (22 s on 2 cores), LVS 18 s (38 s), extraction 17 s (38 s) and faults 18 s (21 s). The faults check runs cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. On `mirror_n` alone, with a configuration in `build/` that lists only that cell, at commit b86478e, DRC took 7 s on 8 cores and 8 s on 2, and LVS and extraction 1 s each. `make supply-drop`, which is not part of CI, took 37 s on 8 cores at commit 403af0a, most of it in Magic's resistance extraction. `make sizing`, also not part of CI, took 41 s on 8 cores and 106 s on 2 at commit bf94a0b.
 
