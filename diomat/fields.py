@@ -66,16 +66,21 @@ def terms(u: np.ndarray, v: np.ndarray) -> np.ndarray:
     return np.stack([u, v, u * u, v * v, u * v])
 
 
-def errors(coefficient_rows, u: np.ndarray, v: np.ndarray, peak: float = PEAK) -> np.ndarray:
-    """Relative error of every unit for each row of coefficients, shape (fields, rows, units)."""
+def scaled(coefficient_rows, u: np.ndarray, v: np.ndarray, peak: float = PEAK) -> np.ndarray:
+    """Each row of coefficients scaled so that its field reaches peak at the farthest unit, shape (fields, 5)."""
     rows = np.atleast_2d(np.asarray(coefficient_rows, dtype=float))
-    if rows.shape[1:] != (len(TERMS),) or not np.all(np.isfinite(rows)):
+    if rows.ndim != 2 or rows.shape[1] != len(TERMS) or not np.all(np.isfinite(rows)):
         raise FieldError(f"a field needs {len(TERMS)} finite coefficients, got shape {rows.shape}")
     raw = np.tensordot(rows, terms(u, v), axes=1)
     reach = np.abs(raw).reshape(len(rows), -1).max(axis=1)
     if np.any(reach <= 0.0):
         raise FieldError("a field with all coefficients zero cannot be scaled")
-    return peak * raw / reach[:, None, None]
+    return peak * rows / reach[:, None]
+
+
+def errors(coefficient_rows, u: np.ndarray, v: np.ndarray, peak: float = PEAK) -> np.ndarray:
+    """Relative error of every unit for each row of coefficients, shape (fields, rows, units)."""
+    return np.tensordot(scaled(coefficient_rows, u, v, peak), terms(u, v), axes=1)
 
 
 def random_coefficients(count: int, seed: int) -> np.ndarray:

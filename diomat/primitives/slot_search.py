@@ -83,10 +83,7 @@ class Search:
     def __init__(self, seed: int = SEED, count: int = FIELDS):
         u, v = fields.coordinates(placer.ROWS, 2 * placer.PAIR_COLUMNS)
         self.terms = fields.terms(u, v)                      # (5, rows, units)
-        coefficients = fields.random_coefficients(count, seed)
-        raw = np.tensordot(coefficients, self.terms, axes=1)
-        reach = np.abs(raw).reshape(count, -1).max(axis=1)
-        self.weights = fields.PEAK * coefficients / reach[:, None]   # (fields, 5)
+        self.weights = fields.scaled(fields.random_coefficients(count, seed), u, v)   # (fields, 5)
         self.free = placer.free_slots()
         self.images = [self.free.index(image(*slot)) for slot in self.free]
         self.msb = {name: np.zeros(len(fields.TERMS)) for name in placer.MSB}
