@@ -20,6 +20,8 @@ UNITS = int(CELL_UNITS.sum())
 DNL_LIMIT = 0.5
 INL_LIMIT = 1.0
 DEFAULT_SEED = 1023
+SFDR_POINTS = 4096
+SFDR_CYCLES = 127
 
 
 @lru_cache(maxsize=None)
@@ -164,6 +166,85 @@ def linearity(levels) -> Linearity:
     """DNL and INL of 1024 output levels with their worst codes and pass flags."""
     dnl, inl = dnl_inl(levels)
     return Linearity(dnl, inl)
+
+
+def _whole(name: str, value, least: int) -> int:
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < least:
+        raise ValueError(f"{name} must be an integer of at least {least}, got {value!r}")
+    return int(value)
+
+
+def sine_codes(points: int = SFDR_POINTS, cycles: int = SFDR_CYCLES) -> np.ndarray:
+    """Codes of a full-scale sine of cycles periods over points samples."""
+    points = _whole("points", points, 1)
+    cycles = _whole("cycles", cycles, 1)
+    middle = FULL_SCALE_CODE / 2
+    phase = 2.0 * np.pi * cycles * np.arange(points) / points
+    return np.clip(np.rint(middle + middle * np.sin(phase)), 0, FULL_SCALE_CODE).astype(int)
+
+
+def _spectrum(record, cycles: int) -> np.ndarray:
+    try:
+        vector = np.asarray(record, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"record must be {SFDR_POINTS} numbers") from error
+    if vector.shape != (SFDR_POINTS,):
+        raise ValueError(f"record must hold exactly {SFDR_POINTS} samples, got shape {vector.shape}")
+    bad = np.flatnonzero(~np.isfinite(vector))
+    if bad.size:
+        raise ValueError(f"record must be finite, sample {bad[0]} is {vector[bad[0]]!r}")
+    cycles = _whole("cycles", cycles, 2)
+    if any(cycles % divisor == 0 for divisor in range(2, math.isqrt(cycles) + 1)):
+        raise ValueError(f"cycles must be prime, got {cycles}")
+    if not cycles < SFDR_POINTS // 2:
+        raise ValueError(f"cycles must lie below {SFDR_POINTS // 2}, got {cycles}")
+
+    # find the carrier
+    power = np.abs(np.fft.rfft(vector)) ** 2
+    largest = 1 + int(np.argmax(power[1:]))
+    if largest != cycles:
+        raise ValueError(f"largest bin is {largest}, not the carrier bin {cycles} "
+                         "(tone not coherent or wrong cycle count)")
+
+    # Refuse a largest spur next to the carrier, because that is the leakage skirt of a tone
+    # that is not coherent. At 127 cycles only the 128th and 130th harmonics fold there.
+    spurs = power.copy()
+    spurs[[0, cycles]] = 0.0
+    spur = int(np.argmax(spurs))
+    if abs(spur - cycles) == 1:
+        raise ValueError(f"largest spur sits at bin {spur} next to the carrier bin {cycles} "
+                         "(tone not coherent)")
+    return power
+
+
+def sfdr_db(record, cycles: int = SFDR_CYCLES) -> float:
+    """SFDR in dB of one coherent record without a window, DC excluded."""
+    power = _spectrum(record, cycles)
+    spurs = power.copy()
+    spurs[[0, cycles]] = 0.0
+    spur = spurs.max()
+    if spur == 0.0:
+        return math.inf
+    return float(10.0 * np.log10(power[cycles] / spur))
+
+
+def harmonic_dbc(record, order: int, cycles: int = SFDR_CYCLES) -> float:
+    """Level in dB of one harmonic against the carrier, folded into the first Nyquist zone."""
+    power = _spectrum(record, cycles)
+    order = _whole("order", order, 2)
+    folded = order * cycles % SFDR_POINTS
+    folded = min(folded, SFDR_POINTS - folded)
+    if folded in (0, cycles):
+        raise ValueError(f"harmonic {order} folds onto bin {folded}")
+    if power[folded] == 0.0:
+        return -math.inf
+    return float(10.0 * np.log10(power[folded] / power[cycles]))
+
+
+def loop_sfdr_db(currents, conductances=None, cycles: int = SFDR_CYCLES) -> float:
+    """SFDR in dB of the full-scale sine from the 37 cell currents and, optionally, conductances."""
+    levels = output_levels(currents, conductances)
+    return sfdr_db(levels[sine_codes(SFDR_POINTS, cycles)], cycles)
 
 
 def _unit_normals(draws: int, seed: int) -> np.ndarray:
