@@ -5,7 +5,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from diomat import cli, dac10_schematic, files, schematic, segmentation, sizes
+from diomat import cellcurrents, cli, dac10_schematic, files, schematic, segmentation, sizes
 from diomat.carry import carry_codes
 from diomat.dacbench import steering
 from diomat.schematic import SCHEMATIC_DIR, SchematicError
@@ -192,9 +192,46 @@ def settle_bench() -> Bench:
     return bench
 
 
+def bus_labels() -> dict[str, str]:
+    """Every control bus on a label of its own name, for the benches whose gates follow the sweep index."""
+    labels = {}
+    for bus, _ in segmentation.BUSES:
+        top = segmentation.width(bus) - 1
+        labels[f"{bus}[{top}:0]"] = f"{bus}[{top}:0]"
+        labels[f"{bus}B[{top}:0]"] = f"{bus}B[{top}:0]"
+    return labels
+
+
 def table(values: list[float]) -> str:
     """A pwl of the sweep index v(idx) that takes value k at index k."""
     return "pwl(v(idx), " + ", ".join(f"{index}, {number(value)}" for index, value in enumerate(values)) + ")"
+
+
+def held_parts(ioutp: list[float], ioutn: list[float]) -> list[Part]:
+    """Both outputs held by tables of the sweep index through 0 V sources that read their currents, and the bias hold."""
+    return [
+        vsource("vmp", "ioutp", "holdp", "0"), bsource("bhp", "holdp", "0", table(ioutp)),
+        vsource("vmn", "ioutn", "holdn", "0"), bsource("bhn", "holdn", "0", table(ioutn)),
+        vsource("vbph", "vbph", "0", "0"), resistor("rbph", "vbp", "vbph", OPEN_OHM),
+        vsource("vbch", "vbch", "0", "0"), resistor("rbch", "vbc", "vbch", OPEN_OHM),
+    ]
+
+
+def gate_parts(steered: list[dict[str, bool]]) -> list[Part]:
+    """The gates of every cell as tables of the sweep index, 0 V on the side that a point steers it to."""
+    parts = []
+    for cell in segmentation.CELLS:
+        parts += [
+            bsource(f"bg_{cell.name}", cell.on, "0", "vdd * " + table([0 if on[cell.name] else 1 for on in steered])),
+            bsource(f"bgb_{cell.name}", cell.off, "0", "vdd * " + table([1 if on[cell.name] else 0 for on in steered])),
+        ]
+    return parts
+
+
+def hold_bias() -> list[str]:
+    """Control lines that hold VBP and VBC at the bias's own operating point."""
+    return ["op", "alter vbph dc = v(vbp)", "alter vbch dc = v(vbc)",
+            f"alter rbph = {number(HOLD_OHM)}", f"alter rbch = {number(HOLD_OHM)}"]
 
 
 def carry_bench(codes: list[int] | None = None) -> Bench:
@@ -214,41 +251,35 @@ def carry_bench(codes: list[int] | None = None) -> Bench:
     if codes != sorted(set(codes)) or not codes or codes[0] < 0 or codes[-1] > FULL_CODE:
         raise SchematicError(f"carry codes must rise from 0 to {FULL_CODE} without repeats")
     steered = [steering(code) for code in codes]
-    labels = {}
-    for bus, _ in segmentation.BUSES:
-        top = segmentation.width(bus) - 1
-        labels[f"{bus}[{top}:0]"] = f"{bus}[{top}:0]"
-        labels[f"{bus}B[{top}:0]"] = f"{bus}B[{top}:0]"
-    bench = Bench("carry", f"dac10 carry codes, one DC sweep over {len(codes)} codes", pins(labels),
+    bench = Bench("carry", f"dac10 carry codes, one DC sweep over {len(codes)} codes", pins(bus_labels()),
                   options=[f".options klu reltol={number(CARRY_RELTOL)}"])
     unit = REFERENCE / 4
-    bench.parts = supply_parts() + [
-        vsource("vidx", "idx", "0", "0"),
-        bsource("bcode", "code", "0", table(codes)),
-        vsource("vmp", "ioutp", "holdp", "0"),
-        bsource("bhp", "holdp", "0", table([LOAD * unit * code for code in codes])),
-        vsource("vmn", "ioutn", "holdn", "0"),
-        bsource("bhn", "holdn", "0", table([LOAD * unit * (FULL_CODE - code) for code in codes])),
-        vsource("vbph", "vbph", "0", "0"), resistor("rbph", "vbp", "vbph", OPEN_OHM),
-        vsource("vbch", "vbch", "0", "0"), resistor("rbch", "vbc", "vbch", OPEN_OHM),
-    ]
-    for cell in segmentation.CELLS:
-        bench.parts += [
-            bsource(f"bg_{cell.name}", cell.on, "0", "vdd * " + table([0 if on[cell.name] else 1 for on in steered])),
-            bsource(f"bgb_{cell.name}", cell.off, "0", "vdd * " + table([1 if on[cell.name] else 0 for on in steered])),
-        ]
-    bench.control = [
-        "op",
-        # hold the bias at its own operating point for the sweep
-        "alter vbph dc = v(vbp)", "alter vbch dc = v(vbc)",
-        f"alter rbph = {number(HOLD_OHM)}", f"alter rbch = {number(HOLD_OHM)}",
-        f"dc vidx 0 {len(codes) - 1} 1",
-        f"wrdata {CARRY_FILE} i(vmp) i(vmn) v(code)",
-    ]
+    bench.parts = supply_parts() + [vsource("vidx", "idx", "0", "0"), bsource("bcode", "code", "0", table(codes))]
+    bench.parts += held_parts([LOAD * unit * code for code in codes], [LOAD * unit * (FULL_CODE - code) for code in codes])
+    bench.parts += gate_parts(steered)
+    bench.control = [*hold_bias(), f"dc vidx 0 {len(codes) - 1} 1", f"wrdata {CARRY_FILE} i(vmp) i(vmn) v(code)"]
     return bench
 
 
-BENCHES = {"zout": zout_bench, "settle": settle_bench, "carry": carry_bench}
+def linearity_bench() -> Bench:
+    """One DC sweep of 40 points that gives every cell's current and the array's output conductance.
+
+    It steps as the carry bench does, with both outputs and the bias held: all cells off, each cell
+    alone on IOUTP at 0 V, then every cell on with IOUTP at 0 V and at 1.0 V. IOUTN stays at 0 V, so
+    the cells do not load each other and their currents add.
+    """
+    states = cellcurrents.sweep_states()
+    steered = [{cell.name: bool(state[index]) for index, cell in enumerate(segmentation.CELLS)} for state in states]
+    bench = Bench("linearity", f"dac10 cell currents and output conductance, one DC sweep over {len(states)} points",
+                  pins(bus_labels()), options=[f".options klu reltol={number(CARRY_RELTOL)}"])
+    bench.parts = supply_parts() + [vsource("vidx", "idx", "0", "0")]
+    bench.parts += held_parts(cellcurrents.ioutp_volts(), [0.0] * len(states)) + gate_parts(steered)
+    bench.control = [*hold_bias(), f"dc vidx 0 {len(states) - 1} 1",
+                     f"wrdata {cellcurrents.FILE_NAME} i(vmp) i(vmn) v(ioutp)"]
+    return bench
+
+
+BENCHES = {"zout": zout_bench, "settle": settle_bench, "carry": carry_bench, "linearity": linearity_bench}
 NAMES = tuple(BENCHES)
 
 

@@ -6,14 +6,14 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diomat import cli, dacbench, schematic, segmentation, spice, testbench
+from diomat import cellcurrents, cli, dacbench, schematic, segmentation, spice, testbench
 from diomat.carry import carry_codes
 from diomat.schematic import SchematicError
 
 import resave
 
 ROOT = Path(__file__).resolve().parent.parent
-SHEETS = ["tb_zout.sch", "tb_settle.sch", "tb_carry.sch"]
+SHEETS = ["tb_zout.sch", "tb_settle.sch", "tb_carry.sch", "tb_linearity.sch"]
 TABLE = re.compile(r"^(?:vdd \* )?pwl\(v\(idx\), (.*)\)$")
 UNIT = 104.27e-6 / 4
 
@@ -155,6 +155,28 @@ def test_carry_bench_refuses_codes(report, codes):
     with pytest.raises(SchematicError, match="must rise from 0 to 1023") as error:
         testbench.carry_bench(codes)
     report(f"codes {codes}: {error.value}")
+
+
+# the linearity bench's tables
+def test_linearity_gate_tables(report):
+    parts = parts_of(testbench.linearity_bench())
+    points = cellcurrents.POINTS
+    for index, cell in enumerate(segmentation.CELLS):
+        on_values, off_values = table_values(parts[f"bg_{cell.name}"]), table_values(parts[f"bgb_{cell.name}"])
+        assert len(on_values) == len(off_values) == points
+        steered = [point == index + 1 or point >= cellcurrents.ALL_ON_LOW for point in range(points)]
+        assert on_values == [0 if on else 1 for on in steered], cell.name
+        assert off_values == [1 if on else 0 for on in steered], cell.name
+    report(f"{len(segmentation.CELLS)} cells over {points} points: all off, each cell alone in cell order, all on twice")
+
+
+def test_linearity_hold_tables(report):
+    parts = parts_of(testbench.linearity_bench())
+    positive, negative = table_values(parts["bhp"]), table_values(parts["bhn"])
+    report(f"IOUTP hold {positive}, IOUTN hold at {set(negative)} V")
+    assert positive == [0.0] * 39 + [1.0]
+    assert negative == [0.0] * 40
+    assert testbench.linearity_bench().control[-2:] == ["dc vidx 0 39 1", "wrdata linearity.txt i(vmp) i(vmn) v(ioutp)"]
 
 
 # run the carry bench's gate drive alone in ngspice
