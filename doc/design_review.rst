@@ -3,7 +3,7 @@ Plan review of dac10
 
 The plan of dac10 was checked against concrete cases before design work started. Each row below is a case that broke the plan, worked through at a real corner with real loads. The fix is now part of the design or of a part still to be built. Where the covering test belongs to a part that is not built yet, the row says so, and that part stands in ``signoff/pending``.
 
-A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic at commit 4b99e82, and from ``make bias-report`` at commit 986a2e1, which holds the same circuit. The zout, settle and carry figures come from the same command at commit 92c1c6d, and the fault figures from ``signoff run signoff/dac10.toml --only faults`` at that commit. A review of the landed placement added P1, R2 and R5, with figures from ``make study`` at commit 62c6bc7.
+A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic at commit 4b99e82, and from ``make bias-report`` at commit 986a2e1, which holds the same circuit. The zout, settle and carry figures come from the same command at commit 92c1c6d, and the fault figures from ``signoff run signoff/dac10.toml --only faults`` at that commit. A review of the landed placement added P1, R2, R4 and R5. The figures of P1, R2 and R5 come from ``make study`` at commit 62c6bc7, and those of O5 and R4 from the linearity bench and its tests, with the run named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - A loop that sums fixed cell currents cannot show the effect of the cell impedance on SFDR.
      - medium
      - The behavioural loop takes an output conductance for each cell and solves the output against 37.5 ohm.
-     - The conductance cases in ``tests/test_linearity.py``. The HD2 comparison with equation (1) comes with the SFDR figure, which is not built yet.
+     - The conductance cases in ``tests/test_linearity.py``. The linearity bench takes the array's output conductance from every cell on at 0 V and at 1.0 V, shares it among the cells by their unit counts, and the loop solves each code against 37.5 ohm. ``tests/test_sfdr.py`` holds the second harmonic of that conductance in the loop's SFDR record to equation (1) within 0.5 dB (-103.59 dBc against -103.58 dBc for MSB cells of 45.31 MOhm, -90.11 dBc against -90.10 dBc at 9.60 MOhm). On the dac10 schematic at tt the conductance bows the INL by 0.0044 LSB at code 511.
    * - L1
      - Swapping two entries of a shifted sequence only relabels two MSB cells, so the sequence_swap fault cannot be caught.
      - high
@@ -63,7 +63,7 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - Four faults rebuild the whole layout, and the 3 % wide fault reruns 40 samples.
      - high
      - The layout is one Magic cell a primitive. msb_unit_wide fails the carry DNL row in CI, and its yield twin runs only at a release. The layout faults are planted in the stand-alone tail array cell.
-     - ``diomat/build.py`` builds each cell in its own Magic run. The faults dummy_column and guard_tap rebuild only ``tail_array`` (``make layout CELLS=tail_array``) and run ``make layout-check``, which they fail in ``signoff run``'s faults check. msb_unit_wide rebuilds only the schematics and fails carry_dnl on the dac10 schematic at every corner (0.92 LSB to 0.98 LSB at code 512). Its twin msb_unit_wide_yield is entered with release = true and has not been run, because the linearity bench is not built yet.
+     - ``diomat/build.py`` builds each cell in its own Magic run. The faults dummy_column and guard_tap rebuild only ``tail_array`` (``make layout CELLS=tail_array``) and run ``make layout-check``, which they fail in ``signoff run``'s faults check. msb_unit_wide rebuilds only the schematics and fails carry_dnl on the dac10 schematic at every corner (0.92 LSB to 0.98 LSB at code 512). Its twin msb_unit_wide_yield has release = true and runs the 40 samples of the linearity bench. In ``signoff run signoff/dac10.toml --release`` at commit d89e51f it failed dnl_yield with a yield of 0 (worst abs(DNL) 0.74 LSB to 1.21 LSB at code 512).
    * - B3
      - Benches at five corners would take about 67 min on 2 cores.
      - medium
@@ -114,6 +114,11 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - medium
      - The patch exchanges the pair in all four quadrant lists, as a fault of the generator would, and was moved onto the new slot list.
      - The fault sequence_swap in ``signoff run`` (``make study-limit``): 0.161 LSB and 0.199 LSB under the symmetrical gradients and 0.212 LSB under v². A scratch variant that made the same swap in one quadrant only, on the 32-row slot list of commit 48934d8, gave 0.068 LSB and was not caught; it is not committed.
+   * - R4
+     - A second sweep of 38 points for the output conductance of each cell would raise a sample from about 25 s to about 41 s on the schematic and to about 75 s on the extracted block, about 60 min on 2 cores in all.
+     - high
+     - The linearity bench is one DC sweep of 40 points: all cells off, each cell alone on IOUTP at 0 V, then every cell on at 0 V and at 1.0 V. The last two points give the array's conductance, shared among the cells by their unit counts.
+     - ``signoff run`` runs the bench for the 40 samples of dnl_yield and inl_yield and at five corners for sfdr. At commit 6ca17fb one sample at tt took 2.4 s of setup, 0.3 s for the operating point and 2.5 s for the sweep (ngspice ``rusage``), and ``signoff sim signoff/dac10.toml linearity --schematic`` took 37 s on 8 cores and 127 s on 2. ``tests/test_linearity_bench.py`` compares the bench with the carry bench and with the sum of a cell's tails.
    * - R5
      - The 32 by 32 slots were full, so a replica beside the array sits at one edge, where a 2 % gradient moves it 1.4 % to 2 % from the cells' mean and the full-scale current with it.
      - medium

@@ -232,7 +232,7 @@ The gain error is compared once with a second method. `tests/test_dacbench.py` r
 
 ### Impedance, settling and carry testbenches
 
-The zout, settle and carry benches are xschem testbenches around the dac10 symbol (`xschem/tb_zout.sch`, `tb_settle.sch` and `tb_carry.sch`), drawn by `python3 -m diomat.testbench`, which `make schematic` runs. `make netlist` netlists them into `build/xschem/tb_NAME.spice`, the decks that signoff runs, and holds every element and the control block of each to what the generator drew. Each feeds 104.27 uA into IREF and drives the switch gates from sources, 0 V to steer a cell to IOUTP and 3.3 V to steer it away. The decks solve with KLU (`.options klu`), which cut the time of the zout and carry decks by 30 % and 50 % against ngspice's default solver.
+The zout, settle, carry and linearity benches are xschem testbenches around the dac10 symbol (`xschem/tb_zout.sch`, `tb_settle.sch`, `tb_carry.sch` and `tb_linearity.sch`), drawn by `python3 -m diomat.testbench`, which `make schematic` runs. `make netlist` netlists them into `build/xschem/tb_NAME.spice`, the decks that signoff runs, and holds every element and the control block of each to what the generator drew. Each feeds 104.27 uA into IREF and drives the switch gates from sources, 0 V to steer a cell to IOUTP and 3.3 V to steer it away. The decks solve with KLU (`.options klu`), which cut the time of the zout and carry decks by 30 % and 50 % against ngspice's default solver.
 
 | Bench | What it runs | Figures | Row |
 |---|---|---|---|
@@ -272,7 +272,62 @@ The fault msb_unit_wide (`tests/faults/msb_unit_wide.patch`) draws every tail un
 | fs_hot | 0.965 | 4.51 |
 | sf_cold | 0.933 | 12.31 |
 
-msb_unit_wide is caught at every corner, 0.42 LSB to 0.48 LSB past the limit. cascode_min_length is caught at fs_hot by 5.09 MOhm, at ss_hot, and at tt by only 0.19 MOhm, and passes at both cold corners. The release twin has not been run, because the linearity bench that its row needs is not built yet.
+msb_unit_wide is caught at every corner, 0.42 LSB to 0.48 LSB past the limit. cascode_min_length is caught at fs_hot by 5.09 MOhm, at ss_hot, and at tt by only 0.19 MOhm, and passes at both cold corners. The release twin msb_unit_wide_yield is described with the linearity bench below.
+
+### Linearity testbench and Monte Carlo
+
+The DNL and INL come from the cell currents of the transistor-level array, run through the behavioural loop of `diomat/linearity.py`. The linearity bench (`xschem/tb_linearity.sch`, drawn by `python3 -m diomat.testbench`) is one DC sweep of 40 points, one ngspice run a Monte Carlo sample. It holds both outputs and the bias as the carry bench does, and every point starts from the last.
+
+| Point | Gates | IOUTP hold | What it gives |
+|---|---|---|---|
+| 0 | every cell to IOUTN | 0 V | the leakage of the off switches into IOUTP |
+| 1 to 37 | one cell alone to IOUTP, in the order m0 to m30, s0 to s2, b4, b2, b1 | 0 V | that cell's current, less point 0 |
+| 38 | every cell to IOUTP | 0 V | the full-scale current |
+| 39 | every cell to IOUTP | 1.0 V | with point 38, the output conductance of the array |
+
+IOUTN is held at 0 V throughout, so no cell loads another and the 37 currents add up to point 38. The output conductance is shared among the cells by their unit counts, which saves the second sweep of 38 points that a conductance for each cell would need. The post script `python3 -m diomat.cellcurrents` reads `linearity.txt`, solves the output against 37.5 ohm at every code with each on cell's conductance in parallel with the load, and prints the endpoint figures below. It exits 1 when the file is missing or garbled, when a hold is not where the bench puts it, when the sum of both output currents at any point up to 38 lies more than 0.1 uA from the others (a false DC solution, as with the carry bench), when a cell current is not positive, when the cells do not add up to point 38 within 0.1 uA, or when the conductance comes out negative.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| dnl_ok, inl_ok | 1 when the worst abs(DNL) is at most 0.5 LSB, or the worst abs(INL) at most 1 LSB, else 0 | dnl_yield and inl_yield, the mean over 40 samples at tt at least 0.95 |
+| dnl_max_lsb, dnl_worst_code | the worst abs(DNL) and the upper code of its step | |
+| inl_max_lsb, inl_worst_code | the worst abs(INL) and its code | |
+| sfdr_db | largest spur below the carrier of a full-scale sine of 127 cycles in 4096 points, coherent, no window | sfdr (stretch), at least 60 dB |
+| full_scale_ma, gout_us | sum of the 37 cell currents, and the output conductance of the array | |
+
+The SFDR record is the loop's output at the codes of the rounded sine, so it holds the quantisation, the mismatch of the sample and the output conductance. `linearity.sfdr_db` refuses a record that is not 4096 points, a cycle count that is not a prime below 2048, and a tone whose largest bin is not the carrier or whose largest spur sits next to it, which is the skirt of a tone that is not coherent.
+
+At commit d89e51f, `signoff run signoff/dac10.toml --release` ran the bench on the dac10 schematic at every corner without mismatch and for 40 samples at tt:
+
+| Run | dnl_max_lsb (code) | inl_max_lsb (code) | sfdr_db | full_scale_ma | gout_us |
+|---|---|---|---|---|---|
+| tt | 0.000066 (1016) | 0.0044 (511) | 82.07 | 26.667 | 0.457 |
+| ss_hot | 0.000043 (1020) | 0.0076 (511) | 82.07 | 26.667 | 0.797 |
+| ff_cold | 0.000103 (1016) | 0.0039 (511) | 82.07 | 26.667 | 0.399 |
+| fs_hot | 0.000071 (1016) | 0.0068 (511) | 82.07 | 26.673 | 0.704 |
+| sf_cold | 0.000074 (1020) | 0.0039 (507) | 82.07 | 26.663 | 0.400 |
+| tt, 40 samples | 0.107 to 0.255 (0.255 at 512) | 0.159 to 0.466 (0.466 at 631) | 70.40 to 82.12 | 26.324 to 26.979 | 0.441 to 0.473 |
+
+All 40 samples hold both limits, so dnl_yield and inl_yield read 1 against 0.95. The full-scale current of a sample moves by up to 1.3 % with the mismatch of the bias's replica, which the gain row judges and the endpoint DNL and INL do not see.
+
+Without mismatch the worst DNL is the carry into code 1016 or 1020, as in the carry bench, and the INL of about 0.004 LSB to 0.008 LSB at code 511 is the bow of the output conductance, largest at the hot corners. The SFDR without mismatch is 82.07 dB at every corner, the SFDR of an ideal 10-bit quantiser of the same sine, because the second harmonic of the conductance lies near -100 dBc.
+
+`make mc SAMPLES=300` runs the bench for 300 samples at tt (`signoff sim signoff/dac10.toml linearity --corner tt --samples 300`, with `--schematic` while dac10 has no layout), then `python3 -m diomat.montecarlo` reads each sample's seed from its deck and its figures from its post script log. It prints both yields with the one-sided 95 % Clopper-Pearson lower bound, the worst samples with their codes and seeds, the medians and the seeds that ran, and writes a histogram of the worst abs(DNL) and abs(INL) of every sample to `build/mc/linearity_mc.png`. signoff draws seed k for sample k, so the 40 samples of the row are the first 40 of the 300. It is not part of CI. At commit d89e51f it gave:
+
+| Figure | 40 samples (the row) | 300 samples (`make mc`) |
+|---|---|---|
+| DNL yield, 95 % lower bound | 40 of 40, 92.78 % | 300 of 300, 99.01 % |
+| INL yield, 95 % lower bound | 40 of 40, 92.78 % | 300 of 300, 99.01 % |
+| worst abs(DNL) | 0.255 LSB at code 512, seed 26 | 0.316 LSB at code 736, seed 258 |
+| worst abs(INL) | 0.466 LSB at code 631, seed 23 | 0.633 LSB at code 428, seed 211 |
+| median of the worst abs(DNL), abs(INL) | 0.169 LSB, 0.284 LSB | 0.156 LSB, 0.266 LSB |
+| least SFDR | 70.40 dB, seed 23 | 66.92 dB, seed 211 |
+
+The yields are compared once with the behavioural loop, fed with units drawn at the sigma of one tail unit that the kit's mismatch models give (1.024 %, see Results). Over 10,000 draws of seed 1023 the loop gives a median worst abs(DNL) of 0.162 LSB and abs(INL) of 0.277 LSB, within 4 % of the 300 samples, where a unit sigma off by a factor of 2 would double both.
+
+The bench is also compared with two other simulations in `tests/test_linearity_bench.py`. On one mismatch sample at tt (seed 7) the current of m0 from the sweep equals the drain current of its switch to IOUTP within 1e-7 and the sum of its 32 tails within 1.3e-5. The on switch adds that difference at its drain from its n-well. On the schematic and on a copy with the tails of m15 widened as msb_unit_wide does, the DNL at code 512 from the loop and from the carry bench of the same netlist agree to five places (+0.95043 LSB wide, below 1e-3 LSB plain). `tests/test_sfdr.py` holds the loop's SFDR with equal cells to an ideal quantiser computed apart with numpy, and its second harmonic from the output conductance to equation (1) of the paper, with R_cell one unit's impedance: -103.59 dBc against -103.58 dBc for MSB cells of 45.31 MOhm, and -90.11 dBc against -90.10 dBc at 9.60 MOhm.
+
+The release fault msb_unit_wide_yield widens the tails of m15 as msb_unit_wide does and must fail dnl_yield. In the same `signoff run signoff/dac10.toml --release` at commit d89e51f it was caught: no sample of the 40 held 0.5 LSB, so the yield read 0 (worst abs(DNL) from 0.737 LSB to 1.207 LSB, at code 512 in every sample, median 0.945 LSB). That run ended in SIGNOFF FAIL, as a release must while `signoff/pending` holds rows. Its faults check passed all 7 faults in 229 s on 8 cores.
 
 ## Placement study
 
@@ -289,7 +344,7 @@ At commit 62c6bc7 split and shift gives at worst 0.053 LSB of DNL (v² at code 3
 | Command | Result |
 |---|---|
 | `make env` | creates the Python environment in `build/venv` |
-| `make schematic` | redraws `xschem/*.sch` and `*.sym` of the unit cells, `dac10_bias`, `dac10_array` and `dac10` from the sizes, the testbenches `xschem/tb_zout.sch`, `tb_settle.sch` and `tb_carry.sch`, and `spice/tail_array.spice` and `spice/mirror_n.spice` (generated files, committed) |
+| `make schematic` | redraws `xschem/*.sch` and `*.sym` of the unit cells, `dac10_bias`, `dac10_array` and `dac10` from the sizes, the testbenches `xschem/tb_zout.sch`, `tb_settle.sch`, `tb_carry.sch` and `tb_linearity.sch`, and `spice/tail_array.spice` and `spice/mirror_n.spice` (generated files, committed) |
 | `make bench` | writes `benches/unit_zout.sp` from the sizes, and `benches/bias.sp`, `gain.sp` and `powerup.sp` from the segmentation (generated, committed) |
 | `make netlist` | netlists them into `build/xschem/` with xschem in batch, the testbenches as top-level decks, and prints the kit device count of each dac10 cell |
 | `make layout` | draws every layout through Magic into `build/mag/` and `build/gds/`; `CELLS=name` draws only those |
@@ -297,6 +352,7 @@ At commit 62c6bc7 split and shift gives at worst 0.053 LSB of DNL (v² at code 3
 | `make slots` | reruns the slot search and rewrites the committed `diomat/primitives/free_slots.txt` (about 55 s, not part of CI) |
 | `make study` | prints the placement study and saves its plots in `build/study/` |
 | `make study-limit` | holds split and shift to the study's own 0.1 LSB and 0.5 % limits (the command of the sequence_swap fault) |
+| `make mc` | runs the linearity bench for 300 Monte Carlo samples at tt (`SAMPLES=N` for another count), prints both yields with their 95 % lower bounds, and writes a histogram to `build/mc/` (about 4 min on 8 cores, not part of CI) |
 | `make supply-drop` | extracts the built tail array with resistance, solves its VDD network and prints both strap models beside it (about 40 s, not part of CI) |
 | `make sizing` | prints the sizing report and keeps it in `build/sizing.txt` |
 | `make sizing-report` | refreshes the committed `doc/sizing.txt` |
@@ -308,7 +364,7 @@ Every netlist, .mag, GDS and generated file is written under a temporary name in
 
 | Folder | Contents |
 |---|---|
-| diomat/ | sizes, sizing, equations, mismatch fit, linearity loop, cell testbench, bias and its sizing, segmentation, dac10 schematics and testbenches, settling, power-up and carry figures, Magic writer, primitives and the slot search, second-order fields, placement study, layout check, supply drop, file and command helpers |
+| diomat/ | sizes, sizing, equations, mismatch fit, linearity loop, cell testbench, bias and its sizing, segmentation, dac10 schematics and testbenches, settling, power-up and carry figures, cell currents of the linearity bench and its long Monte Carlo, Magic writer, primitives and the slot search, second-order fields, placement study, layout check, supply drop, file and command helpers |
 | xschem/ | generated schematics, symbols and testbenches |
 | spice/ | generated schematic netlists |
 | benches/ | ngspice decks |
