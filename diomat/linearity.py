@@ -86,16 +86,21 @@ def output_levels(currents, conductances=None, load_ohm: float = LOAD_OHM) -> np
     return total / (1.0 / load_ohm + table @ conductances)
 
 
-def _levels_vector(levels) -> np.ndarray:
+def _finite_vector(name: str, values, length: int, item: str) -> np.ndarray:
     try:
-        vector = np.asarray(levels, dtype=float)
+        vector = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
-        raise ValueError(f"levels must be {CODES} numbers") from error
-    if vector.shape != (CODES,):
-        raise ValueError(f"levels must hold exactly {CODES} values, got shape {vector.shape}")
+        raise ValueError(f"{name} must be {length} numbers") from error
+    if vector.shape != (length,):
+        raise ValueError(f"{name} must hold exactly {length} {item}s, got shape {vector.shape}")
     bad = np.flatnonzero(~np.isfinite(vector))
     if bad.size:
-        raise ValueError(f"levels must be finite, code {bad[0]} is {vector[bad[0]]!r}")
+        raise ValueError(f"{name} must be finite, {item} {bad[0]} is {vector[bad[0]]!r}")
+    return vector
+
+
+def _levels_vector(levels) -> np.ndarray:
+    vector = _finite_vector("levels", levels, CODES, "code")
     if not vector[-1] > vector[0]:
         raise ValueError("full-scale level must lie above the level of code 0")
     return vector
@@ -184,15 +189,7 @@ def sine_codes(points: int = SFDR_POINTS, cycles: int = SFDR_CYCLES) -> np.ndarr
 
 
 def _spectrum(record, cycles: int) -> np.ndarray:
-    try:
-        vector = np.asarray(record, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"record must be {SFDR_POINTS} numbers") from error
-    if vector.shape != (SFDR_POINTS,):
-        raise ValueError(f"record must hold exactly {SFDR_POINTS} samples, got shape {vector.shape}")
-    bad = np.flatnonzero(~np.isfinite(vector))
-    if bad.size:
-        raise ValueError(f"record must be finite, sample {bad[0]} is {vector[bad[0]]!r}")
+    vector = _finite_vector("record", record, SFDR_POINTS, "sample")
     cycles = _whole("cycles", cycles, 2)
     if any(cycles % divisor == 0 for divisor in range(2, math.isqrt(cycles) + 1)):
         raise ValueError(f"cycles must be prime, got {cycles}")
