@@ -398,19 +398,24 @@ The kit models the mismatch of pfet_g5v0d10v5 as a threshold shift only, so the 
 
 ## Run times
 
-The stages of CI were timed in clean clones beside `../shared`, with an empty HOME, one on all 8 cores at commit 1797281 and one under `taskset -c 0,1` at commit e09dee2, which changed only one test, both from a time stamp on every line of the run. The package cache of this machine was warm, so `make env` took about 43 s, against 49 s with a cold download at commit ad6e31e.
+The stages of CI were timed in clean clones beside `../shared`, with an empty HOME, one on all 8 cores at commit 7ef21a9 and one under `taskset -c 0,1` at commit 9972686, which changed only the input checks of the loop, both from a time stamp on every line of the run. The package cache of this machine was warm, so `make env` took about 24 s, against 49 s with a cold download at commit ad6e31e.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| `make env` | 44 s | 42 s |
-| `make netlist` and `make layout` (6 cells) | 14 s | 16 s |
-| pytest (827 tests) | 157 s | 140 s |
+| `make env` | 23 s | 24 s |
+| `make netlist` and `make layout` (6 cells) | 7 s | 7 s |
+| pytest (912 tests) | 96 s | 100 s |
 | `make layout-check` (tail_array, mirror_n, dac10_bias) | 1 s | 1 s |
-| `signoff run` | 292 s | 585 s |
-| `.ci/run` | 509 s | 785 s |
+| `signoff run` | 230 s | 492 s |
+| `.ci/run` | 357 s | 624 s |
 | `make study`, not part of CI (at 62c6bc7) | 7.1 s | 7.0 s |
+| `make mc SAMPLES=300`, not part of CI (at d89e51f) | 227 s | |
 
-Inside `signoff run` the checks took DRC 42 s (34 s on 2 cores), LVS 22 s (54 s), extraction 34 s (74 s), spec 127 s (393 s) and faults 163 s (191 s). At commit 3cc7196, before the second-order study and the grown tail array, `.ci/run` took 394 s on 8 cores and 714 s on 2, with pytest (659 tests) at 117 s and 123 s and `signoff run` at 233 s and 545 s. The 168 new tests, most of them on the study's 28 fields, account for the growth of pytest. The checks inside `signoff run` run the same benches as before, except that the sequence_swap fault now runs `make study-limit` over 56 tests. The time of each fault was not taken apart.
+Inside `signoff run` the checks took DRC 25 s (33 s on 2 cores), LVS 12 s (28 s), extraction 18 s (42 s), spec 114 s (377 s) and faults 115 s (114 s). The spec check now runs the linearity bench too, for the 40 samples of the yield rows at tt and at five corners for the SFDR row. One sample at tt on the schematic took 2.4 s of setup, 0.3 s for the first operating point and 2.5 s for the sweep of 40 points (380 iterations), measured with ngspice's `rusage all` on the deck that signoff wrote at commit 6ca17fb, and the same within 0.1 s under `taskset -c 0,1`. `signoff sim signoff/dac10.toml linearity --schematic`, which runs the 45 runs of the bench alone, took 37 s on 8 cores and 127 s on 2. The release fault msb_unit_wide_yield adds another 40 samples, only with `--release`.
+
+At commit 1797281 on 8 cores and e09dee2 on 2, before the linearity bench, `.ci/run` took 509 s and 785 s, with pytest (827 tests) at 157 s and 140 s and `signoff run` at 292 s and 585 s. The machine ran the same stages faster in the later runs, so the difference between the two sets is not the cost of the linearity bench, which the figures of the bench alone give.
+
+At 1797281 the checks took DRC 42 s (34 s on 2 cores), LVS 22 s (54 s), extraction 34 s (74 s), spec 127 s (393 s) and faults 163 s (191 s). At commit 3cc7196, before the second-order study and the grown tail array, `.ci/run` took 394 s on 8 cores and 714 s on 2, with pytest (659 tests) at 117 s and 123 s and `signoff run` at 233 s and 545 s. The 168 new tests, most of them on the study's 28 fields, account for the growth of pytest. The checks inside `signoff run` run the same benches as before, except that the sequence_swap fault now runs `make study-limit` over 56 tests. The time of each fault was not taken apart.
 
 At 3cc7196 the checks inside `signoff run` took DRC 31 s (39 s on 2 cores), LVS 15 s (56 s), extraction 27 s (82 s), spec 100 s (368 s) and faults 132 s (175 s). The spec check runs the bias, gain, power-up, zout, settle and carry benches on the dac10 schematic at five corners besides unit_zout. The faults check runs the carry bench again under msb_unit_wide and the zout bench under cascode_min_length, each at five corners, besides cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. At commit 0e91487, before the three benches, `.ci/run` took 181 s on 8 cores and 300 s on 2. Run alone with `signoff sim` on 8 cores at that commit, the bias bench took 32 s, the gain bench 17 s and the power-up bench 58 s, and one power-up run at tt took 44 s of one core. `make bias-sizing`, which is not part of CI, took 30 s on 8 cores.
 
