@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diomat import cellcurrents, cli, dacbench, schematic, segmentation, spice, testbench
+from diomat import cellcurrents, cli, dacbench, linearity, schematic, segmentation, spice, testbench
 from diomat.carry import carry_codes
 from diomat.schematic import SchematicError
 
@@ -168,6 +168,14 @@ def test_linearity_gate_tables(report):
         assert on_values == [0 if on else 1 for on in steered], cell.name
         assert off_values == [1 if on else 0 for on in steered], cell.name
     report(f"{len(segmentation.CELLS)} cells over {points} points: all off, each cell alone in cell order, all on twice")
+
+
+def test_linearity_cells_in_loop_order(report):
+    # The bench steps the cells in the segmentation's order and the post script reads them in the loop's order.
+    units = [cell.units for cell in segmentation.CELLS]
+    report(f"segmentation order: {' '.join(cell.name for cell in segmentation.CELLS[-6:])}, units {units[-6:]}")
+    assert units == list(linearity.CELL_UNITS)
+    assert [cell.bus for cell in segmentation.CELLS] == ["T"] * 31 + ["S"] * 3 + ["B"] * 3
 
 
 def test_linearity_hold_tables(report):
