@@ -7,6 +7,7 @@ from pathlib import Path
 
 from diomat import bias, cli, sizes
 from diomat.bias_layout import NAME as BIAS_CELL, dac10_bias
+from diomat.cell_report import count_devices, read_cell, write_picture
 from diomat.cli import FlowError
 from diomat.magic import build, require
 from diomat.primitives.mirror import NAME as MIRROR, mirror_n
@@ -25,20 +26,14 @@ def layouts() -> dict:
     return cells
 
 
-def device_count(name: str) -> int | None:
-    """Schematic devices of a cell whose device list is known without extracting it."""
-    return len(bias.parts()) if name == BIAS_CELL else None
+def schematic_parts(name: str) -> list | None:
+    """Schematic parts of a cell whose part list is known without netlisting it."""
+    return bias.parts() if name == BIAS_CELL else None
 
 
 def gds_size(gds: Path, cell: str) -> tuple[float, float]:
     """Width and height of a cell's bounding box in the GDS that Magic wrote, implants included."""
-    import klayout.db as db
-
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(cell)
-    if top is None:
-        raise FlowError(f"{gds} has no cell {cell}")
+    _, top = read_cell(gds, cell)
     box = top.dbbox()
     return box.width(), box.height()
 
@@ -63,12 +58,23 @@ def main(argv=None) -> int:
         cell = known[name]()
         views = build(cell, out)
         width, height = gds_size(views["gds"], name)
-        devices = device_count(name)
+        devices = count_devices(views["gds"], name)
         tracks = (getattr(cell, "description", None) or {}).get("tracks")
         print(f"built {name}: {views['gds'].relative_to(out.parent)} "
               f"in {time.monotonic() - start:.1f} s, {width:.3f} um by {height:.3f} um, "
-              f"{width * height:.0f} um2" + (f", {devices} devices" if devices else "")
+              f"{width * height:.0f} um2, {devices.line()}"
               + (f", at most {tracks} drain tracks in a pair column" if tracks else ""), flush=True)
+
+        # compare with the schematic, whose parts are drawn as parallel fingers beside shorted dummies
+        parts = schematic_parts(name)
+        if parts is not None:
+            fingers = sum(part.fingers for part in parts)
+            print(f"  the schematic has {len(parts)} parts with {fingers} fingers, and the drawing "
+                  f"{devices.total - devices.shorted} devices besides its {devices.shorted} shorted gates", flush=True)
+
+        picture = out / "pictures" / f"{name}.png"
+        pixels = write_picture(views["gds"], name, picture)
+        print(f"  picture {picture.relative_to(out.parent)}, {pixels[0]} by {pixels[1]} px", flush=True)
     return 0
 
 

@@ -169,6 +169,6 @@ def test_built_cell_passes_the_centroid_check(tmp_path, report):
 
 
 def test_build_knows_the_cell(report):
-    report("checking that make layout builds dac10_bias and counts its devices")
+    report("checking that make layout builds dac10_bias and knows its schematic parts")
     assert build.layouts()[NAME]().name == NAME
-    assert build.device_count(NAME) == len(bias.parts())
+    assert build.schematic_parts(NAME) == bias.parts()
