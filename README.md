@@ -347,7 +347,7 @@ At commit 62c6bc7 split and shift gives at worst 0.053 LSB of DNL (v² at code 3
 | `make schematic` | redraws `xschem/*.sch` and `*.sym` of the unit cells, `dac10_bias`, `dac10_array` and `dac10` from the sizes, the testbenches `xschem/tb_zout.sch`, `tb_settle.sch`, `tb_carry.sch` and `tb_linearity.sch`, and `spice/tail_array.spice` and `spice/mirror_n.spice` (generated files, committed) |
 | `make bench` | writes `benches/unit_zout.sp` from the sizes, and `benches/bias.sp`, `gain.sp` and `powerup.sp` from the segmentation (generated, committed) |
 | `make netlist` | netlists them into `build/xschem/` with xschem in batch, the testbenches as top-level decks, and prints the kit device count of each dac10 cell |
-| `make layout` | draws every layout through Magic into `build/mag/` and `build/gds/`; `CELLS=name` draws only those |
+| `make layout` | draws every layout through Magic into `build/mag/` and `build/gds/`, prints the size, area and device count of each cell, and writes its picture to `build/pictures/CELL.png`; `CELLS=name` draws only those |
 | `make layout-check` | checks the dummy ring, the guard-ring taps and the straps of the built tail array, and the centroids of mirror_n and of the mirror in dac10_bias |
 | `make slots` | reruns the slot search and rewrites the committed `diomat/primitives/free_slots.txt` (about 55 s, not part of CI) |
 | `make study` | prints the placement study and saves its plots in `build/study/` |
@@ -360,11 +360,13 @@ At commit 62c6bc7 split and shift gives at worst 0.053 LSB of DNL (v² at code 3
 | `make bias-report` | refreshes the committed `doc/bias.txt` |
 | `make test` | pytest, the layout check, the pending list, then the whole sign-off |
 
+`make layout` counts the devices of every cell in its GDS with KLayout, the way Magic extracts them. Each gate over diffusion is one device, so every finger counts once, and each poly resistor body is one more. Shorted dummies are counted too, and the line says how many gates have gate, source and drain on one net. In `tail_array` these are the dummy ring, the 24 dummies and the spare. For `dac10_bias` a second line gives the parts and fingers of the schematic beside the drawn count. The picture is 1600 pixels on its long side and uses the kit's KLayout layer colours (`libs.tech/klayout/tech/sky130A.lyp`), or a small set of the project's own when the kit has none.
+
 Every netlist, .mag, GDS and generated file is written under a temporary name in a scratch folder and moved into place only when it is complete. A netlist must also match the sizes before it replaces the old one. A build that fails or is stopped leaves the old views as they were and removes its scratch folder. The scratch folder of a run that was killed outright is removed by the next run in the same folder.
 
 | Folder | Contents |
 |---|---|
-| diomat/ | sizes, sizing, equations, mismatch fit, linearity loop, cell testbench, bias and its sizing, segmentation, dac10 schematics and testbenches, settling, power-up and carry figures, cell currents of the linearity bench and its long Monte Carlo, Magic writer, primitives and the slot search, second-order fields, placement study, layout check, supply drop, file and command helpers |
+| diomat/ | sizes, sizing, equations, mismatch fit, linearity loop, cell testbench, bias and its sizing, segmentation, dac10 schematics and testbenches, settling, power-up and carry figures, cell currents of the linearity bench and its long Monte Carlo, Magic writer, primitives and the slot search, second-order fields, placement study, layout check, device count and picture of each cell, supply drop, file and command helpers |
 | xschem/ | generated schematics, symbols and testbenches |
 | spice/ | generated schematic netlists |
 | benches/ | ngspice decks |
