@@ -3,10 +3,10 @@
 The slots are placed by split and shift: the 37 cells, the spare, the 8 replica tails of
 dac10_bias and 24 shorted dummy units. Each cell's drains run down on met2 tracks, one
 track for each cell in each pair column, past the bottom of the array and the guard ring
-into a channel of m1 buses, one bus for each cell, where the test cell joins them. The
-replica's drains join a bus of their own in the same channel, labelled RT as the replica
-tail node of the bias. The VBP gates of a row share one li bar, joined on the left to the
-VBP bus.
+into a channel of met3 buses, one bus for each cell, where each track lands through one
+via2. The replica's drains join a bus of their own in the same channel, labelled RT as the
+replica tail node of the bias. The VBP gates of a row share one li bar, joined on the left
+to the VBP bus.
 
 VDD comes in at both ends of a met5 top strap over the top dummy row. Each pair column has
 a column strap on met3 and met4 that drops from the top strap to every row's VDD rail
@@ -45,10 +45,12 @@ M5_OVER = 0.12        # met5 past a drawn via4
 TOP_GAP = 0.5         # top strap's lower edge to the first via4
 VBP_BUS = 0.6
 VBP_GAP = 0.6         # VBP bus to the dummy column's slot edge
-VIA_STEP = 0.36       # between stacked via1s on a track's end
-BUS_SPACE = 0.14
 BUS_MIN = 1.0
 CHANNEL_GAP = 1.0     # p+ ring to the first channel bus
+CHANNEL_BUS = 0.45    # least met3 bus: a via2 with its met3 enclosure
+CHANNEL_SPACE = 0.3
+M3_OVER = 0.025       # met3 past a drawn via2
+VIA2_PAD = 0.37       # met2 around a track's via2, 0.085 past the cut along the track
 SHARE = 1e-3          # drop given to the column straps, and again to the top strap
 DROP_LIMIT = 2e-3
 REPLICA_PORT = "RT"
@@ -79,16 +81,11 @@ def lane_offset(pitch: float) -> float:
     return round(pitch + TRACK_FIRST - TRACK / 2 - M2_SPACE - LANE_PAD / 2, 3)
 
 
-def via(cell: Layout, x: float, y: float, count: int = 1):
-    """Paint count via1s centred at x, stacked up from a band of JOG at y, under one met2 pad."""
-    for index in range(count):
-        middle = y + JOG / 2 + index * VIA_STEP
-        cell.paint("via1", x - VIA / 2, middle - VIA / 2, x + VIA / 2, middle + VIA / 2)
-    cell.paint("metal2", x - VIA / 2, y, x + VIA / 2, y + JOG + (count - 1) * VIA_STEP)
-
-
-def via_band(count: int) -> float:
-    return round(JOG + (count - 1) * VIA_STEP, 3)
+def via(cell: Layout, x: float, y: float):
+    """Paint a via1 centred at x in a band of JOG at y, under a met2 pad."""
+    middle = y + JOG / 2
+    cell.paint("via1", x - VIA / 2, middle - VIA / 2, x + VIA / 2, middle + VIA / 2)
+    cell.paint("metal2", x - VIA / 2, y, x + VIA / 2, y + JOG)
 
 
 def square(cell: Layout, layer: str, x: float, y: float, size: float):
@@ -199,30 +196,32 @@ def tail_array(placement: placer.Placement | None = None) -> Layout:
     for x in (top_x1, top_x2 - 2.0):
         cell.label("VDD", "metal5", Rect(x, top_y1, x + 2.0, top_y2))
 
-    # bring the tracks down past the guard ring into one m1 bus for each cell, wide enough
-    # for the cell's current and for the vias of its busiest track
+    # bring the tracks down past the guard ring onto one met3 bus for each cell, so that the
+    # channel below can leave each bus on met4 at any x without meeting a met2 track
+    if max(vias_needed("via2", track_current) for items in tracks.values() for _, _, track_current in items) != 1:
+        raise ValueError("a drain track carries more than one via2 can take")
     channel_top = round(ring.outer.y1 - CHANNEL_GAP, 3)
     owners = [name for name in placer.DRAINED if name in tracks]
     buses = []
     bus_top = channel_top
     for owner in owners:
         current = placer.UNITS[owner] * unit
-        count = max(vias_needed("via1", track_current) for _, _, track_current in tracks[owner])
-        height = max(round_up(density_width(("metal1",), current)), via_band(count))
+        height = max(round_up(density_width(("metal3",), current)), CHANNEL_BUS)
         bus_y = round(bus_top - height, 3)
-        bus_top = round(bus_y - BUS_SPACE, 3)
+        bus_top = round(bus_y - CHANNEL_SPACE, 3)
         xs = [track_x for track_x, _, _ in tracks[owner]]
-        left, right = min(xs) - VIA / 2, max(xs) + VIA / 2
+        left, right = min(xs) - VIA2 / 2 - M3_OVER, max(xs) + VIA2 / 2 + M3_OVER
         if right - left < BUS_MIN:
             right = left + BUS_MIN
-        bus = cell.paint("metal1", left, bus_y, right, bus_y + height)
-        cell.label(drain_port(owner), "metal1", bus)
-        buses.append({"name": drain_port(owner), "layer": "metal1", "direction": "horizontal", "current": current,
+        bus = cell.paint("metal3", left, bus_y, right, bus_y + height)
+        cell.label(drain_port(owner), "metal3", bus)
+        buses.append({"name": drain_port(owner), "layer": "metal3", "direction": "horizontal", "current": current,
                       "point": [round((left + right) / 2, 3), round(bus_y + height / 2, 3)]})
-        band_y = round(bus_y + (height - via_band(count)) / 2, 3)
+        middle = round(bus_y + height / 2, 3)
         for track_x, track_top, _ in tracks[owner]:
-            cell.paint("metal2", track_x - TRACK / 2, bus_y, track_x + TRACK / 2, track_top)
-            via(cell, track_x, band_y, count)
+            cell.paint("metal2", track_x - TRACK / 2, middle, track_x + TRACK / 2, track_top)
+            cell.paint("metal2", track_x - VIA2 / 2, middle - VIA2_PAD / 2, track_x + VIA2 / 2, middle + VIA2_PAD / 2)
+            square(cell, "via2", track_x, middle, VIA2)
     buses.append({"name": "VBP", "layer": "metal1", "direction": "vertical", "current": 0.0,
                   "point": [round((vbp.x1 + vbp.x2) / 2, 3), round((vbp.y1 + vbp.y2) / 2, 3)]})
 

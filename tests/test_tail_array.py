@@ -74,22 +74,22 @@ def test_every_cell_reaches_its_port(cell, report):
 
 
 def test_drain_vias_match_the_pairs(cell, report):
-    report("checking a via1 in a jog for every pair with a drain, enough at each channel bus, one in each VDD stack")
+    report("checking a via1 in a jog for every pair with a drain and one via2 for every track at its channel bus")
     placement = placer.generate("split and shift")
     drains = sum(1 for slot in placement.slots.values() for owner in {slot.left, slot.right}
                  if owner not in placer.TIED)
-    # every track of an owner lands on its bus with as many via1s as the owner's busiest track needs
-    needed = {}
-    for column in range(16):
-        for owner in placement.cells_in_column(column):
-            units = sum((slot.left == owner) + (slot.right == owner)
-                        for (row, where), slot in placement.slots.items() if where == column)
-            needed.setdefault(owner, []).append(vias_needed("via1", units * UNIT_CURRENT))
-    track_vias = sum(len(counts) * max(counts) for counts in needed.values())
-    # an MSB track carries two pairs, which is more than one via1 may carry at 125 C
-    assert track_vias > sum(len(placement.cells_in_column(column)) for column in range(16))
-    vias = [rect for layer, rect in cell.shapes if layer == "via1"]
-    assert len(vias) == drains + track_vias + 16 * 33
+    tracks = sum(len(placement.cells_in_column(column)) for column in range(16))
+
+    # the VDD stacks stand in the lanes, and the drains' vias everywhere else
+    lanes = cell.description["straps"]["columns"]
+    jogs = [rect for layer, rect in cell.shapes if layer == "via1"
+            if all(abs((rect.x1 + rect.x2) / 2 - lane) > 1e-6 for lane in lanes)]
+    assert len(jogs) == drains
+
+    # every track carries at most two pairs, which one via2 takes at 125 C
+    channel = [rect for layer, rect in cell.shapes if layer == "via2" and rect.y2 < 0]
+    assert len(channel) == tracks
+    assert vias_needed("via2", 4 * UNIT_CURRENT) == 1
 
 
 def test_straps_follow_the_model(cell, report):
@@ -101,7 +101,7 @@ def test_straps_follow_the_model(cell, report):
     assert straps["top_width"] >= mesh.top_width(1e-3)
     assert mesh.drop([straps["column_width"]] * 16, straps["top_width"]) <= 2e-3
     assert mesh.total_current == pytest.approx(1056 * UNIT_CURRENT)
-    metal3 = [rect for layer, rect in cell.shapes if layer == "metal3"]
+    metal3 = [rect for layer, rect in cell.shapes if layer == "metal3" and rect.y1 > 0]
     assert len(metal3) == 16 and all(abs(rect.width - straps["column_width"]) < 1e-9 for rect in metal3)
     metal5 = [rect for layer, rect in cell.shapes if layer == "metal5"]
     assert len(metal5) == 1 and abs(metal5[0].height - straps["top_width"]) < 1e-9
