@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from diomat.primitives.straps import Mesh, StrapError, density_width, derating, line_drops, vias_needed
+from diomat.primitives.straps import (STEP, VIA_OHM, Mesh, Room, Shares, StrapError, cut_ohms, cuts_along,
+                                      density_width, derating, line_drops, via_span, vias_needed)
 
 UNIT = 26.07e-6
 HOT = 0.2825
@@ -281,3 +282,149 @@ def test_grid_refuses_a_resistance_that_is_not_positive(report):
     mesh = Mesh((10.0,), (5.0,), 5e-5, 25.0, (0.0, 40.0))
     with pytest.raises(StrapError, match="positive"):
         mesh.grid_drops(2.0, 3.0, 0.8, 0.0, 1.0, 1.0)
+
+
+@pytest.mark.parametrize("via,length,count", [
+    ("via1", 0.25, 0), ("via1", 0.26, 1), ("via1", 0.57, 1), ("via1", 0.58, 2), ("via1", 0.8, 2),
+    ("via2", 0.28, 1), ("via2", 0.68, 2), ("via2", 0.71, 2), ("via3", 0.32, 1), ("via3", 0.72, 2),
+    ("via4", 1.18, 1), ("via4", 4.38, 3), ("via4", 5.95, 3),
+])
+def test_cuts_in_a_drawn_via_area(via, length, count, report):
+    report(f"checking that a {via} area {length} um long holds {count} cuts in a line")
+    assert cuts_along(via, length) == count
+    if count:
+        assert via_span(via, count) <= length
+        assert cuts_along(via, via_span(via, count)) == count
+        assert cuts_along(via, via_span(via, count) - 0.005) == count - 1
+
+
+def test_unknown_via_area_fails(report):
+    report("checking that a via area of an unknown via or of no cut fails")
+    with pytest.raises(StrapError, match="unknown via"):
+        cuts_along("via5", 1.0)
+    with pytest.raises(StrapError, match="at least one cut"):
+        via_span("via1", 0)
+
+
+def test_cut_ohms_closed_form(report):
+    report("checking the stack, join and feed resistances of cut counts, one count and an array")
+    stack, join, feed = cut_ohms(2, 1, 4, 3)
+    assert stack == pytest.approx(4.5 / 2 + 3.41, rel=1e-12)
+    assert join == pytest.approx(3.41 / 4, rel=1e-12)
+    assert feed == pytest.approx(0.38 / 3, rel=1e-12)
+    stack, _, _ = cut_ohms(np.array([[1, 2], [2, 2]]), 2, 1, 3)
+    assert stack == pytest.approx(np.array([[4.5 + 1.705, 2.25 + 1.705], [2.25 + 1.705, 2.25 + 1.705]]), rel=1e-12)
+    with pytest.raises(StrapError, match="every via2 needs at least one cut"):
+        cut_ohms(2, np.array([1, 0]), 1, 3)
+
+
+@pytest.mark.parametrize("stacks,worst", [((3.0, 6.0), 1), ((6.0, 3.0), 0)], ids=["larger later", "larger first"])
+def test_grid_of_two_stacks_in_closed_form(stacks, worst, report):
+    report(f"checking two columns of one row with stacks of {stacks} ohm joined by their rails")
+    current = 1e-3
+    mesh = Mesh((0.0, 10.0), (2.0,), current, 12.0, (-5.0, 15.0))
+    feeds, joins = (0.5, 0.25), ((1.0,), (2.0,))
+    grid = mesh.grid_drops((1.0, 1.0), 1e6, 0.8, [[stacks[0]], [stacks[1]]], joins, feeds)
+
+    # each rail reaches the held top strap through its feed, 10 um of met4, its join and its stack
+    paths = [feeds[column] + 0.047 * 10.0 / 1.0 + joins[column][0] + stacks[column] for column in range(2)]
+    rail = 0.125 * 10.0 / 0.8
+
+    # node equations of the two rails, solved by Cramer's rule
+    own = [1 / paths[0] + 1 / rail, 1 / paths[1] + 1 / rail]
+    determinant = own[0] * own[1] - 1 / rail ** 2
+    closed_form = current * np.array([(own[1] + 1 / rail) / determinant, (own[0] + 1 / rail) / determinant])
+    assert grid[:, 0] == pytest.approx(closed_form, rel=1e-6)
+    assert int(np.argmax(grid[:, 0])) == worst
+
+    # the same from cut counts
+    cuts = {"via1": 1, "via2": 1, "via3": 1, "via4": 1}
+    stack, join, feed = cut_ohms(1, 1, 1, 1)
+    assert mesh.drawn_drops(1.0, 1e6, 0.8, cuts) == pytest.approx(mesh.grid_drops(1.0, 1e6, 0.8, stack, join, feed))
+
+
+def test_grid_refuses_an_array_of_the_wrong_shape(report):
+    report("checking that stack resistances for two rows of a one-row mesh are refused")
+    mesh = Mesh((0.0, 10.0), (2.0,), 1e-3, 12.0, (-5.0, 15.0))
+    with pytest.raises(StrapError, match="shape"):
+        mesh.grid_drops(1.0, 2.0, 0.8, np.ones((2, 2)), 1.0, 1.0)
+    with pytest.raises(StrapError, match="column widths"):
+        mesh.grid_drops((1.0, 1.0, 1.0), 2.0, 0.8, 1.0, 1.0, 1.0)
+
+
+def sizing_mesh() -> Mesh:
+    """Three columns 10 um apart fed from a top strap at y 50, four rows of 0.1 mA each below it."""
+    return Mesh((10.0, 20.0, 30.0), (10.0, 20.0, 30.0, 40.0), 1e-4, 50.0, (0.0, 40.0))
+
+
+ROOM_CUTS = {via: [1, 2, 3, 4] for via in ("via1", "via2", "via3", "via4")}
+CURRENTS = {"via1": 1e-4, "via2": 1e-4, "via3": 1e-4, "via4": 4e-4}
+
+
+def series(cuts: dict) -> float:
+    return sum(VIA_OHM[via] / cuts[via] * CURRENTS[via] for via in cuts)
+
+
+def test_size_gives_each_part_its_share(report):
+    mesh = sizing_mesh()
+    shares = Shares(20e-6, 30e-6, 0.6e-3)
+    sizing = mesh.size(shares, 1.0, Room(20.0, ROOM_CUTS), 0.8)
+    report(f"checking widths {sizing.column_width} and {sizing.top_width} um and cuts {sizing.cuts} against the shares")
+    assert sizing.column_width == mesh.column_width(shares.columns)
+    assert sizing.top_width == mesh.top_width(shares.top)
+
+    # via1 needs two cuts for its current, the rest one; then the cut that saves most goes first
+    assert vias_needed("via1", 1e-4) == 2
+    assert sizing.cuts == {"via1": 3, "via2": 2, "via3": 2, "via4": 2}
+    assert series(sizing.cuts) <= shares.stacks < series({**sizing.cuts, "via1": 2})
+    assert sizing.grid_drop == pytest.approx(float(mesh.drawn_drops(sizing.column_width, sizing.top_width, 0.8,
+                                                                    sizing.cuts).max()), rel=1e-12)
+
+
+def grid_worst(mesh: Mesh, column: float, top: float, cuts: dict) -> float:
+    return float(mesh.drawn_drops(column, top, 0.8, cuts).max())
+
+
+def test_size_widens_the_columns_before_the_top_strap(report):
+    mesh = sizing_mesh()
+    shares = Shares(20e-6, 30e-6, 0.6e-3)
+    free = mesh.size(shares, 1.0, Room(20.0, ROOM_CUTS), 0.8)
+    limit = free.grid_drop - 3e-6
+    sizing = mesh.size(shares, limit, Room(20.0, ROOM_CUTS), 0.8)
+    report(f"checking that a limit 3 uV under {free.grid_drop * 1e6:.2f} uV widens the columns to "
+           f"{sizing.column_width} um and leaves the top strap at {sizing.top_width} um")
+    assert sizing.top_width == free.top_width and sizing.cuts == free.cuts
+    assert sizing.column_width > free.column_width
+    assert grid_worst(mesh, sizing.column_width, sizing.top_width, sizing.cuts) <= limit
+    assert grid_worst(mesh, round(sizing.column_width - STEP, 3), sizing.top_width, sizing.cuts) > limit
+
+
+def test_size_grows_the_top_strap_when_the_columns_have_no_room(report):
+    mesh = sizing_mesh()
+    shares = Shares(20e-6, 30e-6, 0.6e-3)
+    free = mesh.size(shares, 1.0, Room(20.0, ROOM_CUTS), 0.8)
+    room = round(free.column_width - 0.2, 3)
+    limit = free.grid_drop
+    sizing = mesh.size(shares, limit, Room(room, ROOM_CUTS), 0.8)
+    report(f"checking that columns held to {room} um grow the top strap from {free.top_width} to "
+           f"{sizing.top_width} um, and not one step further than the limit needs")
+    assert sizing.column_width == room
+    assert sizing.top_width > free.top_width
+    assert sizing.grid_drop <= limit
+    assert grid_worst(mesh, room, round(sizing.top_width - STEP, 3), sizing.cuts) > limit
+    assert sizing.strap_drop == pytest.approx(mesh.drop([room] * 3, sizing.top_width), rel=1e-12)
+
+
+def test_size_refuses_a_limit_that_no_top_strap_holds(report):
+    report("checking that a limit under what the stacks alone drop is refused")
+    with pytest.raises(StrapError, match="however wide the top strap"):
+        sizing_mesh().size(Shares(20e-6, 30e-6, 0.6e-3), 0.1e-3, Room(20.0, ROOM_CUTS), 0.8)
+
+
+def test_size_refuses_too_little_room_for_the_current(report):
+    report("checking that room for one via1 where the current needs two is refused")
+    with pytest.raises(StrapError, match="via1 needs 2 cuts"):
+        sizing_mesh().size(Shares(20e-6, 30e-6, 0.6e-3), 1.0, Room(20.0, {**ROOM_CUTS, "via1": [1]}), 0.8)
+    with pytest.raises(StrapError, match="for its current"):
+        sizing_mesh().size(Shares(20e-6, 30e-6, 0.6e-3), 1.0, Room(0.2, ROOM_CUTS), 0.8)
+

@@ -1,11 +1,4 @@
-"""Strap generator: widths for current density and drop, and the resistive model
-
-The kit's only current-density figures are the DCCURRENTDENSITY lines of the tech LEF of
-sky130_fd_sc_hd (one LAYER block a metal and a via), given at Tj = 90 C. No kit document
-gives them at 125 C, so they are derated to 125 C by Black's law with an activation energy
-of 0.9 eV and a current exponent of 2 (a factor of 0.283). That factor is this library's
-own choice, not the kit's.
-"""
+"""Strap generator: widths and cuts of the VDD mesh for current density and drop, and its resistive models"""
 
 import math
 from dataclasses import dataclass
@@ -18,6 +11,12 @@ HOT_CELSIUS = 125.0
 ACTIVATION_EV = 0.9
 CURRENT_EXPONENT = 2.0
 STEP = 0.05           # strap widths are rounded up to this
+
+# Every strap, bus and via must carry its current at 125 C: a strap is at least density_width
+# wide and a via level has at least vias_needed cuts. The kit gives current densities only in
+# the DCCURRENTDENSITY lines of the tech LEF of sky130_fd_sc_hd, at Tj = 90 C, so they are
+# derated to 125 C by Black's law with an activation energy of 0.9 eV and a current exponent
+# of 2 (a factor of 0.283). That derating is this library's own choice, not the kit's.
 
 
 @dataclass(frozen=True)
@@ -40,6 +39,11 @@ VIAS = {"via1": 0.29, "via2": 0.48, "via3": 0.48, "via4": 2.49}
 
 # ohm per cut, from the contact lines of the extract section of the kit's Magic tech file
 VIA_OHM = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+
+# border, cut and space in um of the cuts that Magic puts in a drawn via area (squares-grid
+# lines of the cifoutput section of the kit's Magic tech file)
+CUT_ARRAYS = {"via1": (0.055, 0.15, 0.17), "via2": (0.04, 0.2, 0.2), "via3": (0.06, 0.2, 0.2),
+              "via4": (0.19, 0.8, 0.8)}
 
 
 class StrapError(ValueError):
@@ -77,6 +81,56 @@ def vias_needed(via: str, current: float, celsius: float = HOT_CELSIUS) -> int:
     if current < 0 or not math.isfinite(current):
         raise StrapError(f"via current must be finite and not negative, got {current!r}")
     return max(1, math.ceil(round(current / (VIAS[via] * 1e-3 * derating(celsius)), 9)))
+
+
+def _spread(value, shape: tuple, what: str) -> np.ndarray:
+    """One value for every place of shape, or one value a place."""
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise StrapError(f"{what} must be numbers, not {value!r}") from error
+    if array.ndim == 0:
+        return np.full(shape, float(array))
+    if array.shape != shape:
+        raise StrapError(f"give the {what} as one value or as an array of shape {shape}, not {array.shape}")
+    return array
+
+
+def _cut_array(via: str) -> tuple:
+    if via not in CUT_ARRAYS:
+        raise StrapError(f"unknown via {via!r}, known: {', '.join(CUT_ARRAYS)}")
+    return CUT_ARRAYS[via]
+
+
+def via_span(via: str, count: int) -> float:
+    """Length in um of a drawn via area that holds count cuts in a line."""
+    border, cut, space = _cut_array(via)
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise StrapError(f"a via area holds at least one cut, not {count!r}")
+    return round(2 * border + count * cut + (count - 1) * space, 3)
+
+
+def cuts_along(via: str, length: float) -> int:
+    """Cuts that Magic puts in a line along a drawn via area of length um."""
+    border, cut, space = _cut_array(via)
+    return max(0, math.floor(round((length - 2 * border + space) / (cut + space), 6)))
+
+
+def cut_ohms(via1, via2, via3, via4) -> tuple:
+    """Stack, join and feed resistances of the grid model from cut counts, each one count or an array.
+
+    The stack is via2 and via1 from the lower column layer down to the rail, the join is via3
+    between the column layers, and the feed is via4 from the top strap.
+    """
+    counts = []
+    for via, count in zip(("via1", "via2", "via3", "via4"), (via1, via2, via3, via4)):
+        count = np.asarray(count, dtype=float)
+        if not np.all(np.isfinite(count)) or np.any(count < 1):
+            raise StrapError(f"every {via} needs at least one cut")
+        counts.append(count)
+    first, second, third, fourth = counts
+    return (VIA_OHM["via1"] / first + VIA_OHM["via2"] / second, VIA_OHM["via3"] / third,
+            VIA_OHM["via4"] / fourth)
 
 
 def sheet(layers: tuple) -> float:
@@ -120,6 +174,34 @@ def line_drops(feeds: list, taps: list, currents: list, ohm_per_um: float) -> np
     if free:
         drops[free] = np.linalg.solve(matrix[np.ix_(free, free)], sinks[free])
     return np.array([drops[index[tap]] for tap in taps])
+
+
+@dataclass(frozen=True)
+class Shares:
+    """Drop in V given to the column straps, to the top strap, and to the via stacks and rails."""
+    columns: float
+    top: float
+    stacks: float
+
+
+@dataclass(frozen=True)
+class Room:
+    """What the layout leaves the mesh: the widest column strap, and the cut counts each via can be drawn with.
+
+    cuts maps via1 to via3 (each row's stack) and via4 (each column's feed) to their
+    drawable counts in rising order.
+    """
+    column_width: float
+    cuts: dict
+
+
+@dataclass(frozen=True)
+class Sizing:
+    column_width: float
+    top_width: float
+    cuts: dict            # via1 to via3 in every stack, via4 in every column's feed
+    strap_drop: float     # worst of the strap model, in V
+    grid_drop: float      # worst of the grid model, in V
 
 
 @dataclass(frozen=True)
@@ -181,40 +263,46 @@ class Mesh:
         end_current = self.total_current / len(self.top_feeds)
         return round_up(max(needed, density_width((self.top_layer,), end_current)))
 
-    def grid_drops(self, column_width: float, top_width: float, rail_width: float, stack_ohm: float,
-                   join_ohm: float, feed_ohm: float, rail_layer: str = "metal1") -> np.ndarray:
+    def grid_drops(self, column_widths, top_width: float, rail_width: float, stack_ohm, join_ohm, feed_ohm,
+                   rail_layer: str = "metal1") -> np.ndarray:
         """Drop in V at every row rail under every column strap, indexed [column][row].
 
         Unlike drop(), this keeps the column layers apart, joined by join_ohm at every row,
         feeds the upper one from the top strap through feed_ohm, joins the lower one to each
         row's rail through stack_ohm, and lets the rails join neighbouring columns. Every
-        row draws row_current from each column's rail node.
+        row draws row_current from each column's rail node. column_widths and feed_ohm are
+        one value or one a column, stack_ohm and join_ohm one value or one a column and row.
         """
         import scipy.sparse as sparse
         import scipy.sparse.linalg as linalg
 
+        columns, rows = len(self.columns), len(self.rows)
+        widths = _spread(column_widths, (columns,), "column widths")
+        feeds = _spread(feed_ohm, (columns,), "feed resistances")
+        stacks = _spread(stack_ohm, (columns, rows), "stack resistances")
+        joins = _spread(join_ohm, (columns, rows), "join resistances")
         nodes = {}
 
         def node(key) -> int:
             return nodes.setdefault(key, len(nodes))
 
         edges = []
-        order = sorted(range(len(self.rows)), key=lambda row: -self.rows[row])
+        order = sorted(range(rows), key=lambda row: -self.rows[row])
         heights = [self.column_feed] + [self.rows[row] for row in order]
         layers = list(self.column_layers)
 
         # column straps, one line of segments for each layer, joined row by row
-        for column in range(len(self.columns)):
+        for column in range(columns):
             for layer in layers:
                 keys = [(layer, column, "top")] + [(layer, column, row) for row in order]
-                per_um = _metal(layer).sheet / column_width
+                per_um = _metal(layer).sheet / widths[column]
                 for first, second, high, low in zip(keys, keys[1:], heights, heights[1:]):
                     edges.append((node(first), node(second), per_um * (high - low)))
-            edges.append((node(("top", column)), node((layers[-1], column, "top")), feed_ohm))
-            for row in range(len(self.rows)):
+            edges.append((node(("top", column)), node((layers[-1], column, "top")), feeds[column]))
+            for row in range(rows):
                 for lower, upper in zip(layers, layers[1:]):
-                    edges.append((node((lower, column, row)), node((upper, column, row)), join_ohm))
-                edges.append((node((layers[0], column, row)), node(("rail", column, row)), stack_ohm))
+                    edges.append((node((lower, column, row)), node((upper, column, row)), joins[column, row]))
+                edges.append((node((layers[0], column, row)), node(("rail", column, row)), stacks[column, row]))
 
         # top strap between its feeds and the column straps
         places = sorted([(x, ("top", column)) for column, x in enumerate(self.columns)]
@@ -225,8 +313,8 @@ class Mesh:
 
         # rails between neighbouring columns
         per_um = _metal(rail_layer).sheet / rail_width
-        for row in range(len(self.rows)):
-            for column in range(len(self.columns) - 1):
+        for row in range(rows):
+            for column in range(columns - 1):
                 length = self.columns[column + 1] - self.columns[column]
                 edges.append((node(("rail", column, row)), node(("rail", column + 1, row)), per_um * length))
 
@@ -234,19 +322,109 @@ class Mesh:
         if any(not (math.isfinite(ohm) and ohm > 0) for _, _, ohm in edges):
             raise StrapError("every resistance of the grid must be positive")
         count = len(nodes)
-        rows, columns, values = [], [], []
-        for first, second, ohm in edges:
-            rows += [first, second, first, second]
-            columns += [first, second, second, first]
-            values += [1 / ohm, 1 / ohm, -1 / ohm, -1 / ohm]
-        matrix = sparse.csr_matrix((values, (rows, columns)), shape=(count, count)).tocsc()
+        first, second, ohm = (np.array(items) for items in zip(*edges))
+        conductance = 1.0 / ohm
+        matrix = sparse.csr_matrix((np.concatenate([conductance, conductance, -conductance, -conductance]),
+                                    (np.concatenate([first, second, first, second]),
+                                     np.concatenate([first, second, second, first]))),
+                                   shape=(count, count)).tocsc()
         sinks = np.zeros(count)
-        for column in range(len(self.columns)):
-            for row in range(len(self.rows)):
+        for column in range(columns):
+            for row in range(rows):
                 sinks[nodes[("rail", column, row)]] += self.row_current
         held = {nodes[("feed", index)] for index in range(len(self.top_feeds))}
         free = [index for index in range(count) if index not in held]
         drops = np.zeros(count)
         drops[free] = linalg.spsolve(matrix[free][:, free], sinks[free])
-        return np.array([[drops[nodes[("rail", column, row)]] for row in range(len(self.rows))]
-                         for column in range(len(self.columns))])
+        return np.array([[drops[nodes[("rail", column, row)]] for row in range(rows)]
+                         for column in range(columns)])
+
+    def drawn_drops(self, column_widths, top_width: float, rail_width: float, cuts: dict,
+                    rail_layer: str = "metal1") -> np.ndarray:
+        """grid_drops with the resistances of cut counts: via1 to via3 of each stack, via4 of each feed.
+
+        Each count is one number, via1 to via3 may be arrays indexed [column][row] and via4
+        one count a column.
+        """
+        stack, join, feed = cut_ohms(cuts["via1"], cuts["via2"], cuts["via3"], cuts["via4"])
+        return self.grid_drops(column_widths, top_width, rail_width, stack, join, feed, rail_layer)
+
+    def size(self, shares: Shares, limit: float, room: Room, rail_width: float) -> Sizing:
+        """Widths and cuts for each part's share of the drop, grown until the grid model holds the limit.
+
+        A column strap is sized for its share but drawn no wider than its room. Each via starts
+        from the cuts that its current needs, and the via whose next count saves the most grows
+        until the series drop of a stack (the feed at the column current, via1 to via3 at the
+        row current) keeps to the stacks' share. While the grid model of the result reads over
+        the limit, the column straps widen up to their room, which costs no area, and then
+        the top strap.
+        """
+        column = min(self.column_width(shares.columns), room.column_width)
+        least = density_width(self.column_layers, self.column_current)
+        if column < least:
+            raise StrapError(f"a column strap needs {least:.3f} um for its current, and its room is {column:.3f} um")
+        top = self.top_width(shares.top)
+
+        # start every via from the cuts that its current needs
+        currents = {"via1": self.row_current, "via2": self.row_current, "via3": self.row_current,
+                    "via4": self.column_current}
+        cuts = {}
+        for via, current in currents.items():
+            needed = vias_needed(via, current)
+            drawable = [count for count in room.cuts[via] if count >= needed]
+            if not drawable:
+                raise StrapError(f"{via} needs {needed} cuts for its current, and the layout holds at most "
+                                 f"{max(room.cuts[via])}")
+            cuts[via] = drawable[0]
+
+        # add cuts where they save the most until the stacks keep to their share
+        def series(counts: dict) -> float:
+            return sum(VIA_OHM[via] / counts[via] * currents[via] for via in counts)
+
+        while series(cuts) > shares.stacks:
+            options = []
+            for via in cuts:
+                more = [count for count in room.cuts[via] if count > cuts[via]]
+                if more:
+                    options.append((series(cuts) - series({**cuts, via: more[0]}), via, more[0]))
+            if not options:
+                break
+            _, via, count = max(options)
+            cuts[via] = count
+
+        # widen the column straps, then the top strap, until the grid model holds
+        def holds(column_width: float, top_width: float) -> bool:
+            return float(self.drawn_drops(column_width, top_width, rail_width, cuts).max()) <= limit
+
+        most = math.floor(round((room.column_width - column) / STEP, 6))
+        steps = _least_steps(lambda count: holds(round(column + count * STEP, 3), top), most)
+        column = round(column + (most if steps is None else steps) * STEP, 3)
+        if steps is None:
+            if not holds(column, 1e9):
+                floor = float(self.drawn_drops(column, 1e9, rail_width, cuts).max())
+                raise StrapError(f"the grid model reads {floor * 1e3:.3f} mV however wide the top strap, "
+                                 f"over the limit of {limit * 1e3:.3f} mV")
+            top = round(top + _least_steps(lambda count: holds(column, round(top + count * STEP, 3))) * STEP, 3)
+        figure = float(self.drawn_drops(column, top, rail_width, cuts).max())
+        return Sizing(column, top, cuts, self.drop([column] * len(self.columns), top), figure)
+
+
+def _least_steps(holds, most: int | None = None) -> int | None:
+    """Least count from 0 up, and up to most, for which holds(count) is true; None if none is.
+
+    holds must be monotonic, as the drop of a resistor network is in each width.
+    """
+    if holds(0):
+        return 0
+    low, high = 0, 1 if most is None else min(1, most)
+    while not holds(high):
+        if most is not None and high >= most:
+            return None
+        low, high = high, 2 * high if most is None else min(2 * high, most)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if holds(middle):
+            high = middle
+        else:
+            low = middle
+    return high
