@@ -5,7 +5,7 @@ network of resistors between the port and every device terminal. Every labelled 
 the supply is one node, so a strap labelled at both ends is fed at both. Each tail (a
 device whose gate is on the bias net and one of whose terminals is a drain net) draws one
 unit current from its source terminal, and the network is solved for the drop at every
-tail source. This is a second method beside the strap model of the layout check.
+tail source. This is a second method beside the grid model that the layout check holds.
 """
 
 import argparse
@@ -166,31 +166,36 @@ def extract(gds: Path, cell: str, folder: Path, timeout: int = 900) -> Path:
 
 
 def model_drops(description: Path) -> dict:
-    """Worst, least and spread of the strap model at the row taps, and of its grid form at the rails."""
-    straps = json.loads(Path(description).read_text())["straps"]
-    mesh = Mesh(tuple(straps["columns"]), tuple(straps["rows"]), straps["row_current"],
-                straps["column_feed"], tuple(straps["top_feeds"]))
-    top = mesh.top_drops(straps["top_width"])
-    column = mesh.column_drops(straps["column_width"])
-    grid = mesh.grid_drops(straps["column_width"], straps["top_width"], straps["rail_width"],
-                           straps["stack_ohm"], straps["join_ohm"], straps["feed_ohm"])
+    """Worst and least of the strap model at the row taps, and of the grid model at the rails, as drawn."""
+    try:
+        straps = json.loads(Path(description).read_text())["straps"]
+        mesh = Mesh(tuple(straps["columns"]), tuple(straps["rows"]), straps["row_current"], straps["column_feed"],
+                    tuple(straps["top_feeds"]), tuple(straps["column_layers"]), straps["top_layer"])
+        top = mesh.top_drops(straps["top_width"])
+        column = mesh.column_drops(straps["column_width"])
+        cuts = {**straps["stack_cuts"], "via4": straps["feed_cuts"]}
+        grid = mesh.drawn_drops(straps["column_width"], straps["top_width"], straps["rail_width"], cuts,
+                                straps["rail_layer"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise DropError(f"cannot compute the models from the description {description}: {error!r}") from error
     return {"strap model at the row taps": (float(top.max() + column.max()), float(top.min() + column.min())),
             "grid model at the row rails": (float(grid.max()), float(grid.min()))}
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m diomat.supply_drop",
-                                     description="Solve the extracted VDD network of the tail array")
+                                     description="Solve the extracted VDD network of a cell that holds the tail array")
     parser.add_argument("gds", type=Path, nargs="?", default=ROOT / "build" / "gds" / "tail_array.gds")
-    parser.add_argument("--cell", default="tail_array")
+    parser.add_argument("--cell", help="the cell to extract (default: the GDS file's name)")
     parser.add_argument("--netlist", type=Path, help="an extracted netlist to read instead of extracting")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "supply_drop")
     args = parser.parse_args(argv)
 
     netlist = args.netlist
     if netlist is None:
-        print(f"extracting {args.gds} with resistance in {args.work}", flush=True)
-        netlist = extract(args.gds, args.cell, args.work)
+        cell = args.cell or args.gds.stem
+        print(f"extracting {cell} from {args.gds} with resistance in {args.work}", flush=True)
+        netlist = extract(args.gds, cell, args.work)
     network = read_netlist(netlist)
     drops = solve(network, sizes.UNIT_CURRENT)
     print(f"{len(network.sources)} tail sources ({len(network.replica)} of the replica), "

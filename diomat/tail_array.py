@@ -24,7 +24,7 @@ from diomat.primitives import placer
 from diomat.primitives.dummy_ring import dummy_ring
 from diomat.primitives.fingers import CONTACT, GATE_BAR, LI_OVER, M1_OVER, VIA
 from diomat.primitives.guard_ring import guard_ring, plan
-from diomat.primitives.straps import VIA_OHM, Mesh, density_width, round_up, vias_needed
+from diomat.primitives.straps import Mesh, Room, Shares, cuts_along, density_width, round_up, via_span, vias_needed
 from diomat.primitives.tail_slot import DIFF_SPACE, DIFF_Y, GEOMETRY, JOG, RAIL, draw_pair, rail
 
 NAME = "tail_array"
@@ -38,11 +38,12 @@ M2_SPACE = 0.14
 LANE_PAD = 0.32       # met2 pad of a VDD via stack
 LANE_EDGE = TRACK / 2 + M2_SPACE + LANE_PAD + M2_SPACE + TRACK / 2   # last track to the next column's first
 VIA2 = 0.28
-VIA3 = 0.32
-VIA4 = 1.18
-VIA4_GAP = 0.45
+V1_OVER = 0.03        # met2 past a drawn via1 across the lane
+V2_OVER = 0.045       # met2 past a drawn via2 along the lane
+V3_OVER = 0.03        # met3 past a drawn via3 across the strap
 M5_OVER = 0.12        # met5 past a drawn via4
-TOP_GAP = 0.5         # top strap's lower edge to the first via4
+TOP_GAP = 0.5         # top strap's lower edge to the via4 feed
+WIDE_SPACE = 0.4      # met3 and met4 beside a strap wider than 3 um
 VBP_BUS = 0.6
 VBP_GAP = 0.6         # VBP bus to the dummy column's slot edge
 BUS_MIN = 1.0
@@ -51,7 +52,7 @@ CHANNEL_BUS = 0.45    # least met3 bus: a via2 with its met3 enclosure
 CHANNEL_SPACE = 0.3
 M3_OVER = 0.025       # met3 past a drawn via2
 VIA2_PAD = 0.37       # met2 around a track's via2, 0.085 past the cut along the track
-SHARE = 1e-3          # drop given to the column straps, and again to the top strap
+SHARES = Shares(columns=0.6e-3, top=0.6e-3, stacks=0.8e-3)
 DROP_LIMIT = 2e-3
 REPLICA_PORT = "RT"
 PORTS = ["VDD", "VSS", "VBP"] + [f"D_{name}" for name in placer.CELLS] + [REPLICA_PORT]
@@ -92,12 +93,45 @@ def square(cell: Layout, layer: str, x: float, y: float, size: float):
     cell.paint(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
-def vdd_stack(cell: Layout, x: float, y: float):
-    """Join a row's VDD rail to the column strap above it: via1, met2 pad, via2 and via3 stacked at (x, y)."""
-    square(cell, "via1", x, y, VIA)
-    cell.paint("metal2", x - LANE_PAD / 2, y - RAIL / 2 + 0.1, x + LANE_PAD / 2, y + RAIL / 2 - 0.1)
-    square(cell, "via2", x, y, VIA2)
-    square(cell, "via3", x, y, VIA3)
+def cut_limits(column_width: float) -> dict:
+    """Most cuts of each via across and along its area: via1 to via3 in a stack on the rail, via4 in a feed.
+
+    via1 and via2 stay inside the lane's met2 pad and within the rail's height, via3 within
+    the rail's height under the column strap, and the via4 feed in one row across the strap.
+    """
+    return {
+        "via1": (cuts_along("via1", LANE_PAD - 2 * V1_OVER), cuts_along("via1", RAIL)),
+        "via2": (cuts_along("via2", LANE_PAD), cuts_along("via2", RAIL - 2 * V2_OVER)),
+        "via3": (cuts_along("via3", column_width - 2 * V3_OVER), cuts_along("via3", RAIL)),
+        "via4": (cuts_along("via4", column_width), 1),
+    }
+
+
+def drawable(across: int, along: int) -> list[int]:
+    return sorted({columns * rows for columns in range(1, across + 1) for rows in range(1, along + 1)})
+
+
+def array_shape(via: str, count: int, across: int, along: int) -> tuple[int, int]:
+    """Columns and rows of count cuts in the fewest rows that fit across and along."""
+    for rows in range(1, along + 1):
+        if count % rows == 0 and count // rows <= across:
+            return count // rows, rows
+    raise ValueError(f"{count} {via} cuts do not fit in {across} across and {along} along")
+
+
+def via_array(cell: Layout, via: str, x: float, y: float, shape: tuple[int, int]):
+    """Paint a via area centred at (x, y) that Magic fills with shape's columns and rows of cuts."""
+    width, height = via_span(via, shape[0]), via_span(via, shape[1])
+    cell.paint(via, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def vdd_stack(cell: Layout, x: float, y: float, shapes: dict):
+    """Join a row's VDD rail to the column strap above it: via1, met2 pad, via2 and via3 arrays stacked at (x, y)."""
+    via_array(cell, "via1", x, y, shapes["via1"])
+    pad = max(via_span("via1", shapes["via1"][1]), via_span("via2", shapes["via2"][1]) + 2 * V2_OVER)
+    cell.paint("metal2", x - LANE_PAD / 2, y - pad / 2, x + LANE_PAD / 2, y + pad / 2)
+    via_array(cell, "via2", x, y, shapes["via2"])
+    via_array(cell, "via3", x, y, shapes["via3"])
 
 
 def tail_array(placement: placer.Placement | None = None) -> Layout:
@@ -168,30 +202,35 @@ def tail_array(placement: placer.Placement | None = None) -> Layout:
         _, y = slot_origin(row, 0)
         rail(cell, bus_x2 + 0.2, ring.path.x2, y, bus_x2 + 0.5, slots_box.x2)
 
-    # feed every row's VDD rail from a column strap through a via stack in the column's lane
+    # size the mesh for the drop shares and density, in the room that the pitch and the lanes leave
     lane = lane_offset(pitch)
     lanes = [round(slot_origin(0, column)[0] + lane, 3) for column in range(columns)]
     taps = [round(slot_origin(row, 0)[1] + GEOMETRY.rail_y + RAIL / 2, 3) for row in range(rows)]
+    top_y1 = slot_origin(rows, 0)[1]
+    feed_height = via_span("via4", 1)
+    column_feed = round(top_y1 + TOP_GAP + feed_height / 2, 3)
+    top_x1, top_x2 = ring.outer.x1, ring.outer.x2
+    mesh = Mesh(tuple(lanes), tuple(taps), 2 * unit, column_feed, (top_x1, top_x2))
+    widest = round(pitch - WIDE_SPACE, 3)
+    room = Room(widest, {via: drawable(*limit) for via, limit in cut_limits(widest).items()})
+    sizing = mesh.size(SHARES, DROP_LIMIT, room, RAIL)
+    column_width = sizing.column_width
+    limits = cut_limits(column_width)
+    shapes = {via: array_shape(via, count, *limits[via]) for via, count in sizing.cuts.items()}
+
+    # feed every row's VDD rail from its column strap through a via stack in the column's lane
     for x in lanes:
         for y in taps:
-            vdd_stack(cell, x, y)
+            vdd_stack(cell, x, y, shapes)
 
-    # size the column straps and the top strap over the top dummy row for their drop and density
-    top_y1 = slot_origin(rows, 0)[1]
-    first_via4 = round(top_y1 + TOP_GAP + VIA4 / 2, 3)
-    top_x1, top_x2 = ring.outer.x1, ring.outer.x2
-    mesh = Mesh(tuple(lanes), tuple(taps), 2 * unit, first_via4, (top_x1, top_x2))
-    column_width = mesh.column_width(SHARE)
-    top_width = mesh.top_width(SHARE)
-    via4_count = vias_needed("via4", mesh.column_current)
-    via4_top = round(first_via4 - VIA4 / 2 + via4_count * VIA4 + (via4_count - 1) * VIA4_GAP, 3)
-    top_y2 = round(max(top_y1 + top_width, via4_top + M5_OVER), 3)
+    # draw the column straps, their via4 feeds and the top strap over the top dummy row
+    feed_top = round(column_feed + feed_height / 2, 3)
+    top_y2 = round(max(top_y1 + sizing.top_width, feed_top + M5_OVER), 3)
     strap_y1 = round(taps[0] - RAIL / 2, 3)
     for x in lanes:
         for layer in ("metal3", "metal4"):
-            cell.paint(layer, x - column_width / 2, strap_y1, x + column_width / 2, via4_top)
-        for index in range(via4_count):
-            square(cell, "via4", x, first_via4 + index * (VIA4 + VIA4_GAP), VIA4)
+            cell.paint(layer, x - column_width / 2, strap_y1, x + column_width / 2, feed_top)
+        via_array(cell, "via4", x, column_feed, shapes["via4"])
     top = cell.paint("metal5", top_x1, top_y1, top_x2, top_y2)
     for x in (top_x1, top_x2 - 2.0):
         cell.label("VDD", "metal5", Rect(x, top_y1, x + 2.0, top_y2))
@@ -249,20 +288,27 @@ def tail_array(placement: placer.Placement | None = None) -> Layout:
         "straps": {
             "celsius": 125.0,
             "drop_limit": DROP_LIMIT,
+            "shares": {"columns": SHARES.columns, "top": SHARES.top, "stacks": SHARES.stacks},
             "columns": lanes,
             "rows": taps,
             "row_current": 2 * unit,
-            "column_feed": first_via4,
+            "column_feed": column_feed,
             "column_layers": list(mesh.column_layers),
             "column_width": column_width,
             "top_layer": mesh.top_layer,
             "top_width": round(top_y2 - top_y1, 3),
             "top_feeds": [top_x1, top_x2],
-            "rail_width": RAIL,
-            "stack_ohm": VIA_OHM["via1"] + VIA_OHM["via2"],
-            "join_ohm": VIA_OHM["via3"],
-            "feed_ohm": round(VIA_OHM["via4"] / via4_count, 6),
             "top_y": round((top.y1 + top.y2) / 2, 3),
+            "rail_layer": "metal1",
+            "rail_width": RAIL,
+            "stack_cuts": {via: sizing.cuts[via] for via in ("via1", "via2", "via3")},
+            "feed_cuts": sizing.cuts["via4"],
+            "stack_windows": {
+                "via1": [-LANE_PAD / 2, -RAIL / 2, LANE_PAD / 2, RAIL / 2],
+                "via2": [-LANE_PAD / 2, -RAIL / 2, LANE_PAD / 2, RAIL / 2],
+                "via3": [-column_width / 2, -RAIL / 2, column_width / 2, RAIL / 2],
+            },
+            "feed_window": [-column_width / 2, -feed_height / 2, column_width / 2, feed_height / 2],
             "buses": buses,
         },
     }

@@ -158,7 +158,7 @@ def test_command_line_gives_one_error_line(tmp_path, report):
 
 
 def test_models_of_the_drawn_tail_array(tmp_path, report):
-    report("checking the strap model and its grid form on the tail array's description")
+    report("checking the strap model and the grid model on the tail array's description")
     from diomat.tail_array import tail_array
 
     description = tmp_path / "tail_array.json"
@@ -166,6 +166,29 @@ def test_models_of_the_drawn_tail_array(tmp_path, report):
     models = supply_drop.model_drops(description)
     strap_worst, strap_least = models["strap model at the row taps"]
     grid_worst, grid_least = models["grid model at the row rails"]
-    assert strap_worst == pytest.approx(1.991e-3, abs=1e-6)
+    assert strap_worst == pytest.approx(1.268e-3, abs=1e-6)
+    assert 1.99e-3 < grid_worst <= 2e-3
     # the via stacks add to every drop, and the rails narrow the spread
     assert grid_least > strap_least and grid_worst - grid_least < strap_worst - strap_least
+
+
+@pytest.mark.parametrize("key", ["stack_cuts", "feed_cuts", "rail_layer", "top_feeds"])
+def test_models_refuse_a_description_without_a_key(key, tmp_path, report):
+    report(f"checking that a description without straps.{key} fails")
+    from diomat.tail_array import tail_array
+
+    data = tail_array().description
+    data["straps"].pop(key)
+    description = tmp_path / "tail_array.json"
+    description.write_text(json.dumps(data))
+    with pytest.raises(DropError, match="cannot compute the models"):
+        supply_drop.model_drops(description)
+
+
+def test_command_line_names_the_cell_after_the_gds(tmp_path, report):
+    report("checking that the command extracts the cell that the GDS file is named after")
+    missing = tmp_path / "dac10_array.gds"
+    result = run_command(str(missing), "--work", str(tmp_path / "work"))
+    assert result.returncode == 1
+    assert result.stdout.splitlines() == [f"extracting dac10_array from {missing} with resistance in {tmp_path / 'work'}"]
+    assert result.stderr.splitlines() == [f"error: no GDS at {missing}; build the cell first"]

@@ -9,7 +9,7 @@ from diomat.magic import Layout, Rect
 from diomat.primitives import placer
 from diomat.primitives.dummy_ring import dummy_ring, ring_slots
 from diomat.primitives.guard_ring import TAP, TAP_PITCH, guard_ring, plan
-from diomat.primitives.straps import Mesh, vias_needed
+from diomat.primitives.straps import VIA_OHM, Mesh, via_span, vias_needed
 from diomat.primitives.tail_slot import GEOMETRY, draw_pair
 from diomat.sizes import UNIT_CURRENT
 
@@ -92,21 +92,82 @@ def test_drain_vias_match_the_pairs(cell, report):
     assert vias_needed("via2", 4 * UNIT_CURRENT) == 1
 
 
-def test_straps_follow_the_model(cell, report):
-    report("checking the drawn column and top straps against the strap model's widths")
+def test_straps_follow_the_shares(cell, report):
     straps = cell.description["straps"]
+    column, top = straps["column_width"], straps["top_width"]
+    cuts = {**straps["stack_cuts"], "via4": straps["feed_cuts"]}
+    report(f"checking column straps of {column} um, a top strap of {top} um and cuts {cuts} against the shares")
     mesh = Mesh(tuple(straps["columns"]), tuple(straps["rows"]), straps["row_current"],
                 straps["column_feed"], tuple(straps["top_feeds"]))
-    assert straps["column_width"] == mesh.column_width(1e-3)
-    assert straps["top_width"] >= mesh.top_width(1e-3)
-    assert mesh.drop([straps["column_width"]] * 16, straps["top_width"]) <= 2e-3
     assert mesh.total_current == pytest.approx(1056 * UNIT_CURRENT)
+
+    # the column straps take what the pitch leaves beside wide metal, short of their share
+    assert column == round(6.35 - array.WIDE_SPACE, 3) < mesh.column_width(0.6e-3)
+    assert mesh.column_drop(column) > 0.6e-3
+
+    # the stacks keep to their share in series, with the cuts that the current needs
+    series = (sum(VIA_OHM[via] / cuts[via] for via in ("via1", "via2", "via3")) * mesh.row_current
+              + VIA_OHM["via4"] / cuts["via4"] * mesh.column_current)
+    assert series <= 0.8e-3
+    assert all(cuts[via] >= vias_needed(via, mesh.row_current) for via in ("via1", "via2", "via3"))
+    assert cuts["via4"] >= vias_needed("via4", mesh.column_current)
+
+    # the top strap meets its share and grows no further than the grid model needs
+    assert top >= mesh.top_width(0.6e-3)
+    assert float(mesh.drawn_drops(column, top, 0.8, cuts).max()) <= 2e-3
+    assert float(mesh.drawn_drops(column, round(top - 0.05, 3), 0.8, cuts).max()) > 2e-3
+
+    # the drawn straps and feeds
     metal3 = [rect for layer, rect in cell.shapes if layer == "metal3" and rect.y1 > 0]
-    assert len(metal3) == 16 and all(abs(rect.width - straps["column_width"]) < 1e-9 for rect in metal3)
+    assert len(metal3) == 16 and all(abs(rect.width - column) < 1e-9 for rect in metal3)
     metal5 = [rect for layer, rect in cell.shapes if layer == "metal5"]
-    assert len(metal5) == 1 and abs(metal5[0].height - straps["top_width"]) < 1e-9
+    assert len(metal5) == 1 and abs(metal5[0].height - top) < 1e-9
     via4 = [rect for layer, rect in cell.shapes if layer == "via4"]
-    assert len(via4) == 16 * vias_needed("via4", mesh.column_current) == 16 * 3
+    assert len(via4) == 16 and all(abs(rect.width - via_span("via4", cuts["via4"])) < 1e-9 for rect in via4)
+
+
+def inside_by(inner: Rect, outer: Rect, x: float, y: float) -> bool:
+    """inner lies inside outer with at least x to spare on the left and right and y below and above."""
+    return (outer.x1 + x <= inner.x1 + 1e-9 and inner.x2 <= outer.x2 - x + 1e-9
+            and outer.y1 + y <= inner.y1 + 1e-9 and inner.y2 <= outer.y2 - y + 1e-9)
+
+
+def test_stacks_fit_the_lane_and_the_rail(cell, report):
+    straps = cell.description["straps"]
+    x, y = straps["columns"][7], straps["rows"][0]
+    report(f"checking the via stack at ({x}, {y}) against the lane, the rail, the strap and the kit's enclosures")
+
+    def near(layer: str) -> list:
+        return [rect for name, rect in cell.shapes if name == layer and rect.x1 < x < rect.x2 and rect.y1 < y < rect.y2]
+
+    via1, via2, via3, pad = near("via1"), near("via2"), near("via3"), near("metal2")
+    rails = [rect for rect in near("metal1") if rect.height == pytest.approx(0.8)]
+    strap = [rect for rect in near("metal3") if rect.width > 1.0]
+    assert len(via1) == len(via2) == len(via3) == len(pad) == len(rails) == len(strap) == 1
+
+    # via1 and via2 inside the lane's pad, met2 0.03 past via1 across and 0.045 past via2 along
+    assert pad[0].width == pytest.approx(array.LANE_PAD) and abs(pad[0].x1 + pad[0].x2 - 2 * x) < 1e-9
+    assert inside_by(via1[0], pad[0], array.V1_OVER, 0.0) and inside_by(via2[0], pad[0], 0.0, array.V2_OVER)
+
+    # the pad and every via area within the rail's height, via3 0.03 inside the strap
+    assert inside_by(Rect(pad[0].x1, pad[0].y1, pad[0].x2, pad[0].y2), rails[0], 0.0, 0.0)
+    assert inside_by(via1[0], rails[0], 0.0, 0.0) and inside_by(via3[0], rails[0], 0.0, 0.0)
+    assert inside_by(via3[0], strap[0], array.V3_OVER, 0.0)
+
+    # the description's windows hold the drawn areas
+    for via, rect in (("via1", via1[0]), ("via2", via2[0]), ("via3", via3[0])):
+        x1, y1, x2, y2 = straps["stack_windows"][via]
+        assert inside_by(rect, Rect(x + x1, y + y1, x + x2, y + y2), 0.0, 0.0)
+
+
+def test_cut_limits_of_the_lane(report):
+    report("checking the most cuts across and along each via area beside a 5.95 um strap")
+    assert array.cut_limits(5.95) == {"via1": (1, 2), "via2": (1, 2), "via3": (14, 2), "via4": (3, 1)}
+    assert array.drawable(3, 2) == [1, 2, 3, 4, 6]
+    assert array.array_shape("via3", 16, 14, 2) == (8, 2)
+    assert array.array_shape("via1", 2, 1, 2) == (1, 2)
+    with pytest.raises(ValueError, match="do not fit"):
+        array.array_shape("via1", 3, 1, 2)
 
 
 def test_guard_ring_taps_at_their_pitch(report):
