@@ -3,8 +3,9 @@
 Reads only each GDS and the small description that its generator writes beside it. The
 description says where things should be (the slot grid, the tap path and pitch); what is
 drawn is found in the GDS alone. Each cell has a fixed list of checks in EXPECTED, and a
-description that lacks the section of one of them is refused. Any miss exits 1, and so
-does an input that is missing or cannot be read.
+description that lacks the section of one of them is refused. The VDD mesh is checked in
+any cell whose description has a straps section. Any miss exits 1, and so does an input
+that is missing or cannot be read.
 """
 
 import argparse
@@ -14,6 +15,8 @@ import sys
 from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
+
+import numpy as np
 
 from diomat import cli
 from diomat.cli import FlowError
@@ -43,6 +46,8 @@ LAYERS = {"diff": DIFF, "tap": TAP, "poly": POLY, "polyres": POLYRES, "nsdm": NS
           "met4": MET4, "via4": VIA4, "met5": MET5}
 SIDES = ("bottom", "top", "left", "right")
 METAL_NAMES = {"metal1": "met1", "metal2": "met2", "metal3": "met3", "metal4": "met4", "metal5": "met5"}
+# vias of a row's stack, from the lower column layer down to the rail
+STACK_VIAS = ("via1", "via2", "via3")
 # text layers of the labels that Magic writes on li, met1 and met2
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 
@@ -168,11 +173,21 @@ def _positions(value, where: str) -> list[float]:
     return [_number(item, where) for item in value]
 
 
+def _window(value, where: str) -> list[float]:
+    x1, y1, x2, y2 = _numbers(value, 4, where)
+    if x2 <= x1 or y2 <= y1:
+        raise CheckError(f"description: {where} is empty")
+    return [x1, y1, x2, y2]
+
+
 def _straps_section(data: dict) -> dict:
     section = _section(data, "straps")
     layers = section.get("column_layers")
     if not isinstance(layers, list) or not layers:
         raise CheckError("description: straps.column_layers must be a list of metals")
+    windows = section.get("stack_windows")
+    if not isinstance(windows, dict):
+        raise CheckError("description: straps.stack_windows must map via1, via2 and via3 to their windows")
     parsed = {
         "celsius": _number(section.get("celsius"), "straps.celsius"),
         "drop_limit": _number(section.get("drop_limit"), "straps.drop_limit"),
@@ -183,10 +198,15 @@ def _straps_section(data: dict) -> dict:
         "column_layers": [_metal(layer, "straps.column_layers") for layer in layers],
         "top_layer": _metal(section.get("top_layer"), "straps.top_layer"),
         "top_y": _number(section.get("top_y"), "straps.top_y"),
+        "top_feeds": _positions(section.get("top_feeds"), "straps.top_feeds"),
+        "rail_layer": _metal(section.get("rail_layer"), "straps.rail_layer"),
+        "rail_width": _number(section.get("rail_width"), "straps.rail_width"),
+        "stack_windows": {via: _window(windows.get(via), f"straps.stack_windows.{via}") for via in STACK_VIAS},
+        "feed_window": _window(section.get("feed_window"), "straps.feed_window"),
         "buses": [],
     }
-    if parsed["drop_limit"] <= 0 or parsed["row_current"] <= 0:
-        raise CheckError("description: straps.drop_limit and straps.row_current must be positive")
+    if min(parsed["drop_limit"], parsed["row_current"], parsed["rail_width"]) <= 0:
+        raise CheckError("description: straps.drop_limit, straps.row_current and straps.rail_width must be positive")
     buses = section.get("buses")
     if not isinstance(buses, list) or not buses:
         raise CheckError("description: straps.buses must be a list of buses")
@@ -209,8 +229,8 @@ def _straps_section(data: dict) -> dict:
 def load_description(path: Path) -> dict:
     """Read and check the generator's description; refuse a missing or garbled one.
 
-    Returns the cell name, the grid, and the parsed section of every check that the
-    cell must pass, under the check's name.
+    Returns the cell name, the grid, the names of the checks that the cell must pass, and
+    the parsed section of each under the check's name.
     """
     path = Path(path)
     if not path.is_file():
@@ -224,13 +244,18 @@ def load_description(path: Path) -> dict:
     if not isinstance(data.get("cell"), str) or not data["cell"]:
         raise CheckError("description: no cell name")
     cell = data["cell"]
-    if cell not in EXPECTED:
+
+    # a description with a straps section describes a VDD mesh, which is checked in any cell
+    checks = EXPECTED.get(cell, ())
+    if "straps" in data and "straps" not in checks:
+        checks += ("straps",)
+    if not checks:
         raise CheckError(f"description: no checks are known for cell {cell}")
     grid = _number(data.get("grid"), "grid")
     if grid <= 0:
         raise CheckError("description: grid must be positive")
-    described = {"cell": cell, "grid": grid}
-    for name in EXPECTED[cell]:
+    described = {"cell": cell, "grid": grid, "checks": checks}
+    for name in checks:
         described[name] = CHECKS[name][0](data)
     return described
 
@@ -568,18 +593,36 @@ def extent(drawing: Drawing, layer: str, x: float, y: float, across: bool) -> tu
     return None
 
 
+def cut_centres(drawing: Drawing, via: str) -> np.ndarray:
+    """Centres in um of every cut of one via layer, as rows of x and y."""
+    dbu = drawing.dbu
+    centres = [((box.left + box.right) / 2 * dbu, (box.bottom + box.top) / 2 * dbu)
+               for box in (polygon.bbox() for polygon in drawing[via].each())]
+    return np.array(centres, dtype=float).reshape(-1, 2)
+
+
+def window_counts(centres: np.ndarray, xs: list, ys: list, window: list, grid: float) -> np.ndarray:
+    """Cuts whose centre lies in the window around every (x, y), indexed [x][y]; the window edges count."""
+    x1, y1, x2, y2 = window
+    tolerance = grid / 2
+    across = np.array([(centres[:, 0] >= x + x1 - tolerance) & (centres[:, 0] <= x + x2 + tolerance) for x in xs])
+    along = np.array([(centres[:, 1] >= y + y1 - tolerance) & (centres[:, 1] <= y + y2 + tolerance) for y in ys])
+    return across.astype(int) @ along.astype(int).T
+
+
 def check_straps(drawing: Drawing, described: dict, grid: float) -> list[Finding]:
-    """The drop over the VDD straps, computed from their drawn widths, and each strap and bus against its density width."""
+    """The grid model's drop over the VDD mesh from its drawn widths and counted cuts, and density of straps, cuts and buses."""
     celsius = described["celsius"]
     column_layers = tuple(described["column_layers"])
+    columns, rows = described["columns"], described["rows"]
     findings, missing = [], []
 
     # measure each column strap on every layer at every row tap, and keep its narrowest
     widths = []
-    for x in described["columns"]:
+    for x in columns:
         narrowest = math.inf
         for layer in column_layers:
-            for y in described["rows"]:
+            for y in rows:
                 ends = extent(drawing, layer, x, y, across=True)
                 if ends is None:
                     missing.append(f"no {layer} at ({x:.3f}, {y:.3f})")
@@ -587,40 +630,74 @@ def check_straps(drawing: Drawing, described: dict, grid: float) -> list[Finding
                     narrowest = min(narrowest, round(ends[1] - ends[0], 6))
         widths.append(narrowest)
 
-    # measure the top strap at every column, and find its two ends
-    top_layer, top_y = described["top_layer"], described["top_y"]
-    top_width, feeds = math.inf, None
-    for x in described["columns"]:
+    # measure the top strap at every column, and hold it whole from feed to feed
+    top_layer, top_y, feeds = described["top_layer"], described["top_y"], described["top_feeds"]
+    top_width = math.inf
+    for x in columns:
         ends = extent(drawing, top_layer, x, top_y, across=False)
         row = extent(drawing, top_layer, x, top_y, across=True)
         if ends is None or row is None:
             missing.append(f"no {top_layer} top strap at ({x:.3f}, {top_y:.3f})")
             continue
+        if row[0] > min(feeds) + grid / 2 or row[1] < max(feeds) - grid / 2:
+            missing.append(f"the {top_layer} top strap through ({x:.3f}, {top_y:.3f}) runs from {row[0]:.3f} "
+                           f"to {row[1]:.3f} um, short of its feeds at {min(feeds):.3f} and {max(feeds):.3f} um")
+            continue
         top_width = min(top_width, round(ends[1] - ends[0], 6))
-        feeds = feeds or row
     if missing:
-        return [Finding("strap drop", False, f"{len(missing)} strap pieces missing, the first: {missing[0]}")]
+        return [Finding("grid drop", False, f"{len(missing)} strap pieces missing, the first: {missing[0]}")]
 
-    # compute the drop from the drawn widths
-    mesh = straps.Mesh(tuple(described["columns"]), tuple(described["rows"]), described["row_current"],
-                       described["column_feed"], tuple(feeds), column_layers, top_layer)
+    # count the cuts of every row's via stack and of every column's feed
+    counts = {via: window_counts(cut_centres(drawing, via), columns, rows, described["stack_windows"][via], grid)
+              for via in STACK_VIAS}
+    feed_cuts = window_counts(cut_centres(drawing, "via4"), columns, [described["column_feed"]],
+                              described["feed_window"], grid)[:, 0]
+    empty = [f"no {via} in the stack of column strap {column}, row {row} at ({columns[column]:.3f}, {rows[row]:.3f})"
+             for column in range(len(columns)) for row in range(len(rows)) for via in STACK_VIAS
+             if counts[via][column, row] == 0]
+    empty += [f"no via4 in the feed of column strap {column} at ({columns[column]:.3f}, "
+              f"{described['column_feed']:.3f})" for column in range(len(columns)) if feed_cuts[column] == 0]
+    if empty:
+        return [Finding("grid drop", False, f"{len(empty)} via levels missing from the {len(columns) * len(rows)} "
+                                            f"stacks and {len(columns)} feeds, the first: {empty[0]}")]
+
+    # compute the grid model from what is drawn, and the strap model beside it
+    mesh = straps.Mesh(tuple(columns), tuple(rows), described["row_current"], described["column_feed"],
+                       tuple(feeds), column_layers, top_layer)
+    cuts = {via: counts[via] for via in STACK_VIAS}
+    cuts["via4"] = feed_cuts
+    drops = mesh.drawn_drops(widths, top_width, described["rail_width"], cuts, described["rail_layer"])
+    column, row = np.unravel_index(int(np.argmax(drops)), drops.shape)
     top = mesh.top_drops(top_width)
     totals = [top[index] + mesh.column_drop(width) for index, width in enumerate(widths)]
-    worst = max(range(len(totals)), key=lambda index: totals[index])
+    strap = max(range(len(totals)), key=lambda index: totals[index])
     limit = described["drop_limit"]
-    findings.append(Finding("strap drop", totals[worst] <= limit,
-                            f"worst {totals[worst] * 1e3:.3f} mV at column strap {worst} "
-                            f"({mesh.column_drop(widths[worst]) * 1e3:.3f} mV down the column, "
-                            f"{top[worst] * 1e3:.3f} mV along the top strap), limit {limit * 1e3:.3f} mV"))
+    findings.append(Finding("grid drop", drops[column, row] <= limit,
+                            f"worst {drops[column, row] * 1e3:.3f} mV at column strap {column}, row {row}, "
+                            f"limit {limit * 1e3:.3f} mV; strap model {totals[strap] * 1e3:.3f} mV at column "
+                            f"strap {strap}, not held"))
 
     # hold every strap to its density width at the hot corner
     needed = straps.density_width(column_layers, mesh.column_current, celsius)
     narrow = min(range(len(widths)), key=lambda index: widths[index])
-    top_needed = straps.density_width((top_layer,), mesh.total_current / 2, celsius)
+    top_needed = straps.density_width((top_layer,), mesh.total_current / len(feeds), celsius)
     passed = widths[narrow] >= needed and top_width >= top_needed
     findings.append(Finding("strap density", passed,
                             f"narrowest column strap {narrow} is {widths[narrow]:.3f} um against {needed:.3f} um, "
                             f"top strap {top_width:.3f} um against {top_needed:.3f} um, at {celsius:g} C"))
+
+    # hold every stack and feed to the cuts that its current needs
+    parts, passed = [], True
+    for via in STACK_VIAS:
+        least = np.unravel_index(int(np.argmin(counts[via])), counts[via].shape)
+        cuts_needed = straps.vias_needed(via, mesh.row_current, celsius)
+        passed &= bool(counts[via][least] >= cuts_needed)
+        parts.append(f"{via} {counts[via][least]} against {cuts_needed} at column strap {least[0]}, row {least[1]}")
+    least = int(np.argmin(feed_cuts))
+    cuts_needed = straps.vias_needed("via4", mesh.column_current, celsius)
+    passed &= bool(feed_cuts[least] >= cuts_needed)
+    parts.append(f"via4 {feed_cuts[least]} against {cuts_needed} in the feed of column strap {least}")
+    findings.append(Finding("via density", passed, f"fewest cuts: {', '.join(parts)}, at {celsius:g} C"))
 
     # hold every bus to its density width
     short, worst_bus, worst_margin = [], None, math.inf
@@ -653,7 +730,7 @@ def check(gds: Path, description: Path) -> list[Finding]:
     described = load_description(description)
     drawing = load_layers(gds, described["cell"])
     findings = []
-    for name in EXPECTED[described["cell"]]:
+    for name in described["checks"]:
         findings += CHECKS[name][1](drawing, described[name], described["grid"])
     return findings
 

@@ -1,6 +1,7 @@
 """Layout check on the built tail array and on copies edited in KLayout"""
 
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -75,8 +76,10 @@ def test_clean_cell_passes(built, report, capsys):
     out = capsys.readouterr().out
     assert status == 0, out
     assert "174 taps, worst gap 4.000 um" in out
-    assert "PASS  strap drop: worst 1.991 mV at column strap 7" in out
+    assert "PASS  grid drop: worst 1.999 mV at column strap 7, row 0, limit 2.000 mV" in out
+    assert "strap model 1.268 mV at column strap 7, not held" in out
     assert "PASS  strap density" in out and "PASS  bus density: 39 buses" in out
+    assert "PASS  via density: fewest cuts: via1 2 against 1" in out and "via4 3 against 3" in out
     for side, count in (("bottom", 18), ("top", 18), ("left", 33), ("right", 33)):
         assert f"PASS  dummy ring {side}: {count} of {count} slots" in out
 
@@ -188,13 +191,25 @@ def test_gds_without_the_cell_fails(built, tmp_path, report):
 
 
 def test_cell_without_known_checks_fails(built, tmp_path, report):
-    report("checking that a description of a cell with no known checks fails")
+    report("checking that a description of a cell with no known checks and no mesh fails")
     description = tmp_path / "other.json"
     data = described(built)
     data["cell"] = "other_array"
+    data.pop("straps")
     description.write_text(json.dumps(data))
     with pytest.raises(CheckError, match="no checks are known for cell other_array"):
         check(built["gds"], description)
+
+
+def test_mesh_of_any_cell_is_checked(built, tmp_path, report):
+    report("checking that another cell whose description has a straps section gets the mesh check alone")
+    gds, description = edit(built, tmp_path, lambda layout, top: top.__setattr__("name", "other_array"))
+    data = described(built)
+    data["cell"] = "other_array"
+    description.write_text(json.dumps(data))
+    found = findings_by_name(gds, description)
+    assert set(found) == {"grid drop", "strap density", "via density", "bus density"}
+    assert all(finding.passed for finding in found.values())
 
 
 def carve(layer: tuple, box: tuple):
@@ -220,16 +235,21 @@ def narrow_column(description: dict, column: int, by: float):
     return change
 
 
+def worst_drop(found) -> float:
+    """The grid model's worst drop in mV from a grid drop finding."""
+    return float(re.search(r"worst (\d+\.\d+) mV", found.message).group(1))
+
+
 def test_column_strap_just_too_narrow_fails(built, tmp_path, report):
-    report("checking that the centre column strap cut 50 nm narrower puts the drop just past 2 mV")
-    gds, path = edit(built, tmp_path, narrow_column(described(built), 7, 0.05))
+    gds, path = edit(built, tmp_path, narrow_column(described(built), 7, 0.1))
     found = findings_by_name(gds, path)
-    assert not found["strap drop"].passed
-    assert "worst 2.00" in found["strap drop"].message and "column strap 7" in found["strap drop"].message
+    report(f"centre column strap 100 nm narrower: {found['grid drop'].message}")
+    assert not found["grid drop"].passed
+    assert 2.0 < worst_drop(found["grid drop"]) <= 2.002 and "column strap 7, row 0" in found["grid drop"].message
     assert found["strap density"].passed
 
 
-@pytest.mark.parametrize("cuts,worst", [({7: 0.05, 8: 0.1}, 8), ({7: 0.1, 8: 0.05}, 7)],
+@pytest.mark.parametrize("cuts,worst", [({6: 1.0, 8: 2.0}, 8), ({6: 2.0, 8: 1.0}, 6)],
                          ids=["larger later", "larger first"])
 def test_worst_of_two_narrow_columns_is_reported(built, tmp_path, cuts, worst, report):
     report(f"checking that columns cut by {cuts} report column strap {worst}")
@@ -240,16 +260,16 @@ def test_worst_of_two_narrow_columns_is_reported(built, tmp_path, cuts, worst, r
             narrow_column(description, column, by)(layout, top)
 
     gds, path = edit(built, tmp_path, change)
-    assert f"column strap {worst} " in findings_by_name(gds, path)["strap drop"].message
+    assert f"column strap {worst}, row 0" in findings_by_name(gds, path)["grid drop"].message
 
 
 def test_top_strap_just_too_narrow_fails(built, tmp_path, report):
-    report("checking that the top strap cut from 14.15 um to 14.0 um puts the drop just past 2 mV")
     straps = described(built)["straps"]
     top = straps["top_y"] + straps["top_width"] / 2
-    gds, path = edit(built, tmp_path, carve(layout_check.MET5, (-20.0, top - 0.15, 200.0, top + 1.0)))
-    found = findings_by_name(gds, path)["strap drop"]
-    assert not found.passed and "worst 2.00" in found.message
+    gds, path = edit(built, tmp_path, carve(layout_check.MET5, (-20.0, top - 0.1, 200.0, top + 1.0)))
+    found = findings_by_name(gds, path)["grid drop"]
+    report(f"top strap cut from {straps['top_width']} um by 100 nm: {found.message}")
+    assert not found.passed and 2.0 < worst_drop(found) <= 2.002
 
 
 def test_missing_column_strap_fails(built, tmp_path, report):
@@ -257,17 +277,112 @@ def test_missing_column_strap_fails(built, tmp_path, report):
     straps = described(built)["straps"]
     x = straps["columns"][3]
     gds, path = edit(built, tmp_path, carve(layout_check.MET3, (x - 3.0, -50.0, x + 3.0, 300.0)))
-    found = findings_by_name(gds, path)["strap drop"]
+    found = findings_by_name(gds, path)["grid drop"]
     assert not found.passed and "strap pieces missing, the first: no metal3" in found.message
 
 
+def test_top_strap_short_of_a_feed_fails(built, tmp_path, report):
+    report("checking that a top strap cut back from its left feed is reported short of it")
+    straps = described(built)["straps"]
+    left = straps["top_feeds"][0]
+    gds, path = edit(built, tmp_path, carve(layout_check.MET5, (left - 1.0, 200.0, left + 1.0, 300.0)))
+    found = findings_by_name(gds, path)["grid drop"]
+    assert not found.passed and "short of its feeds" in found.message
+
+
+def drop_cut(layer: tuple, x: float, y: float):
+    """Return a change that deletes the one cut of a via layer whose box holds (x, y)."""
+    def change(layout, top):
+        index = layout.find_layer(*layer)
+        point = db.DPoint(x, y)
+        hits = [shape for shape in top.shapes(index).each() if shape.dbox.contains(point)]
+        assert len(hits) == 1, hits
+        hits[0].delete()
+    return change
+
+
+def stack_cuts(layout, top, layer: tuple, x: float, y: float) -> list:
+    """Centres of the cuts of a via layer within 0.4 um of a stack's centre."""
+    index = layout.find_layer(*layer)
+    box = db.DBox(x - 0.4, y - 0.4, x + 0.4, y + 0.4)
+    return [shape.dbox.center() for shape in top.shapes(index).each() if box.contains(shape.dbox.center())]
+
+
+def test_stack_one_cut_short_fails(built, tmp_path, report):
+    straps = described(built)["straps"]
+    x, y = straps["columns"][7], straps["rows"][0]
+
+    def change(layout, top):
+        cuts = stack_cuts(layout, top, layout_check.VIA1, x, y)
+        assert len(cuts) == straps["stack_cuts"]["via1"] == 2
+        drop_cut(layout_check.VIA1, cuts[0].x, cuts[0].y)(layout, top)
+
+    gds, path = edit(built, tmp_path, change)
+    found = findings_by_name(gds, path)
+    report(f"one via1 cut fewer in the worst stack: {found['grid drop'].message}")
+    assert not found["grid drop"].passed
+    assert 2.0 < worst_drop(found["grid drop"]) <= 2.02 and "column strap 7, row 0" in found["grid drop"].message
+    assert found["via density"].passed and "via1 1 against 1 at column strap 7, row 0" in found["via density"].message
+
+
+@pytest.mark.parametrize("via,layer", [("via1", layout_check.VIA1), ("via2", layout_check.VIA2),
+                                       ("via3", layout_check.VIA3)])
+def test_missing_stack_level_fails(built, tmp_path, via, layer, report):
+    report(f"checking that a stack without its {via} fails as missing, not as a short")
+    straps = described(built)["straps"]
+    x, y = straps["columns"][3], straps["rows"][5]
+
+    def change(layout, top):
+        for cut in stack_cuts(layout, top, layer, x, y):
+            drop_cut(layer, cut.x, cut.y)(layout, top)
+
+    gds, path = edit(built, tmp_path, change)
+    found = findings_by_name(gds, path)["grid drop"]
+    assert not found.passed
+    assert f"1 via levels missing from the 528 stacks and 16 feeds, the first: no {via} in the stack of " \
+           f"column strap 3, row 5 at ({x:.3f}, {y:.3f})" in found.message
+
+
+def feed_cuts(straps: dict, column: int, count: int):
+    """Return a change that deletes count via4 cuts from one column's feed."""
+    x, y = straps["columns"][column], straps["column_feed"]
+
+    def change(layout, top):
+        for offset in (-1.6, 0.0, 1.6)[:count]:
+            drop_cut(layout_check.VIA4, x + offset, y)(layout, top)
+    return change
+
+
+def test_missing_feed_fails(built, tmp_path, report):
+    report("checking that a column strap without its via4 feed fails as missing")
+    straps = described(built)["straps"]
+    gds, path = edit(built, tmp_path, feed_cuts(straps, 2, 3))
+    found = findings_by_name(gds, path)["grid drop"]
+    assert not found.passed and "the first: no via4 in the feed of column strap 2" in found.message
+
+
+@pytest.mark.parametrize("short,least", [({4: 1, 12: 2}, 12), ({4: 2, 12: 1}, 4)], ids=["fewer later", "fewer first"])
+def test_feed_short_of_its_density_fails(built, tmp_path, short, least, report):
+    straps = described(built)["straps"]
+    description = described(built)
+
+    def change(layout, top):
+        for column, count in short.items():
+            feed_cuts(description["straps"], column, count)(layout, top)
+
+    gds, path = edit(built, tmp_path, change)
+    found = findings_by_name(gds, path)["via density"]
+    report(f"feeds short by {short}: {found.message}")
+    assert not found.passed and f"via4 1 against {straps['feed_cuts']} in the feed of column strap {least}" in found.message
+
+
 def test_bus_just_under_its_density_width_fails(built, tmp_path, report):
-    report("checking that the D_m0 bus cut from 1.1 um to 1.04 um fails its 1.055 um density width")
+    report("checking that the met3 D_m0 bus cut from 0.45 um to 0.43 um fails its 0.434 um density width")
     bus = next(item for item in described(built)["straps"]["buses"] if item["name"] == "D_m0")
     x, y = bus["point"]
-    gds, path = edit(built, tmp_path, carve(layout_check.MET1, (x - 200.0, y + 0.49, x + 200.0, y + 0.6)))
+    gds, path = edit(built, tmp_path, carve(layout_check.MET3, (x - 200.0, y + 0.205, x + 200.0, y + 0.3)))
     found = findings_by_name(gds, path)["bus density"]
-    assert not found.passed and "D_m0 1.040 um against 1.055 um" in found.message
+    assert not found.passed and "D_m0 0.430 um against 0.434 um" in found.message
 
 
 GARBLED = [
@@ -285,6 +400,16 @@ GARBLED = [
     ("an unknown metal", lambda data: data["straps"].update(column_layers=["metal9"]), "must be one of"),
     ("no buses", lambda data: data["straps"].update(buses=[]), "buses must be a list"),
     ("no strap rows", lambda data: data["straps"].update(rows=[]), "straps.rows must be a list"),
+    ("no stack windows", lambda data: data["straps"].pop("stack_windows"), "stack_windows must map via1"),
+    ("no via2 window", lambda data: data["straps"]["stack_windows"].pop("via2"),
+     "stack_windows.via2 must be a list of 4"),
+    ("an empty via3 window", lambda data: data["straps"]["stack_windows"].update(via3=[1.0, -0.4, -1.0, 0.4]),
+     "stack_windows.via3 is empty"),
+    ("a short feed window", lambda data: data["straps"].update(feed_window=[-1.0, 1.0]), "feed_window must be a list"),
+    ("no top feeds", lambda data: data["straps"].pop("top_feeds"), "top_feeds must be a list"),
+    ("an unknown rail metal", lambda data: data["straps"].update(rail_layer="li"), "rail_layer must be one of"),
+    ("a text rail width", lambda data: data["straps"].update(rail_width="0.8"), "rail_width must be a number"),
+    ("no rail width", lambda data: data["straps"].update(rail_width=0.0), "rail_width must be positive"),
 ]
 
 
