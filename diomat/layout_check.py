@@ -245,7 +245,7 @@ def load_description(path: Path) -> dict:
         raise CheckError("description: no cell name")
     cell = data["cell"]
 
-    # a description with a straps section describes a VDD mesh, which is checked in any cell
+    # check the VDD mesh of any cell whose description has a straps section
     checks = EXPECTED.get(cell, ())
     if "straps" in data and "straps" not in checks:
         checks += ("straps",)
