@@ -364,11 +364,10 @@ def test_missing_feed_fails(built, tmp_path, report):
 @pytest.mark.parametrize("short,least", [({4: 1, 12: 2}, 12), ({4: 2, 12: 1}, 4)], ids=["fewer later", "fewer first"])
 def test_feed_short_of_its_density_fails(built, tmp_path, short, least, report):
     straps = described(built)["straps"]
-    description = described(built)
 
     def change(layout, top):
         for column, count in short.items():
-            feed_cuts(description["straps"], column, count)(layout, top)
+            feed_cuts(straps, column, count)(layout, top)
 
     gds, path = edit(built, tmp_path, change)
     found = findings_by_name(gds, path)["via density"]

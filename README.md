@@ -94,54 +94,62 @@ The drains of a cell run down on a met2 track in each pair column where the cell
 |---|---|
 | slot pitch | 6.35 um by 6.35 um for a pair, 3.175 um by 6.35 um for a unit |
 | pair diffusion | 5.35 um by 3.75 um |
-| area of `tail_array` | 125.37 um by 278.40 um, 34,903 um2 (33,993 um2 with 32 rows) |
+| area of `tail_array` | 125.37 um by 275.10 um, 34,489 um2 |
 
 `make layout` prints the area from the GDS that Magic wrote, and `signoff run` reports the same figure (`tail_array.area_um2`). `make layout CELLS=tail_array` builds that cell alone.
 
 ### VDD straps
 
-VDD enters at both ends of a met5 top strap that lies over the top dummy row, labelled `VDD` at each end. Each pair column has a column strap, drawn alike on met3 and met4, that runs from the top strap down over the column. At every row a stack of via1, a met2 pad, via2 and via3 joins the column strap to the row's m1 VDD rail. The stack sits in a lane of its own at the right edge of the column, clear of the 17 drain tracks, which sets the column pitch to 6.35 um (16 track pitches plus 0.74 um for the lane). Three via4 join each column strap to the top strap. The rails also end on the guard ring's VDD ring.
+VDD enters at both ends of a met5 top strap that lies over the top dummy row, labelled `VDD` at each end. Each pair column has a column strap, drawn alike on met3 and met4, that runs from the top strap down over the column and is fed from it through one row of via4. At every row a via stack joins the column strap to the row's m1 VDD rail: via1 on the rail, a met2 pad, via2 and via3. The stack sits in a lane of its own at the right edge of the column, clear of the 17 drain tracks, which sets the column pitch to 6.35 um (16 track pitches plus 0.74 um for the lane). The rails also end on the guard ring's VDD ring.
 
-The strap generator sizes each strap for the kit's DC current density at 125 C and for its share of the drop at full scale (26.7 mA): 1 mV down a column strap and 1 mV along the top strap. The kit gives its current densities only in the tech LEF of `sky130_fd_sc_hd` (the `DCCURRENTDENSITY` line of each `LAYER` block, for example met1 2.8 mA/um and via 0.29 mA a via, at Tj = 90 C). No kit document gives them at 125 C, so `diomat/primitives/straps.py` derates them by Black's law with an activation energy of 0.9 eV and a current exponent of 2, a factor of 0.283. That factor is the library's own assumption.
+The drop from the VDD feeds to each row's rail at the tail sources must stay under 2 mV at full scale (26.7 mA), with the via stacks and the rails included and the source contacts of the tails left out. The strap generator (`diomat/primitives/straps.py`) shares the limit out as 0.6 mV down the column straps, 0.6 mV along the top strap and 0.8 mV in the via stacks and rails. Every strap, bus and via must also be at least as wide, or have at least as many cuts, as its current needs at 125 C. The kit gives its current densities only in the tech LEF of `sky130_fd_sc_hd` (the `DCCURRENTDENSITY` line of each `LAYER` block, for example met1 2.8 mA/um and via 0.29 mA a via, at Tj = 90 C). No kit document gives them at 125 C, so the generator derates them by Black's law with an activation energy of 0.9 eV and a current exponent of 2, a factor of 0.283. That factor is the library's own assumption.
 
-| Strap | Layer | Current | Density width | Drawn |
+The generator sizes the mesh in three steps:
+
+1. Each strap is sized for its share and its density. A column strap is drawn no wider than the pitch leaves, 6.35 um less the 0.4 um that met3 and met4 need beside metal wider than 3 um. Its share would need 7.0 um, so it is drawn at 5.95 um and drops 0.70 mV.
+2. Each via starts from the cuts that its current needs. The via whose next cut saves the most drop then gets it, until the series drop of one stack (the via4 feed at the column current, via1 to via3 at the row current) is within the 0.8 mV share. Magic fills a drawn via area with as many cuts as fit, so a stack of several cuts is one larger area. The lane's met2 pad is 0.32 um wide, so via1 and via2 are stacked along the rail, at most two of each within its 0.8 um. via3 may fill the rail's height across the strap, and the via4 feed takes one row across the strap.
+3. The generator computes the grid model of what it will draw. While that reads over 2 mV, it widens the column straps up to their room, which costs no area, and then the top strap, 0.05 um at a time.
+
+For the tail array the stacks need two via1 and one via2, via3 and via4 each: their series drop is 0.69 mV, and 0.81 mV with one via1. The grid model then read 2.025 mV with the top strap at 24.30 um for its share, so the top strap was widened to 25.70 um.
+
+| Part | Layer | Current | Density rule | Drawn |
 |---|---|---|---|---|
-| column strap | met3 and met4 | 1.72 mA (66 slots) | 0.45 um | 4.20 um, for 0.99 mV |
-| top strap | met5 | 13.8 mA at each end | 4.79 um | 14.60 um, for 1.00 mV |
-| drain bus of an MSB cell | met1 | 0.83 mA | 1.05 um | 1.10 um |
-| drain bus of a smaller cell or of the replica | met1 | 0.21 mA or less | 0.27 um | 0.68 um, for two via1 on each track |
+| column strap | met3 and met4 | 1.72 mA (66 slots) | 0.45 um | 5.95 um, 0.70 mV |
+| top strap | met5 | 13.8 mA at each end | 4.79 um | 25.70 um, 0.57 mV |
+| via stack of a row | via1, via2, via3 | 52 uA (2 slots) | 1 cut each (82 uA a via1, 136 uA a via2 or via3) | 2 via1, 1 via2, 1 via3 |
+| feed of a column strap | via4 | 1.72 mA | 3 cuts (0.70 mA a cut) | 3 via4 |
+| drain bus of an MSB cell | met3 | 0.83 mA | 0.43 um | 0.45 um |
+| drain bus of a smaller cell or of the replica | met3 | 0.21 mA or less | 0.30 um | 0.45 um |
 | VBP bus | met1 | gate current only | 0.14 um | 0.60 um |
 
-An MSB cell's track carries two pairs (0.10 mA), which is more than one via1 may carry at 125 C (0.082 mA), so each track lands on its bus through two via1. A jog carries one pair through one via1. A met2 track (0.14 um) carries up to 0.104 mA against 0.111 mA at 125 C.
+A jog carries one pair through one via1, and each track lands on its met3 bus through one via2, which carries 0.136 mA at 125 C. A met2 track (0.14 um) carries up to 0.104 mA against 0.111 mA at 125 C.
 
-The strap model is a line of resistors for each strap: a column strap, its two layers taken in parallel, is fed at its top and loaded by each row's two units, and the top strap is fed at both ends and loaded by the 16 column straps. It gives a worst drop of 1.991 mV at the centre column's bottom row (0.993 mV down the column and 0.997 mV along the top strap). This is the figure that the layout check holds to 2 mV.
+The strap model is a line of resistors for each strap: a column strap, its two layers taken in parallel, is fed at its top and loaded by each row's two units, and the top strap is fed at both ends and loaded by the 16 column straps. It leaves out the via stacks and the rails. The grid model (`Mesh.grid_drops`) keeps met3 and met4 apart, joined at each row by the row's via3, feeds met4 from the top strap through the column's via4, joins met3 to each rail through the row's via2 and via1, and lets the m1 rails join neighbouring columns. It takes the cut count of every stack and feed, so the layout check can compute it from what is drawn. The via resistances are those of the contact lines in the kit's Magic tech file (via1 4.5 ohm, via2 and via3 3.41 ohm, via4 0.38 ohm a cut). The layout check holds the grid model to 2 mV and prints the strap model beside it.
 
-The grid form of the model (`Mesh.grid_drops`) adds what the strap model leaves out. It keeps met3 and met4 apart, joined at each row by the row's via3, feeds met4 from the top strap through the three via4, joins met3 to each rail through the via2 and via1 of the row's stack, and lets the m1 rails join neighbouring columns. The via resistances are those of the contact lines in the kit's Magic tech file (via1 4.5 ohm, via2 and via3 3.41 ohm, via4 0.38 ohm a cut).
-
-`make supply-drop` compares both with Magic's resistance extraction. It extracts the built tail array with `extresist`, where both `VDD` labels are one node, puts one unit current (26.07 uA) at the source of each tail of the cells and of the replica and solves the VDD network (`diomat/supply_drop.py`). It also prints the mean drop of the replica's tails against the cells'. It gave, on the 32-row array at commit 403af0a and on the array with the replica's row at commit 5e117be:
+`make supply-drop` compares both with Magic's resistance extraction. It extracts the built cell with `extresist`, where both `VDD` labels are one node, puts one unit current (26.07 uA) at the source of each tail of the cells and of the replica and solves the VDD network (`diomat/supply_drop.py`). A tail is a device gated by VBP whose drain net starts with `D_` or is `RT`. The cell is named after the GDS file unless you give `--cell`, so the same command runs on a cell that holds the tail array, for example `python3 -m diomat.supply_drop build/gds/dac10_array.gds`. It also prints the mean drop of the replica's tails against the cells'. `make layout CELLS=tail_array`, `make layout-check` and `make supply-drop` at commit 5b2bab3 gave:
 
 | Figure | Strap model, at the row taps | Grid model, at the rails | Extracted, at the tail sources |
 |---|---|---|---|
-| worst drop, 32 rows | 1.991 mV | 2.773 mV | 4.598 mV |
-| least drop, 32 rows | 0.347 mV | 1.936 mV | 3.809 mV |
-| spread, 32 rows | 1.643 mV | 0.837 mV | 0.789 mV |
-| worst drop, 33 rows | 1.991 mV | 2.780 mV | 4.551 mV |
-| least drop, 33 rows | 0.347 mV | 1.943 mV | 3.874 mV |
-| spread, 33 rows | 1.644 mV | 0.837 mV | 0.677 mV |
+| worst drop | 1.268 mV | 1.999 mV | 3.917 mV |
+| least drop | 0.199 mV | 1.453 mV | 3.376 mV |
+| spread | 1.069 mV | 0.547 mV | 0.541 mV |
 
-On 32 rows the spread, which sets how far the drop varies across the array, agreed between the grid model and the extraction within 6 %. On 33 rows the extracted spread fell to 0.677 mV while the grid model stayed at 0.837 mV, so the grid model now reads the spread 24 % high. The cause has not been traced. The model loads every slot, the 24 dummies and the spare included, while the extraction loads only the tails, which accounts for about 2 % of it. The strap model's spread is twice as large, because it leaves out the rails, which share each row's current between the columns, and the via stacks, which put the same series resistance under every row. It therefore errs high on the spread. The worst drops differ mostly by what every tail shares. The via stacks put the grid model's drops 0.8 mV (worst) to 1.6 mV (least) above the strap model's, and the extraction's drops are about 1.8 mV above the grid model's, most of it in the source contact of each unit (Magic counts 585 ohm for each p+ diffusion contact and about 10 contacts in a source column, so about 1.5 mV at 26 uA). A drop that every tail shares moves the gain, not the linearity. The replica's tails are drawn like the others and sit among them, and their mean drop lies 0.024 mV above the cells' (4.312 mV against 4.287 mV), which moves the full-scale current by about 0.005 %.
+The spread, which sets how far the drop varies across the array, agrees between the grid model and the extraction within about 1 %. The strap model's spread is twice as large, because it leaves out the rails, which share each row's current between the columns, and the via stacks, which put the same series resistance under every row. The extraction's drops lie about 1.9 mV above the grid model's, most of it in the source contact of each unit (Magic counts 585 ohm for each p+ diffusion contact and about 10 contacts in a source column, so about 1.5 mV at 26 uA). That drop is shared by every tail and left out of the limit, and a drop that every tail shares moves the gain, not the linearity. The replica's tails are drawn like the others and sit among them, and their mean drop lies 0.018 mV above the cells' (3.721 mV against 3.703 mV), which moves the full-scale current by about 0.004 %. With 1 mV each for the column and top straps and one cut of each via (commit 5e117be), the strap model read 1.991 mV, the grid model 2.780 mV and the extraction 4.551 mV.
+
+The extraction gives no drop at the rails themselves. Magic's `extresist` places each node by its coordinates but names no layer, and the upper end of a stack lies sometimes inside the rail's height and sometimes at the next row's strap node, so the node where a stack lands on its m1 rail cannot be told reliably from the stack's other nodes.
 
 ### Layout check
 
-`make layout-check` runs `python3 -m diomat.layout_check build/gds/tail_array.gds build/gds/mirror_n.gds build/gds/dac10_bias.gds`. It reads only each GDS and the description that the generator writes beside it (`build/gds/CELL.json`), which gives the slot grid, the tap path, the strap positions and the device groups. Each cell has a fixed list of checks, and a description that lacks the section of one of them is refused.
+`make layout-check` runs `python3 -m diomat.layout_check build/gds/tail_array.gds build/gds/mirror_n.gds build/gds/dac10_bias.gds`. It reads only each GDS and the description that the generator writes beside it (`build/gds/CELL.json`), which gives the slot grid, the tap path, the strap positions, the windows in which the cuts of each stack and feed are counted, and the device groups. Each cell has a fixed list of checks, and a description that lacks the section of one of them is refused. A cell has a mesh when its description has a `straps` section, whatever the cell, so a cell that holds the tail array at the tail array's coordinates is checked by the same rules.
 
 | Check | Cell | What must hold |
 |---|---|---|
 | dummy ring | tail_array | every slot of the ring, on each of the four sides, holds a diffusion of the slot's size with two gates across it |
 | guard ring taps | tail_array | the n+ taps stand on their path with no gap larger than the pitch; the worst gap and the tap before it are printed |
-| strap drop | tail_array | the drop of the strap model, computed from the narrowest drawn width of every column strap and of the top strap, is at most 2 mV |
-| strap density | tail_array | every column strap and the top strap are at least as wide as their current needs at 125 C |
-| bus density | tail_array | every drain bus and the VBP bus are at least as wide as their current needs at 125 C |
+| grid drop | every cell with a mesh | the grid model's worst drop is at most 2 mV, computed from the narrowest drawn width of every column strap, the top strap's width between its feeds and the cuts counted in the GDS at every stack and feed; a stack or feed without one of its vias fails as missing; the strap model's figure is printed beside it and not held |
+| strap density | every cell with a mesh | every column strap and the top strap are at least as wide as their current needs at 125 C |
+| via density | every cell with a mesh | every stack has at least as many cuts of each via as the row current needs at 125 C, and every feed as many via4 as the column current needs |
+| bus density | every cell with a mesh | every drain bus and the VBP bus are at least as wide as their current needs at 125 C |
 | centroid | mirror_n, dac10_bias | in each group, the centroid of each device's fingers lies on the centre of all the group's fingers within the 5 nm grid |
 
 Any miss prints a FAIL line and exits 1. A missing or unreadable GDS or description prints one error line and exits 1. `make test` runs it. The faults `dummy_column` (the right column of the dummy ring removed) and `guard_tap` (the 41st tap dropped) are planted in the tail array, rebuild only that cell, and must make the layout check fail.
@@ -353,7 +361,7 @@ At commit 62c6bc7 split and shift gives at worst 0.053 LSB of DNL (v² at code 3
 | `make study` | prints the placement study and saves its plots in `build/study/` |
 | `make study-limit` | holds split and shift to the study's own 0.1 LSB and 0.5 % limits (the command of the sequence_swap fault) |
 | `make mc` | runs the linearity bench for 300 Monte Carlo samples at tt (`SAMPLES=N` for another count), prints both yields with their 95 % lower bounds, and writes a histogram to `build/mc/` (about 4 min on 8 cores, not part of CI) |
-| `make supply-drop` | extracts the built tail array with resistance, solves its VDD network and prints both strap models beside it (about 40 s, not part of CI) |
+| `make supply-drop` | extracts the built tail array with resistance, solves its VDD network and prints the strap model and the grid model beside it (about 20 s, not part of CI) |
 | `make sizing` | prints the sizing report and keeps it in `build/sizing.txt` |
 | `make sizing-report` | refreshes the committed `doc/sizing.txt` |
 | `make bias-sizing` | chooses the VBC branch of the bias at every corner and keeps the report in `build/bias.txt` (about 30 s) |
