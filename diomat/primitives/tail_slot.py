@@ -16,18 +16,48 @@ ENDCAP = 0.13         # poly past the diffusion
 JOG = 0.32            # height of the jog band: a via1 with 0.085 um of metal above and below its cut
 TAP = 0.5             # n+ tap strip under the VDD rail, which keeps every tail near a well tap
 TAP_Y = 0.05          # tap strip above the rail's lower edge
-DIFF_Y = 0.75         # diffusion above the slot's base, room for a gate bar below
+DIFF_Y = 0.75         # diffusion above the slot's base at the base width, room for a gate bar below
 RAIL_GAP = 0.17       # VBP bar to the VDD rail
 RAIL = 0.8
 M1_SPACE = 0.14
 DIFF_SPACE = 0.3      # between the diffusions of two slots
+POLY_CONTACT_SPACE = 0.235   # poly contact to 5 V p+ diffusion (licon.9 with psdm.5a)
+MIN_WIDTH = 0.42      # 5 V finger minimum
+
+# A wider finger grows the diffusion down, which stops short of the tied gates' poly contacts
+# on the slot's base and keeps the VDD strips one m1 space above the jog band.
+DIFF_FLOOR = round(max(LI_OVER + CONTACT + POLY_CONTACT_SPACE, JOG + M1_SPACE - DIFF_CONTACT + M1_OVER), 3)
+
+
+class SlotError(ValueError):
+    pass
 
 
 @dataclass(frozen=True)
 class SlotGeometry:
-    """Vertical stack of one slot, from the tail unit's finger."""
+    """Vertical stack of one slot, from the tail unit's finger.
+
+    The rows are laid out for base_width. A finger of another width moves only the diffusion's
+    lower edge, so the gate bar, the rail and the row pitch stay where base_width puts them.
+    """
     width: float = sizes.UNIT.tail.finger_width
     length: float = sizes.UNIT.tail.length
+    base_width: float = sizes.UNIT.tail.finger_width
+
+    def __post_init__(self):
+        if not MIN_WIDTH - 1e-9 <= self.width <= self.widest + 1e-9:
+            raise SlotError(f"a {self.width:g} um tail finger does not fit a slot laid out for {self.base_width:g} um, "
+                            f"which takes {MIN_WIDTH:g} to {self.widest:g} um")
+
+    @property
+    def widest(self) -> float:
+        """Widest finger whose diffusion stays above DIFF_FLOOR."""
+        return round(self.base_width + DIFF_Y - DIFF_FLOOR, 3)
+
+    @property
+    def diff_y(self) -> float:
+        """Bottom of the diffusion above the slot's base."""
+        return round(DIFF_Y + self.base_width - self.width, 3)
 
     @property
     def span(self) -> float:
@@ -36,7 +66,7 @@ class SlotGeometry:
 
     @property
     def diffusion_top(self) -> float:
-        return round(DIFF_Y + self.width, 3)
+        return round(DIFF_Y + self.base_width, 3)
 
     @property
     def bar_y(self) -> float:
@@ -78,7 +108,7 @@ def rail(cell: Layout, x1: float, x2: float, y: float, tap_x1: float, tap_x2: fl
 def _contact_column(cell: Layout, geometry: SlotGeometry, x: float, y: float) -> float:
     """Contact one source or drain column through li to m1; return the contact's left x."""
     left = x + CONTACT_INSET
-    low, high = y + DIFF_Y + DIFF_CONTACT, y + geometry.diffusion_top - DIFF_CONTACT
+    low, high = y + geometry.diff_y + DIFF_CONTACT, y + geometry.diffusion_top - DIFF_CONTACT
     cell.paint("mvpdc", left, low, left + CONTACT, high)
     cell.paint("locali", left, low - LI_OVER, left + CONTACT, high + LI_OVER)
     cell.paint("viali", left, low, left + CONTACT, high)
@@ -94,7 +124,7 @@ def _gate(cell: Layout, geometry: SlotGeometry, x: float, y: float, up: bool):
     middle = x + geometry.length / 2
     if up:
         bar = y + geometry.bar_y
-        cell.paint("poly", x, y + DIFF_Y - ENDCAP, x + geometry.length, bar + GATE_BAR)
+        cell.paint("poly", x, y + geometry.diff_y - ENDCAP, x + geometry.length, bar + GATE_BAR)
     else:
         bar = y
         cell.paint("poly", x, bar, x + geometry.length, y + geometry.diffusion_top + ENDCAP)
@@ -115,7 +145,7 @@ def draw_pair(cell: Layout, x: float, y: float, left: str, right: str,
     if left != right and left not in tied and right not in tied:
         # two drains would turn into the same jog band and could touch
         raise ValueError(f"a pair of two cells ({left}, {right}) cannot be drawn; one unit must be a spare")
-    cell.paint("mvpdiff", x, y + DIFF_Y, x + geometry.span, y + geometry.diffusion_top)
+    cell.paint("mvpdiff", x, y + geometry.diff_y, x + geometry.span, y + geometry.diffusion_top)
     if left == right:
         columns = ["VDD", left, "VDD"]
     else:
@@ -130,7 +160,7 @@ def draw_pair(cell: Layout, x: float, y: float, left: str, right: str,
         contact = _contact_column(cell, geometry, x + geometry.column_x(index), y)
         contacts.append(contact)
         if net == "VDD":
-            _strip(cell, contact, y + DIFF_Y + DIFF_CONTACT - M1_OVER, rail_top)
+            _strip(cell, contact, y + geometry.diff_y + DIFF_CONTACT - M1_OVER, rail_top)
         else:
             _strip(cell, contact, y, y + geometry.diffusion_top - DIFF_CONTACT + M1_OVER)
             drains[net] = contact + CONTACT / 2
@@ -148,5 +178,5 @@ def draw_pair(cell: Layout, x: float, y: float, left: str, right: str,
         low_x = min(contact, middle - CONTACT / 2 - LI_OVER)
         high_x = max(contact + CONTACT, middle + CONTACT / 2 + LI_OVER)
         cell.paint("locali", low_x, y, high_x, y + GATE_BAR)
-        cell.paint("locali", contact, y, contact + CONTACT, y + DIFF_Y + DIFF_CONTACT)
+        cell.paint("locali", contact, y, contact + CONTACT, y + geometry.diff_y + DIFF_CONTACT)
     return drains
