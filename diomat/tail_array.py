@@ -6,7 +6,8 @@ track for each cell in each pair column, past the bottom of the array and the gu
 into a channel of met3 buses, one bus for each cell, where each track lands through one
 via2. The replica's drains join a bus of their own in the same channel, labelled RT as the
 replica tail node of the bias. The VBP gates of a row share one li bar, joined on the left
-to the VBP bus.
+to the VBP bus. Each pair slot is drawn at the tail width that the segmentation gives its
+owner, and a wider unit grows its diffusion down toward the jog band.
 
 VDD comes in at both ends of a met5 top strap over the top dummy row. Each pair column has
 a column strap on met3 and met4 that drops from the top strap to every row's VDD rail
@@ -16,16 +17,17 @@ the guard ring's VDD ring on the right.
 
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
-from diomat import cli, files, sizes
+from diomat import cli, files, segmentation, sizes
 from diomat.magic import GRID, Layout, Rect
 from diomat.primitives import placer
 from diomat.primitives.dummy_ring import dummy_ring
 from diomat.primitives.fingers import CONTACT, GATE_BAR, LI_OVER, M1_OVER, VIA
 from diomat.primitives.guard_ring import guard_ring, plan
 from diomat.primitives.straps import Mesh, Room, Shares, cuts_along, density_width, round_up, via_span, vias_needed
-from diomat.primitives.tail_slot import DIFF_SPACE, DIFF_Y, GEOMETRY, JOG, RAIL, draw_pair, rail
+from diomat.primitives.tail_slot import DIFF_SPACE, GEOMETRY, JOG, RAIL, SlotError, SlotGeometry, draw_pair, rail
 
 NAME = "tail_array"
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,6 +77,34 @@ def column_pitch(placement: placer.Placement) -> float:
     """Pitch of the pair columns: the wider of the pair with its spacing and the tracks."""
     tracks = max(len(placement.cells_in_column(column)) for column in range(placement.columns))
     return snap_up(max(GEOMETRY.span + DIFF_SPACE, (tracks - 1) * TRACK_PITCH + LANE_EDGE))
+
+
+def tail_widths() -> dict:
+    """Finger width of each cell's tail unit, from the segmentation that the schematic reads as well."""
+    widths = {}
+    for cell in segmentation.CELLS:
+        device = cell.tail_device()
+        if (device.length, device.fingers) != (GEOMETRY.length, 1):
+            raise SlotError(f"{cell.name}'s tail unit is L={device.length:g} um in {device.fingers} fingers, "
+                            f"but a slot draws one finger of L={GEOMETRY.length:g} um")
+        widths[cell.name] = device.finger_width
+    return widths
+
+
+def pair_geometry(left: str, right: str, widths: dict) -> SlotGeometry:
+    """Geometry of a pair slot from its owners' width; a spare or dummy takes the width of the unit beside it."""
+    owned = {owner: widths.get(owner, GEOMETRY.width) for owner in (left, right) if owner not in placer.TIED}
+    found = sorted(set(owned.values()))
+    if len(found) > 1:
+        # both fingers of a pair are one diffusion, so they can only have one width
+        raise SlotError(f"pair ({left}, {right}) cannot share a diffusion: "
+                        + " and ".join(f"{owner} is {width:g} um" for owner, width in owned.items()))
+    if not found or found[0] == GEOMETRY.width:
+        return GEOMETRY
+    try:
+        return replace(GEOMETRY, width=found[0])
+    except SlotError as error:
+        raise SlotError(f"pair ({left}, {right}): {error}") from None
 
 
 def lane_offset(pitch: float) -> float:
@@ -146,12 +176,14 @@ def tail_array(placement: placer.Placement | None = None) -> Layout:
     def slot_origin(row: int, column: int) -> tuple[float, float]:
         return round((column + 1) * pitch, 3), round((row + 1) * row_pitch, 3)
 
-    # draw the cell pairs and collect each drain that needs a track
+    # draw the cell pairs at their owners' width and collect each drain that needs a track
     unit = sizes.UNIT_CURRENT
+    widths = tail_widths()
     drains = {}   # (column, owner) -> [(row, drain x)]
     for (row, column), slot in sorted(placement.slots.items()):
         x, y = slot_origin(row, column)
-        found = draw_pair(cell, x + pair_x, y, slot.left, slot.right)
+        geometry = pair_geometry(slot.left, slot.right, widths)
+        found = draw_pair(cell, x + pair_x, y, slot.left, slot.right, geometry)
         for owner, drain_x in found.items():
             drains.setdefault((column, owner), []).append((row, drain_x))
 
@@ -277,7 +309,7 @@ def tail_array(placement: placer.Placement | None = None) -> Layout:
             "columns": columns,
             "origin": [slot_x, slot_y],
             "pitch": [pitch, row_pitch],
-            "diffusion": [pair_x, DIFF_Y, round(pair_x + GEOMETRY.span, 3), GEOMETRY.diffusion_top],
+            "diffusion": [pair_x, GEOMETRY.diff_y, round(pair_x + GEOMETRY.span, 3), GEOMETRY.diffusion_top],
             "gate_length": GEOMETRY.length,
         },
         "dummy_ring": {"rings": 1},
@@ -318,6 +350,7 @@ def tail_array(placement: placer.Placement | None = None) -> Layout:
 def schematic_text() -> str:
     """The test cell's netlist: one tail device a cell and one for the replica, its units as m; the dummies are left out."""
     tail = sizes.UNIT.tail
+    cells = {cell.name: cell for cell in segmentation.CELLS}
     model = sizes.MODEL
     lines = [
         f"* {NAME} is generated by diomat/tail_array.py ({COMMAND} --schematic).",
@@ -327,8 +360,9 @@ def schematic_text() -> str:
         f".subckt {NAME} {' '.join(PORTS)}",
     ]
     for name in placer.CELLS:
-        lines.append(f"XM{name} D_{name} VBP VDD VDD {model} L={tail.length:g} W={tail.finger_width:g} "
-                     f"nf={tail.fingers} m={placer.UNITS[name]}")
+        device = cells[name].tail_device()
+        lines.append(f"XM{name} D_{name} VBP VDD VDD {model} L={device.length:g} W={device.finger_width:g} "
+                     f"nf={device.fingers} m={placer.UNITS[name]}")
     lines.append(f"XM{placer.REPLICA} {REPLICA_PORT} VBP VDD VDD {model} L={tail.length:g} W={tail.finger_width:g} "
                  f"nf={tail.fingers} m={placer.UNITS[placer.REPLICA]}")
     lines.append(".ends")
