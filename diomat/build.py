@@ -9,6 +9,7 @@ from diomat import bias, cli, sizes
 from diomat.bias_layout import NAME as BIAS_CELL, dac10_bias
 from diomat.cell_report import count_devices, read_cell, write_picture
 from diomat.cli import FlowError
+from diomat.dac10_array import NAME as ARRAY, dac10_array
 from diomat.magic import build, require
 from diomat.primitives.mirror import NAME as MIRROR, mirror_n
 from diomat.primitives.unit_cell import cell_name, unit_cell
@@ -23,6 +24,7 @@ def layouts() -> dict:
     cells[TAIL_ARRAY] = tail_array
     cells[MIRROR] = mirror_n
     cells[BIAS_CELL] = dac10_bias
+    cells[ARRAY] = dac10_array
     return cells
 
 
@@ -71,6 +73,13 @@ def main(argv=None) -> int:
             fingers = sum(part.fingers for part in parts)
             print(f"  the schematic has {len(parts)} parts with {fingers} fingers, and the drawing "
                   f"{devices.total - devices.shorted} devices besides its {devices.shorted} shorted gates", flush=True)
+
+        # break the count down by part where the generator plans it, and hold the drawing to the plan
+        planned = (getattr(cell, "description", None) or {}).get("devices")
+        if planned:
+            print("  devices by part: " + ", ".join(f"{part} {count}" for part, count in planned.items()), flush=True)
+            if sum(planned.values()) != devices.total:
+                raise FlowError(f"{name} has {devices.total} devices drawn against {sum(planned.values())} planned")
 
         picture = out / "pictures" / f"{name}.png"
         pixels = write_picture(views["gds"], name, picture)

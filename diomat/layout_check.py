@@ -54,6 +54,7 @@ LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 # checks that each built cell must pass
 EXPECTED = {
     "tail_array": ("dummy_ring", "guard_taps", "straps"),
+    "dac10_array": ("dummy_ring", "guard_taps", "straps"),
     "mirror_n": ("centroid",),
     "dac10_bias": ("centroid",),
 }

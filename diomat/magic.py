@@ -101,10 +101,11 @@ class Layout:
             rect = item.rect
             lines.append(f"box {to_grid(rect.x1)} {to_grid(rect.y1)} "
                          f"{to_grid(rect.x2)} {to_grid(rect.y2)}")
-            lines.append(f"label {item.text} FreeSans 0.2um 0 0 0 c {item.layer}")
+            # brace the text, because a bus bit such as T[1] is a command substitution in Tcl
+            lines.append(f"label {{{item.text}}} FreeSans 0.2um 0 0 0 c {item.layer}")
             if item.port:
-                lines.append(f"port {item.text} make {index}")
-                lines.append(f"port {item.text} use signal")
+                lines.append(f"port {{{item.text}}} make {index}")
+                lines.append(f"port {{{item.text}}} use signal")
         lines.append("select top cell")
         return "\n".join(lines) + "\n"
 

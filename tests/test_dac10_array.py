@@ -1,0 +1,211 @@
+"""Current-cell array: the cascode row, the channel and the schematic"""
+
+import re
+from collections import defaultdict
+
+import pytest
+
+from diomat import bias, dac10_array as array, dac10_schematic, segmentation, sizes
+from diomat.magic import Rect
+from diomat.primitives import cascode_row, placer
+
+MODEL = sizes.MODEL
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return array.dac10_array()
+
+
+def spice_devices(text: str) -> dict:
+    """Devices of a netlist by name: nets, W and m."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        values = dict(field.split("=") for field in fields if "=" in field)
+        nets = [field for field in fields[1:] if "=" not in field][:4]
+        found[fields[0]] = (tuple(nets), float(values["W"]), float(values["L"]), int(values["m"]))
+    return found
+
+
+def test_committed_schematic_is_current(report):
+    report("checking that spice/dac10_array.spice is what the generator writes")
+    assert array.SCHEMATIC.read_text() == array.schematic_text()
+
+
+def test_schematic_is_the_array_of_dac10_and_the_replica(report):
+    report("checking the array netlist against the dac10 schematic's array, cell by cell, and the bias's replica")
+    devices = spice_devices(array.schematic_text())
+
+    # the dac10 array sums each cell's tails; the wide devices keep their fingers
+    wanted = defaultdict(lambda: [None, 0.0, 0.0, 0])
+    for device in dac10_schematic.array_devices():
+        values = dict(device.values)
+        name = re.sub(r"_\d+$", "", device.name) if device.role == "tail" else device.name
+        entry = wanted[name]
+        entry[0], entry[1], entry[2] = device.nodes, values["W"], values["L"]
+        entry[3] += int(values["m"])
+    for name, (nets, width, length, count) in wanted.items():
+        assert devices[name] == (tuple(nets), width, length, count), name
+
+    # the replica is the bias's own, on RT
+    parts = {part.name: part for part in bias.parts()}
+    for name in ("MRT", "MRC"):
+        part = parts[name]
+        assert devices[f"X{name}"] == (part.nets, part.width, part.length, part.fingers), name
+    assert len(devices) == len(wanted) + 2
+
+
+def test_fingers_stay_within_the_model_bins(report):
+    report("checking that no finger passes 80 um and that an MSB cell has 8 cascode and 2 x 4 switch fingers")
+    plans = cascode_row.plans()
+    for plan in plans.values():
+        assert plan.cascode.width <= segmentation.MAX_FINGER
+        assert plan.switch is None or plan.switch.width <= segmentation.MAX_FINGER
+    msb = plans["m0"]
+    assert (msb.cascode.count, msb.cascode.width) == (8, 80.0)
+    assert (msb.switch.count, msb.switch.width) == (4, 80.0)
+    assert msb.tiers == [3, 3, 2]
+    assert plans["s0"].tiers == [0, 0, 2] and plans["b1"].tiers == [0, 0, 1]
+    assert plans["replica"].switch is None and plans["replica"].drain == "VBP"
+
+
+def test_drawn_fingers_match_the_plans(cell, report):
+    report("checking the poly fingers over the row's diffusion against the planned count and widths")
+    row_top = min(rect.y1 for rect in array.channel_buses(cell).values())
+    diffusions = [rect for layer, rect in cell.shapes if layer == "mvpdiff" and rect.y2 < row_top]
+    heights = sorted({round(rect.height, 3) for rect in diffusions})
+    assert heights == [10.0, 20.0, 40.0, 80.0]
+    gates = 0
+    for layer, rect in cell.shapes:
+        if layer != "poly" or rect.y2 > row_top:
+            continue
+        gates += sum(1 for diffusion in diffusions if diffusion.x1 < rect.x1 and rect.x2 < diffusion.x2
+                     and rect.y1 < diffusion.y1 and diffusion.y2 < rect.y2)
+    parts = array.device_parts()
+    assert gates == parts["cascodes"] + parts["switches"] == 519
+    assert sum(parts.values()) == 1779
+
+
+def test_ports_are_labelled_and_the_drain_buses_are_not(cell, report):
+    report("checking that every port is labelled once, VDD at both ends, and the D_ buses as plain labels")
+    ports = [label.text for label in cell.labels if label.port]
+    assert set(ports) == set(array.PORTS)
+    assert ports.count("VDD") == 2
+    assert all(ports.count(name) == 1 for name in array.PORTS if name != "VDD")
+    plain = {label.text for label in cell.labels if not label.port}
+    assert plain == {f"D_{name}" for name in placer.CELLS}
+
+
+def test_gate_ports_sit_on_m2_at_the_lower_edge(cell, report):
+    report("checking that each switch gate port is on metal2 at the cell's lower edge")
+    bottom = cell.bbox().y1
+    gates = [label for label in cell.labels if "[" in label.text]
+    assert len(gates) == 2 * len(segmentation.CELLS)
+    for label in gates:
+        assert label.layer == "metal2"
+        assert abs(label.rect.y1 - bottom) < 1e-6, label.text
+
+
+def test_every_riser_lands_on_its_own_bus(cell, report):
+    report("checking that each source riser reaches its channel bus through a via3 and touches no other riser")
+    buses = array.channel_buses(cell)
+    risers = [rect for layer, rect in cell.shapes if layer == "metal4" and rect.height > 20 and rect.width < 1]
+    via3 = [rect for layer, rect in cell.shapes if layer == "via3"]
+    for net, bus in buses.items():
+        if not (net.startswith("D_") or net == "RT"):
+            continue
+        landed = [rect for rect in via3 if bus.y1 <= rect.y1 and rect.y2 <= bus.y2]
+        assert len(landed) == 1, net
+        grown = [rect for layer, rect in cell.shapes if layer == "metal3" and rect.y1 == bus.y1
+                 and rect.y2 == bus.y2 and rect.x1 <= landed[0].x1 and landed[0].x2 <= rect.x2]
+        assert grown, net
+    for first in risers:
+        for second in risers:
+            if first is not second:
+                assert first.x2 + 0.3 <= second.x1 or second.x2 + 0.3 <= first.x1 or \
+                    first.y2 <= second.y1 or second.y2 <= first.y1
+
+
+@pytest.mark.parametrize("bus,span,grown", [
+    (Rect(0.0, 0.0, 10.0, 1.0), (2.0, 4.0), 0.0),
+    (Rect(0.0, 0.0, 10.0, 1.0), (9.0, 12.0), 2.0),
+    (Rect(0.0, 0.0, 10.0, 1.0), (-3.0, 1.0), 3.0),
+], ids=["inside", "past the right end", "past the left end"])
+def test_bus_growth(bus, span, grown, report):
+    report(f"checking that a landing over {span} grows a bus over 0 to 10 by {grown} um")
+    assert array.extension(bus, *span) == grown
+
+
+@pytest.mark.parametrize("first,second", [("m0", "m1"), ("m1", "m0")], ids=["in order", "swapped"])
+def test_best_order_undoes_a_bad_start(first, second, report):
+    report(f"checking that the pair exchange finds the cheaper of two orders from {first}, {second}")
+    plans = cascode_row.plans()
+    cells = {"replica": plans["replica"], first: plans[first], second: plans[second]}
+    start = 0.0
+    places = array.positions(["replica", first, second], cells, start)
+    near, far = places[first], places[second]
+    buses = {cells["replica"].source: Rect(0.0, 0.0, 5.0, 1.0),
+             cells[first].source: Rect(far, 0.0, far + 4.0, 1.0),
+             cells[second].source: Rect(near, 2.0, near + 4.0, 3.0)}
+    order = array.best_order(cells, buses, start)
+    assert order == ["replica", second, first]
+    assert array.channel_cost(order, cells, buses, start) == 0.0
+    assert array.channel_cost(["replica", first, second], cells, buses, start) > 0.0
+
+
+def test_chosen_order_beats_the_segmentation_order(cell, report):
+    order = cell.description["row"]["order"]
+    plans = cascode_row.plans()
+    buses = array.channel_buses(array.tail_array())
+    vbp = next(label.rect for label in cell.labels if label.text == "VBP")
+    start = round((vbp.x1 + vbp.x2) / 2 - array.VBP_OFFSET, 3)
+    plain = ["replica"] + [name for name in placer.CELLS]
+    chosen, default = (array.channel_cost(order, plans, buses, start), array.channel_cost(plain, plans, buses, start))
+    report(f"checking that the chosen order grows the buses by {chosen:.0f} um against {default:.0f} um in cell order")
+    assert order[0] == "replica" and sorted(order) == sorted(plain)
+    assert chosen < default
+
+
+def test_replica_riser_lands_on_vbp(cell, report):
+    report("checking that the replica's drain riser stands on the tail array's VBP bus")
+    vbp = next(label.rect for label in cell.labels if label.text == "VBP")
+    middle = (vbp.x1 + vbp.x2) / 2
+    landed = [rect for layer, rect in cell.shapes if layer == "via1" and vbp.y1 < rect.y1 < vbp.y2
+              and abs((rect.x1 + rect.x2) / 2 - middle) < 1e-6]
+    assert landed
+
+
+def test_description_adds_the_row_buses(cell, report):
+    report("checking that the output bands and the risers are described for the bus density check")
+    buses = {bus["name"]: bus for bus in cell.description["straps"]["buses"]}
+    assert buses["IOUTP"]["current"] == pytest.approx(sizes.FULL_SCALE_CURRENT)
+    assert buses["IOUTN"]["layer"] == "metal4"
+    assert sum(1 for name in buses if name.startswith("riser ")) == len(placer.DRAINED)
+    assert cell.description["cell"] == array.NAME
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Build the array once through Magic into its own folder."""
+    from diomat.magic import build
+    return build(array.dac10_array(), tmp_path_factory.mktemp("dac10_array"))
+
+
+def test_built_array_passes_the_layout_check(built, report):
+    report("checking the built array with the layout check: dummy ring, guard-ring taps, grid drop and density")
+    from diomat.layout_check import check
+    findings = check(built["gds"], built["description"])
+    assert [finding.line() for finding in findings if not finding.passed] == []
+    names = {finding.check for finding in findings}
+    assert {"grid drop", "bus density", "via density", "guard ring taps"} <= names
+
+
+def test_built_array_has_the_planned_devices(built, report):
+    report("checking the devices counted in the GDS against the planned parts")
+    from diomat.cell_report import count_devices
+    devices = count_devices(built["gds"], array.NAME)
+    assert devices.total == sum(array.device_parts().values()) == 1779
+    assert devices.shorted == array.device_parts()["spare and array dummies"] + array.device_parts()["dummy ring"]
