@@ -28,6 +28,7 @@ schematic: $(READY)
 	$(PYTHON) -m diomat.dac10_schematic
 	$(PYTHON) -m diomat.testbench
 	$(PYTHON) -m diomat.tail_array --schematic
+	$(PYTHON) -m diomat.dac10_array --schematic
 	$(PYTHON) -m diomat.primitives.mirror --schematic
 
 # write the sign-off testbenches from the unit sizes and the segmentation
@@ -47,7 +48,8 @@ layout: $(READY)
 
 # hold the built cells to their generators' descriptions: rings, taps, straps and centroids
 layout-check: $(READY)
-	$(PYTHON) -m diomat.layout_check build/gds/tail_array.gds build/gds/mirror_n.gds build/gds/dac10_bias.gds
+	$(PYTHON) -m diomat.layout_check build/gds/tail_array.gds build/gds/mirror_n.gds build/gds/dac10_bias.gds \
+		build/gds/dac10_array.gds
 
 # print the chosen unit sizes with their figures, and keep the report under build/
 sizing: $(READY)
@@ -78,9 +80,10 @@ SAMPLES ?= 300
 mc: netlist
 	$(PYTHON) -m diomat.montecarlo --samples $(SAMPLES)
 
-# extract the built tail array with resistance and solve its VDD network against the strap model
+# extract a built array with resistance and solve its VDD network beside both strap models
+DROP_CELL ?= dac10_array
 supply-drop: $(READY)
-	$(PYTHON) -m diomat.supply_drop build/gds/tail_array.gds
+	$(PYTHON) -m diomat.supply_drop build/gds/$(DROP_CELL).gds
 
 # refresh the committed sizing report
 sizing-report: $(READY)

@@ -135,7 +135,7 @@ def extract(gds: Path, cell: str, folder: Path, timeout: int = 900) -> Path:
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise DropError(f"no GDS at {gds}; build the cell first")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     script = folder / "extract.tcl"
     script.write_text("\n".join([
