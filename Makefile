@@ -28,7 +28,6 @@ schematic: $(READY)
 	$(PYTHON) -m diomat.dac10_schematic
 	$(PYTHON) -m diomat.testbench
 	$(PYTHON) -m diomat.tail_array --schematic
-	$(PYTHON) -m diomat.dac10_array --schematic
 	$(PYTHON) -m diomat.primitives.mirror --schematic
 
 # write the sign-off testbenches from the unit sizes and the segmentation

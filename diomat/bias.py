@@ -119,6 +119,19 @@ def parts(bias: BiasSizes = BIAS) -> list[Part]:
     return found
 
 
+REPLICA_ROLES = ("replica tail", "replica cascode")
+
+
+def cell_parts(bias: BiasSizes = BIAS) -> list[Part]:
+    """The devices of the dac10_bias cell: all but the replica, which dac10_array holds."""
+    return [part for part in parts(bias) if part.role not in REPLICA_ROLES]
+
+
+def replica_parts(bias: BiasSizes = BIAS) -> list[Part]:
+    """The replica's tails and cascode, drawn in dac10_array with the array's own."""
+    return [part for part in parts(bias) if part.role in REPLICA_ROLES]
+
+
 def spice_line(part: Part, prefix: str = "X") -> str:
     if part.resistor:
         return f"{prefix}{part.name} {' '.join(part.nets)} {part.model} L={part.length:g} mult=1 m=1"

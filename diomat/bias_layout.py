@@ -6,12 +6,9 @@ from diomat import bias
 from diomat.bias import BIAS, BiasSizes, Part
 from diomat.magic import GRID, Layout, Rect
 from diomat.primitives import moscap, resistor
-from diomat.primitives.fingers import (BUS, CONTACT, CONTACT_INSET, GATE_BAR, LI_OVER, M1_OVER, M1_STRIP,
+from diomat.primitives.fingers import (BUS, CONTACT, CONTACT_INSET, GATE_BAR, LI_OVER, M1_OVER,
                                        POLY_CONTACT_GAP, VIA, Row, draw_row, gate_bar_y, place_via)
 from diomat.primitives.mirror import Mirror, draw_with_straps, reversed_rows
-from diomat.primitives.tail_slot import GEOMETRY, RAIL, draw_pair, rail
-from diomat.primitives.tail_slot import TAP as RAIL_TAP
-from diomat.primitives.tail_slot import TAP_Y as RAIL_TAP_Y
 
 NAME = bias.NAME
 SUPPLY = "VDD"
@@ -28,8 +25,6 @@ WELL = 1.0
 WELL_GAP = 1.5        # mirror's top tap strip to the n-well
 CONNECTOR = 2.0       # m1 joining the two VDD buses at each end
 STRAP_GAP = 1.0       # rising mirror straps to the left connector
-SLOT_GAP = 0.3        # tap column or riser to the replica's slots
-DUMMY_PAIRS = 1       # shorted dummy pairs at each end of the replica row
 RESISTOR_GAP = 1.5
 RISER_M2 = 0.6        # m2 riser of the drop resistor
 M2_STUB = 0.4         # m2 from a gate strap to the bias resistor, wide enough to enclose its via1
@@ -84,14 +79,6 @@ def finger_row(part: Part) -> Row:
 def is_cap(part: Part) -> bool:
     drain, gate, source, body = part.nets
     return drain == source == body == SUPPLY and gate != SUPPLY
-
-
-def is_tail(part: Part) -> bool:
-    return part.role == "replica tail"
-
-
-def slot_pitch() -> float:
-    return GEOMETRY.row_pitch
 
 
 def tap(cell: Layout, x1: float, y1: float, x2: float, y2: float, metal: bool, reach: float = 0.0):
@@ -167,49 +154,6 @@ def tap_under(cell: Layout, placed: Placed, x: float, y: float) -> Placed:
     return placed
 
 
-def tail_depth() -> float:
-    return round(GEOMETRY.rail_y + RAIL + TAP_GAP + TAP, 3)
-
-
-def tail_width(part: Part) -> float:
-    slots = part.fingers // 2 + 2 * DUMMY_PAIRS
-    return round(TAP + 2 * SLOT_GAP + slots * slot_pitch() + RISER + RISER_GAP, 3)
-
-
-def draw_upper_tail(cell: Layout, part: Part, x: float, bus_y: float, tracks: dict) -> Placed:
-    """The replica tails as the array's pair slots, S g D g S, between shorted dummy pairs."""
-    drain, gate, source, _ = part.nets
-    if part.fingers % 2 or source != SUPPLY or (part.width, part.length) != (GEOMETRY.width, GEOMETRY.length):
-        raise ValueError(f"{part.name} must be pairs of the array's tail unit with its source on {SUPPLY}")
-    pitch = slot_pitch()
-    pair_x = round((pitch - GEOMETRY.span) / 2, 3)
-    owners = ["dummy"] * DUMMY_PAIRS + [drain] * (part.fingers // 2) + ["dummy"] * DUMMY_PAIRS
-    first = round(x + TAP + SLOT_GAP, 3)
-    last = round(first + len(owners) * pitch, 3)
-    y = round(bus_y - GEOMETRY.rail_y - RAIL, 3)
-    placed = Placed(round(x + tail_width(part), 3))
-
-    # draw the pairs and run each drain down to its track
-    for index, owner in enumerate(owners):
-        found = draw_pair(cell, round(first + index * pitch + pair_x, 3), y, owner, owner)
-        for net, drain_x in found.items():
-            cell.paint("metal1", drain_x - M1_STRIP / 2, tracks[net], drain_x + M1_STRIP / 2, y + 0.01)
-            place_via(cell, drain_x, tracks[net] + BUS / 2)
-            placed.add(net, drain_x)
-
-    # the row's VDD rail over its tap, abutting the bus, from tap column to tap column
-    rail(cell, x, placed.right + TAP, y, x + TAP, placed.right)
-    contact = y + GEOMETRY.rail_y + RAIL_TAP_Y + (RAIL_TAP - CONTACT) / 2
-    for end in (x + TAP / 2, placed.right + TAP / 2):
-        cell.paint("locali", end - REACH, contact - LI_OVER, end + REACH, contact + CONTACT + LI_OVER)
-
-    # one li bar over the gates, out to the riser and down to the gate's track
-    riser_to_track(cell, placed, tracks, gate, y + GEOMETRY.bar_y, first, round(last + SLOT_GAP, 3))
-
-    # tap strip under the slots, clear of the dummies' gate ties
-    return tap_under(cell, placed, x, y)
-
-
 # lower tier: the MOS capacitors stand on the lower VDD bus, plates up to the channel
 
 def cap_row(part: Part) -> Row:
@@ -263,7 +207,7 @@ def dac10_bias(sizes: BiasSizes = BIAS) -> Layout:
     up to the channel on tracks of their own below the upper tier's. The resistors sit
     right of the mirror's gate straps.
     """
-    parts = bias.parts(sizes)
+    parts = bias.cell_parts(sizes)
     cell = Layout(NAME)
 
     # sort the parts into the mirror, the pfet tiers and the resistors
@@ -288,7 +232,7 @@ def dac10_bias(sizes: BiasSizes = BIAS) -> Layout:
     lower_nets = list(dict.fromkeys(part.nets[1] for part in caps))
     upper_nets = []
     for part in upper:
-        nets = [part.nets[1]] + ([part.nets[0]] if is_tail(part) else [net for net in part.nets[:3] if net != SUPPLY])
+        nets = [part.nets[1]] + [net for net in part.nets[:3] if net != SUPPLY]
         upper_nets += [net for net in nets if net != SUPPLY and net not in upper_nets]
     drop = [part for part in resistors if SUPPLY in part.nets[:2]]
     for part in drop:
@@ -317,7 +261,7 @@ def dac10_bias(sizes: BiasSizes = BIAS) -> Layout:
         y = round(y + BUS + TRACK_GAP, 3)
     channel_top = round(y - TRACK_GAP, 3)
     floor = round(channel_top + CHANNEL_GAP, 3)
-    depths = [tail_depth() if is_tail(part) else row_depth(part) for part in upper]
+    depths = [row_depth(part) for part in upper]
     upper_bus = round(floor + max(depths, default=0.0), 3)
     well_y2 = round(upper_bus + VDD_BUS + WELL, 3)
 
@@ -328,8 +272,7 @@ def dac10_bias(sizes: BiasSizes = BIAS) -> Layout:
     tracks = {net: track_y[("upper", net)] for net in upper_nets}
     for part in upper:
         columns.append(x)
-        draw = draw_upper_tail if is_tail(part) else draw_upper_row
-        placed = draw(cell, part, x, upper_bus, tracks)
+        placed = draw_upper_row(cell, part, x, upper_bus, tracks)
         for net, found in placed.vias.items():
             vias.setdefault(("upper", net), []).extend(found)
         x = placed.right

@@ -30,7 +30,7 @@ def layouts() -> dict:
 
 def schematic_parts(name: str) -> list | None:
     """Schematic parts of a cell whose part list is known without netlisting it."""
-    return bias.parts() if name == BIAS_CELL else None
+    return bias.cell_parts() if name == BIAS_CELL else None
 
 
 def gds_size(gds: Path, cell: str) -> tuple[float, float]:

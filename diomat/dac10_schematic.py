@@ -15,10 +15,11 @@ BIAS = bias_module.NAME
 ARRAY = "dac10_array"
 TOP = "dac10"
 NAMES = (BIAS, ARRAY, TOP)
-SOURCES = {BIAS: "diomat/bias.py", ARRAY: "diomat/sizes.py, diomat/segmentation.py", TOP: "diomat/segmentation.py"}
+SOURCES = {BIAS: "diomat/bias.py", ARRAY: "diomat/sizes.py, diomat/segmentation.py, diomat/bias.py",
+           TOP: "diomat/segmentation.py"}
 PORTS = {
     BIAS: tuple(bias_module.PORTS),
-    ARRAY: ("VDD", "VBP", "VBC", "IOUTP", "IOUTN", *segmentation.control_ports()),
+    ARRAY: ("VDD", "VSS", "VBP", "VBC", "IOUTP", "IOUTN", *segmentation.control_ports()),
     TOP: ("VDD", "VSS", "IREF", "IOUTP", "IOUTN", *segmentation.control_ports(), "VBP", "VBC"),
 }
 # directions of the ports; VBP and VBC go into the array and come out of the bias and the block
@@ -86,8 +87,8 @@ class Sheet:
 
 
 def bias_text(bias: bias_module.BiasSizes = bias_module.BIAS) -> str:
-    """The bias, drawn from diomat.bias.parts()."""
-    parts = bias_module.parts(bias)
+    """The bias, drawn from diomat.bias.cell_parts()."""
+    parts = bias_module.cell_parts(bias)
     sheet = Sheet(BIAS, f"{BIAS}: wide-swing cascode bias, {len(parts)} parts")
     sheet.ports()
     for index, part in enumerate(parts):
@@ -143,8 +144,9 @@ def groups(cells: list = segmentation.CELLS) -> list[Group]:
     return found
 
 
-def array_text(unit: sizes.UnitSizes = sizes.UNIT, model: str = sizes.MODEL) -> str:
-    """The array: every cell's tails as one vector, then the cascodes and switches of each group."""
+def array_text(unit: sizes.UnitSizes = sizes.UNIT, model: str = sizes.MODEL,
+               bias: bias_module.BiasSizes = bias_module.BIAS) -> str:
+    """The array: every cell's tails as one vector, the cascodes and switches of each group, and the bias's replica."""
     cells = segmentation.CELLS
     units = sum(cell.units for cell in cells)
     sheet = Sheet(ARRAY, f"{ARRAY}: {len(cells)} cells, {units} tail units")
@@ -170,6 +172,10 @@ def array_text(unit: sizes.UnitSizes = sizes.UNIT, model: str = sizes.MODEL) -> 
                   unit.switch.length, switch.width, switch.count)
         sheet.mos(x, 700, group.name("MSN_"), model, ("IOUTN", group.bus(False), casc, "VDD"),
                   unit.switch.length, switch.width, switch.count)
+
+    # draw the replica's tails and cascode, which sit in the tail array and the cascode row
+    for index, part in enumerate(bias_module.replica_parts(bias)):
+        sheet.mos(200 * index, 1000, part.name, part.model, part.nets, part.length, part.width, part.fingers)
     return sheet.text()
 
 
@@ -253,7 +259,7 @@ def top_text(found: dict[str, Symbol] | None = None) -> str:
 def texts(unit: sizes.UnitSizes = sizes.UNIT, bias: bias_module.BiasSizes = bias_module.BIAS) -> dict[str, str]:
     """Every file that the generator writes, by file name."""
     found = symbols()
-    sheets = {BIAS: bias_text(bias), ARRAY: array_text(unit), TOP: top_text(found)}
+    sheets = {BIAS: bias_text(bias), ARRAY: array_text(unit, bias=bias), TOP: top_text(found)}
     written = {}
     for name in NAMES:
         written[f"{name}.sch"] = sheets[name]
@@ -304,9 +310,9 @@ def mos(name: str, role: str, nets: tuple, model: str, length: float, width: flo
     return Expected(name, role, tuple(nets), model, (("L", length), ("W", width), ("nf", 1), ("m", count)))
 
 
-def bias_devices(bias: bias_module.BiasSizes = bias_module.BIAS) -> list[Expected]:
+def part_devices(parts: list) -> list[Expected]:
     found = []
-    for part in bias_module.parts(bias):
+    for part in parts:
         if part.resistor:
             found.append(Expected(f"X{part.name}", part.role, part.nets, part.model,
                                   (("L", part.length), ("m", part.fingers))))
@@ -316,7 +322,12 @@ def bias_devices(bias: bias_module.BiasSizes = bias_module.BIAS) -> list[Expecte
     return found
 
 
-def array_devices(unit: sizes.UnitSizes = sizes.UNIT, model: str = sizes.MODEL) -> list[Expected]:
+def bias_devices(bias: bias_module.BiasSizes = bias_module.BIAS) -> list[Expected]:
+    return part_devices(bias_module.cell_parts(bias))
+
+
+def array_devices(unit: sizes.UnitSizes = sizes.UNIT, model: str = sizes.MODEL,
+                  bias: bias_module.BiasSizes = bias_module.BIAS) -> list[Expected]:
     found = []
     for cell in segmentation.CELLS:
         cascode, switch, tail = cell.cascode(unit), cell.switch(unit), cell.tail_device(unit)
@@ -328,7 +339,7 @@ def array_devices(unit: sizes.UnitSizes = sizes.UNIT, model: str = sizes.MODEL) 
         for side, output, gate in (("P", "IOUTP", cell.on), ("N", "IOUTN", cell.off)):
             found.append(mos(f"XMS{side}_{cell.name}", "switch", (output, gate, cell.casc, "VDD"), model,
                              unit.switch.length, switch.width, switch.count))
-    return found
+    return found + part_devices(bias_module.replica_parts(bias))
 
 
 # roles of the block's subcircuit instances, which hold kit devices but are none
@@ -343,7 +354,7 @@ def top_devices() -> list[Expected]:
 def expected(cell: str, unit: sizes.UnitSizes = sizes.UNIT,
              bias: bias_module.BiasSizes = bias_module.BIAS) -> dict[str, list[Expected]]:
     """Every subcircuit that the netlist of cell must hold, with its devices."""
-    found = {BIAS: bias_devices(bias), ARRAY: array_devices(unit)}
+    found = {BIAS: bias_devices(bias), ARRAY: array_devices(unit, bias=bias)}
     if cell == TOP:
         return {TOP: top_devices(), **found}
     if cell not in found:

@@ -8,7 +8,7 @@ import pytest
 
 from diomat import bias, build, layout_check
 from diomat.bias import BIAS
-from diomat.bias_layout import DUMMY_PAIRS, NAME, bias_mirror, dac10_bias
+from diomat.bias_layout import NAME, bias_mirror, dac10_bias
 from diomat.magic import build as magic_build
 from diomat.primitives import resistor
 from diomat.primitives.tail_slot import GEOMETRY
@@ -33,14 +33,13 @@ def gates(cell) -> Counter:
 
 
 def expected(sizes=BIAS) -> Counter:
-    """The fingers of every part, with the mirror's end dummies and the replica's dummy pairs."""
+    """The fingers of every part of the cell, with the mirror's end dummies."""
     found = Counter()
-    for part in bias.parts(sizes):
+    for part in bias.cell_parts(sizes):
         if not part.resistor:
             kind = "mvndiff" if part.model == bias.NFET else "mvpdiff"
             found[(kind, part.width, part.length)] += part.fingers
     found[("mvndiff", sizes.mirror_finger, sizes.mirror_length)] += 2 * 2
-    found[("mvpdiff", GEOMETRY.width, GEOMETRY.length)] += 2 * DUMMY_PAIRS * 2
     return found
 
 
@@ -50,11 +49,11 @@ def cell():
 
 
 def test_every_part_is_drawn_with_its_fingers_width_and_length(cell, report):
-    report("checking that the drawn fingers are those of diomat.bias.parts(), plus the dummies")
+    report("checking that the drawn fingers are those of diomat.bias.cell_parts(), plus the dummies")
     assert gates(cell) == expected()
     bodies = Counter((rect.width, rect.height) for layer, rect in cell.shapes if layer == "xhrpoly")
     wanted = Counter((resistor.WIDTHS[part.model], round(part.length - resistor.EXTRACTED_EXTRA, 3))
-                     for part in bias.parts() if part.resistor)
+                     for part in bias.cell_parts() if part.resistor)
     assert Counter((round(width, 3), round(height, 3)) for width, height in bodies.elements()) == wanted
 
 
@@ -64,8 +63,8 @@ CHANGES = [
     ("one more triode finger", {"triode_fingers": BIAS.triode_fingers + 1}, ("mvpdiff", BIAS.triode_finger, 2.0), 1),
     ("two more replica letters", {"replica_letters": BIAS.replica_letters + 2},
      ("mvndiff", BIAS.mirror_finger, BIAS.mirror_length), 4),
-    ("four more replica tail units", {"replica_units": BIAS.replica_units + 4},
-     ("mvpdiff", GEOMETRY.width, GEOMETRY.length), 4),
+    ("four more replica tail units, which dac10_array holds", {"replica_units": BIAS.replica_units + 4},
+     ("mvpdiff", GEOMETRY.width, GEOMETRY.length), 0),
 ]
 
 
@@ -171,4 +170,4 @@ def test_built_cell_passes_the_centroid_check(tmp_path, report):
 def test_build_knows_the_cell(report):
     report("checking that make layout builds dac10_bias and knows its schematic parts")
     assert build.layouts()[NAME]().name == NAME
-    assert build.schematic_parts(NAME) == bias.parts()
+    assert build.schematic_parts(NAME) == bias.cell_parts()

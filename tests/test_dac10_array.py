@@ -1,15 +1,11 @@
 """Current-cell array: the cascode row, the channel and the schematic"""
 
-import re
-from collections import defaultdict
-
 import pytest
 
 from diomat import bias, dac10_array as array, dac10_schematic, segmentation, sizes
 from diomat.magic import Rect
 from diomat.primitives import cascode_row, placer
-
-MODEL = sizes.MODEL
+from diomat.schematic import expand_bus
 
 
 @pytest.fixture(scope="module")
@@ -17,45 +13,33 @@ def cell():
     return array.dac10_array()
 
 
-def spice_devices(text: str) -> dict:
-    """Devices of a netlist by name: nets, W and m."""
-    found = {}
-    for line in text.splitlines():
-        if not line.startswith("X"):
-            continue
-        fields = line.split()
-        values = dict(field.split("=") for field in fields if "=" in field)
-        nets = [field for field in fields[1:] if "=" not in field][:4]
-        found[fields[0]] = (tuple(nets), float(values["W"]), float(values["L"]), int(values["m"]))
-    return found
+def test_array_schematic_holds_the_replica(report):
+    report("checking that the dac10 array schematic holds the bias's replica and the bias cell does not")
+    parts = {part.name: part for part in bias.replica_parts()}
+    assert set(parts) == {"MRT", "MRC"}
+    array_devices = {device.name: device for device in dac10_schematic.array_devices()}
+    bias_devices = {device.name for device in dac10_schematic.bias_devices()}
+    for name, part in parts.items():
+        device = array_devices[f"X{name}"]
+        assert device.nodes == part.nets
+        assert dict(device.values) == {"L": part.length, "W": part.width, "nf": 1, "m": part.fingers}
+        assert f"X{name}" not in bias_devices
+    assert parts["MRT"].nets[0] == "RT" and parts["MRC"].nets[:3] == ("VBP", "VBC", "RT")
 
 
-def test_committed_schematic_is_current(report):
-    report("checking that spice/dac10_array.spice is what the generator writes")
-    assert array.SCHEMATIC.read_text() == array.schematic_text()
-
-
-def test_schematic_is_the_array_of_dac10_and_the_replica(report):
-    report("checking the array netlist against the dac10 schematic's array, cell by cell, and the bias's replica")
-    devices = spice_devices(array.schematic_text())
-
-    # the dac10 array sums each cell's tails; the wide devices keep their fingers
-    wanted = defaultdict(lambda: [None, 0.0, 0.0, 0])
-    for device in dac10_schematic.array_devices():
-        values = dict(device.values)
-        name = re.sub(r"_\d+$", "", device.name) if device.role == "tail" else device.name
-        entry = wanted[name]
-        entry[0], entry[1], entry[2] = device.nodes, values["W"], values["L"]
-        entry[3] += int(values["m"])
-    for name, (nets, width, length, count) in wanted.items():
-        assert devices[name] == (tuple(nets), width, length, count), name
-
-    # the replica is the bias's own, on RT
-    parts = {part.name: part for part in bias.parts()}
-    for name in ("MRT", "MRC"):
-        part = parts[name]
-        assert devices[f"X{name}"] == (part.nets, part.width, part.length, part.fingers), name
-    assert len(devices) == len(wanted) + 2
+def test_row_plans_follow_the_schematic(report):
+    report("checking each cell of the row against the fingers and nets of the dac10 array schematic")
+    devices = {device.name: device for device in dac10_schematic.array_devices()}
+    plans = cascode_row.plans()
+    for cell in segmentation.CELLS:
+        plan = plans[cell.name]
+        cascode = dict(devices[f"XMC_{cell.name}"].values)
+        switch = dict(devices[f"XMSP_{cell.name}"].values)
+        assert (cascode["W"], cascode["m"]) == (plan.cascode.width, plan.cascode.count)
+        assert (switch["W"], switch["m"]) == (plan.switch.width, plan.switch.count)
+        assert (plan.on, plan.off) == (cell.on, cell.off)
+    replica = dict(devices["XMRC"].values)
+    assert (replica["W"], replica["m"]) == (plans["replica"].cascode.width, plans["replica"].cascode.count)
 
 
 def test_fingers_stay_within_the_model_bins(report):
@@ -90,13 +74,14 @@ def test_drawn_fingers_match_the_plans(cell, report):
 
 
 def test_ports_are_labelled_and_the_drain_buses_are_not(cell, report):
-    report("checking that every port is labelled once, VDD at both ends, and the D_ buses as plain labels")
+    report("checking that every port is labelled once, VDD at both ends, and the drain buses as plain labels")
     ports = [label.text for label in cell.labels if label.port]
     assert set(ports) == set(array.PORTS)
     assert ports.count("VDD") == 2
     assert all(ports.count(name) == 1 for name in array.PORTS if name != "VDD")
     plain = {label.text for label in cell.labels if not label.port}
-    assert plain == {f"D_{name}" for name in placer.CELLS}
+    assert plain == {f"D_{name}" for name in placer.CELLS} | {"RT"}
+    assert array.PORTS == [name for port in dac10_schematic.PORTS[array.NAME] for name in expand_bus(port)]
 
 
 def test_gate_ports_sit_on_m2_at_the_lower_edge(cell, report):

@@ -120,10 +120,10 @@ def test_array_sheet_is_small(generated, report):
     wires = [line for line in text.splitlines() if line.startswith("N ")]
     report(f"dac10_array.sch: {len(text.splitlines())} lines, {len(instances)} device instances, {len(wires)} wires")
 
-    # one tail vector a cell, one cascode and switch pair a group of equal cells
+    # one tail vector a cell, one cascode and switch pair a group of equal cells, and the replica's two devices
     groups = dac10.groups()
     assert [len(group.cells) for group in groups] == [31, 3, 1, 1, 1]
-    assert len(instances) == len(placer.CELLS) + 3 * len(groups)
+    assert len(instances) == len(placer.CELLS) + 3 * len(groups) + len(bias.replica_parts())
     assert not wires
 
 
@@ -141,30 +141,32 @@ def test_block_subcircuit_line(netlists, report):
     assert set(instances) == {"xarray", "xbias"}
     assert instances["xarray"][-1] == "dac10_array" and instances["xbias"][-1] == "dac10_bias"
     assert instances["xbias"][1:-1] == ["VDD", "VSS", "IREF", "VBP", "VBC"]
-    assert instances["xarray"][1:6] == ["VDD", "VBP", "VBC", "IOUTP", "IOUTN"]
+    assert instances["xarray"][1:7] == ["VDD", "VSS", "VBP", "VBC", "IOUTP", "IOUTN"]
 
     # the block's netlist holds the array and the bias too, so ngspice needs nothing else
     assert [line.split()[1] for line in lines if line.startswith(".subckt")] == ["dac10", "dac10_array", "dac10_bias"]
 
 
 def test_device_counts(netlists, report):
-    parts = bias.parts()
-    wanted_bias = Counter(part.role for part in parts)
+    wanted_bias = Counter(part.role for part in bias.cell_parts())
+    replica = Counter(part.role for part in bias.replica_parts())
+    assert replica == Counter({"replica tail": 1, "replica cascode": 1})
     counts = {name: dac10.check_netlist(netlists[name], name) for name in NAMES}
     for name, found in counts.items():
         report(f"{name}: {dac10.summary(found)}")
-    assert counts["dac10_array"] == Counter(tail=1023, cascode=37, switch=74)
+    assert counts["dac10_array"] == Counter(tail=1023, cascode=37, switch=74) + replica
     assert counts["dac10_bias"] == wanted_bias
-    assert counts["dac10"] == Counter(tail=1023, cascode=37, switch=74, array=1, bias=1) + wanted_bias
+    assert counts["dac10"] == Counter(tail=1023, cascode=37, switch=74, array=1, bias=1) + wanted_bias + replica
 
     # count again from the lines themselves, without the checker
     lines = statements(netlists["dac10_array"])
     assert sum(line.startswith("XMT_") for line in lines) == 1023
     assert sum(line.startswith("XMC_") for line in lines) == 37
     assert sum(line.startswith(("XMSP_", "XMSN_")) for line in lines) == 74
+    assert sorted(line.split()[0] for line in lines if line.startswith("XMR")) == ["XMRC", "XMRT"]
     bias_lines = statements(netlists["dac10_bias"])
     assert sorted(line.split()[0] for line in bias_lines if line.startswith("X")) == \
-        sorted(f"X{part.name}" for part in parts)
+        sorted(f"X{part.name}" for part in bias.cell_parts())
 
 
 def test_cell_devices_in_the_netlist(netlists, report):
@@ -195,9 +197,10 @@ def test_cell_devices_in_the_netlist(netlists, report):
 
 
 def test_bias_parts_in_the_netlist(netlists, report):
-    devices = schematic.read_subcircuits(netlists["dac10_bias"])["dac10_bias"].devices
+    subcircuits = schematic.read_subcircuits(netlists["dac10"])
     for part in bias.parts():
-        found = devices[f"X{part.name}"]
+        cell = "dac10_array" if part in bias.replica_parts() else "dac10_bias"
+        found = subcircuits[cell].devices[f"X{part.name}"]
         report(f"{part.name} {' '.join(found.nodes)} {found.model} "
                + " ".join(f"{key}={found.values[key]}" for key in ("W", "L", "nf", "m") if key in found.values))
         assert found.nodes == list(part.nets)
@@ -238,7 +241,7 @@ ARRAY_FAULTS = [
     ("an extra device", lambda lines: [("XMT_m0_32 tail_m0 VBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 "
                                         "L=2 W=3.75 nf=1 m=1\n" + line) if line.startswith("XMC_m30 ") else line
                                        for line in lines]),
-    ("a wrong port order", lambda lines: [line.replace("VDD VBP VBC", "VBP VDD VBC", 1) if line.startswith(".subckt")
+    ("a wrong port order", lambda lines: [line.replace("VSS VBP VBC", "VBP VSS VBC", 1) if line.startswith(".subckt")
                                           else line for line in lines]),
 ]
 

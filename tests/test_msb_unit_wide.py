@@ -136,15 +136,19 @@ def test_tail_array_netlist_takes_the_wide_cell(monkeypatch, report):
     assert len(widths) == len(placer.CELLS)
 
 
-def test_array_netlist_takes_the_wide_cell(monkeypatch, report):
-    report(f"checking W={WIDE} for {WIDE_CELL}'s tail in the current-cell array's netlist")
-    from diomat import dac10_array
+def test_array_schematic_takes_the_wide_cell(monkeypatch, report):
+    report(f"checking W={WIDE} for the 32 tails of {WIDE_CELL} in the dac10 array schematic")
+    from diomat import dac10_schematic
 
     widen(monkeypatch, WIDE)
-    widths = netlist_widths(dac10_array.schematic_text(), "XMT_")
-    assert widths.pop(WIDE_CELL) == WIDE
-    assert set(widths.values()) == {NOMINAL}
+    widths = {}
+    for device in dac10_schematic.array_devices():
+        if device.role == "tail":
+            widths.setdefault(device.name.split("_")[1], set()).add(dict(device.values)["W"])
+    assert widths.pop(WIDE_CELL) == {WIDE}
+    assert all(found == {NOMINAL} for found in widths.values())
     assert len(widths) == len(placer.CELLS) - 1
+    assert f"W={WIDE:g}" in dac10_schematic.array_text()
 
 
 def test_width_that_does_not_fit_is_refused(monkeypatch, report):
