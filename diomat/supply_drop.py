@@ -9,6 +9,7 @@ tail source. This is a second method beside the grid model that the layout check
 """
 
 import argparse
+import bisect
 import json
 import math
 import sys
@@ -22,6 +23,7 @@ from diomat.cli import FlowError
 from diomat.primitives.straps import Mesh
 
 ROOT = Path(__file__).resolve().parent.parent
+RAIL_REACH = 0.3      # about a tail source's x, short of the nearest via stack at 0.4 um
 
 
 class DropError(FlowError):
@@ -88,6 +90,12 @@ def read_netlist(path: Path, supply: str = "VDD", gate: str = "VBP", drain_prefi
 
 def solve(network: Network, current: float, feed: str = "VDD") -> np.ndarray:
     """Drop in V at every tail source, each drawing current in A, with the feed node held."""
+    drops = solve_nodes(network, current, feed)
+    return np.array([drops[source] for source in network.sources])
+
+
+def solve_nodes(network: Network, current: float, feed: str = "VDD") -> dict:
+    """Drop in V at every node of the supply, each tail drawing current in A, with the feed node held."""
     import scipy.sparse as sparse
     import scipy.sparse.linalg as linalg
 
@@ -126,7 +134,64 @@ def solve(network: Network, current: float, feed: str = "VDD") -> np.ndarray:
     drops[free] = linalg.spsolve(reduced, sinks[free])
     if not np.all(np.isfinite(drops)):
         raise DropError("the supply network could not be solved")
-    return np.array([drops[nodes[source]] for source in network.sources])
+    return {name: float(drops[index]) for name, index in nodes.items()}
+
+
+def read_positions(path: Path) -> dict:
+    """Position in um of every node of Magic's resistance extraction (the .res.ext file); its other records are not read."""
+    path = Path(path)
+    if not path.is_file():
+        raise DropError(f"no node positions at {path}")
+    unit, positions = None, {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "scale":
+            # Magic writes the length scale in units of 1e-8 um: 500000 for the kit's 0.005 um grid
+            try:
+                unit = int(fields[3]) * 1e-8
+            except (IndexError, ValueError) as error:
+                raise DropError(f"{path}:{number}: unreadable scale line: {line.strip()}") from error
+        elif fields[0] == "rnode":
+            if unit is None:
+                raise DropError(f"{path}:{number}: a node comes before the scale line")
+            try:
+                positions[fields[1].strip('"')] = (int(fields[4]) * unit, int(fields[5]) * unit)
+            except (IndexError, ValueError) as error:
+                raise DropError(f"{path}:{number}: unreadable node line: {line.strip()}") from error
+    if not positions:
+        raise DropError(f"{path} holds no node positions")
+    return positions
+
+
+def rail_drops(network: Network, drops: dict, positions: dict, rails: list, rail_width: float,
+               reach: float = RAIL_REACH) -> np.ndarray:
+    """Drop in V on the rail above every tail source.
+
+    A tail's rail node is the supply node of least drop within reach in x of its source and
+    inside the height of the first rail above it. The column straps' stacks stand further
+    off in x, so only the rail, its tap strip and the source strips are found there.
+    """
+    if not rails or rail_width <= 0:
+        raise DropError("give the rails' heights and a positive rail width")
+    placed = sorted((position[0], position[1], name) for name, position in positions.items() if name in drops)
+    xs = [x for x, _, _ in placed]
+    found = []
+    for source in network.sources:
+        if source not in positions:
+            raise DropError(f"the tail source {source} has no position")
+        x, y = positions[source]
+        above = [rail for rail in rails if rail > y]
+        if not above:
+            raise DropError(f"the tail source {source} at ({x:.3f}, {y:.3f}) has no rail above it")
+        rail = min(above)
+        low, high = bisect.bisect_left(xs, x - reach), bisect.bisect_right(xs, x + reach)
+        near = [drops[name] for _, node_y, name in placed[low:high] if abs(node_y - rail) <= rail_width / 2]
+        if not near:
+            raise DropError(f"no node of the rail at {rail:.3f} lies within {reach} um of the tail source {source}")
+        found.append(min(near))
+    return np.array(found)
 
 
 def extract(gds: Path, cell: str, folder: Path, timeout: int = 900) -> Path:
@@ -197,7 +262,8 @@ def main(argv=None) -> int:
         print(f"extracting {cell} from {args.gds} with resistance in {args.work}", flush=True)
         netlist = extract(args.gds, cell, args.work)
     network = read_netlist(netlist)
-    drops = solve(network, sizes.UNIT_CURRENT)
+    nodes = solve_nodes(network, sizes.UNIT_CURRENT)
+    drops = np.array([nodes[source] for source in network.sources])
     print(f"{len(network.sources)} tail sources ({len(network.replica)} of the replica), "
           f"{len(network.resistors)} resistors in VDD")
     print(f"extracted drop at the tail sources: worst {drops.max() * 1e3:.3f} mV, mean {drops.mean() * 1e3:.3f} mV, "
@@ -210,6 +276,11 @@ def main(argv=None) -> int:
               f"{(tails - cells) * 1e3:+.3f} mV")
     description = args.gds.with_suffix(".json")
     if args.netlist is None and description.is_file():
+        straps = json.loads(description.read_text())["straps"]
+        rails = rail_drops(network, nodes, read_positions(netlist.with_suffix(".res.ext")), straps["rows"],
+                           straps["rail_width"])
+        print(f"extracted drop at the rails: worst {rails.max() * 1e3:.3f} mV, mean {rails.mean() * 1e3:.3f} mV, "
+              f"least {rails.min() * 1e3:.3f} mV, spread {(rails.max() - rails.min()) * 1e3:.3f} mV")
         for name, (worst, least) in model_drops(description).items():
             print(f"{name}: worst {worst * 1e3:.3f} mV, least {least * 1e3:.3f} mV, "
                   f"spread {(worst - least) * 1e3:.3f} mV")

@@ -192,3 +192,74 @@ def test_command_line_names_the_cell_after_the_gds(tmp_path, report):
     assert result.returncode == 1
     assert result.stdout.splitlines() == [f"extracting dac10_array from {missing} with resistance in {tmp_path / 'work'}"]
     assert result.stderr.splitlines() == [f"error: no GDS at {missing}; build the cell first"]
+
+
+RAILS = CASES / "supply_drop_rails.spice"
+RAIL_NODES = CASES / "supply_drop_rails_nodes.txt"
+RAIL_ROWS = [5.0, 11.0]
+
+
+def rail_figures(positions: Path = RAIL_NODES) -> np.ndarray:
+    network = read_netlist(RAILS)
+    return supply_drop.rail_drops(network, supply_drop.solve_nodes(network, UNIT),
+                                  supply_drop.read_positions(positions), RAIL_ROWS, 0.8)
+
+
+def edited_nodes(tmp_path: Path, changes: dict) -> Path:
+    """Copy the rail case's node positions with whole lines replaced, or removed where the new line is None."""
+    lines = RAIL_NODES.read_text().splitlines()
+    for old, new in changes.items():
+        assert old in lines, old
+        lines = [line for line in (new if line == old else line for line in lines) if line is not None]
+    path = tmp_path / "edited.res.ext"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_rail_drops_in_closed_form(report):
+    report("checking the rail above each tail at 10 and 20 ohm of one unit, and the sources 100 ohm below")
+    assert rail_figures() == pytest.approx([10.0 * UNIT, 20.0 * UNIT], rel=1e-9)
+    assert supply_drop.read_positions(RAIL_NODES)["VDD.s1"] == pytest.approx((1.0, 2.0))
+    network = read_netlist(RAILS)
+    assert solve(network, UNIT) == pytest.approx([110.0 * UNIT, 120.0 * UNIT], rel=1e-9)
+
+
+@pytest.mark.parametrize("rail_x,strip_x", [(200, 210), (210, 200)], ids=["rail first", "strip first"])
+def test_rail_node_is_the_least_drop_near_the_tail(tmp_path, rail_x, strip_x, report):
+    report(f"checking that the rail node at x {rail_x} wins over the strip node at x {strip_x} in either order")
+    path = edited_nodes(tmp_path, {'rnode "VDD.r1" 0 0 200 1000 0': f'rnode "VDD.r1" 0 0 {rail_x} 1000 0',
+                                   'rnode "VDD.u1" 0 0 210 960 0': f'rnode "VDD.u1" 0 0 {strip_x} 960 0'})
+    assert rail_figures(path)[0] == pytest.approx(10.0 * UNIT, rel=1e-9)
+
+
+def test_rail_node_out_of_reach_fails(tmp_path, report):
+    report("checking that a tail with no rail node within 0.3 um of its source fails")
+    path = edited_nodes(tmp_path, {'rnode "VDD.r1" 0 0 200 1000 0': 'rnode "VDD.r1" 0 0 262 1000 0',
+                                   'rnode "VDD.u1" 0 0 210 960 0': 'rnode "VDD.u1" 0 0 262 960 0'})
+    with pytest.raises(DropError, match="no node of the rail at 5.000 lies within 0.3 um of the tail source VDD.s1"):
+        rail_figures(path)
+
+
+def test_rail_node_outside_the_rail_height_fails(tmp_path, report):
+    report("checking that a node 0.45 um off the rail's centre line is not taken for the rail")
+    path = edited_nodes(tmp_path, {'rnode "VDD.r2" 0 0 600 2200 0': 'rnode "VDD.r2" 0 0 600 2290 0'})
+    with pytest.raises(DropError, match="no node of the rail at 11.000"):
+        rail_figures(path)
+
+
+@pytest.mark.parametrize("change,message", [
+    ({"scale 1000 1 500000": None}, "a node comes before the scale line"),
+    ({"scale 1000 1 500000": "scale 1000 1"}, "unreadable scale line"),
+    ({'rnode "VDD.s2" 0 0 600 1600 0': 'rnode "VDD.s2" 0 0 6x0 1600 0'}, "unreadable node line"),
+    ({'rnode "VDD.s2" 0 0 600 1600 0': None}, "the tail source VDD.s2 has no position"),
+], ids=["no scale", "short scale", "garbled node", "missing source"])
+def test_garbled_positions_fail(tmp_path, change, message, report):
+    report(f"checking that node positions with {change} fail with '{message}'")
+    with pytest.raises(DropError, match=message):
+        rail_figures(edited_nodes(tmp_path, change))
+
+
+def test_missing_positions_fail(tmp_path, report):
+    report("checking that a missing node file fails")
+    with pytest.raises(DropError, match="no node positions at"):
+        supply_drop.read_positions(tmp_path / "none.res.ext")
