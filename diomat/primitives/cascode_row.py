@@ -1,17 +1,9 @@
-"""Cascode and switch cells of wide fingers
-
-Each cell is a column of finger tiers drawn with its fingers upright, 80 um at most. The
-cascode takes up to three tiers of at most three fingers above the switch pair's tier, and
-every cell of the row uses the same tier heights, so the buses of one kind line up along
-the row. Top to bottom a cell holds the source bus S_a, tier 0, the drain bus C_a, tier 1
-(drawn upside down), the source bus S_b, tier 2, the drain bus C_b and the switch tier.
-A cell with one cascode tier uses tier 2 only.
-"""
+"""Cascode and switch cells of wide fingers"""
 
 import math
 from dataclasses import dataclass
 
-from diomat import segmentation, sizes
+from diomat import bias, segmentation, sizes
 from diomat.magic import GRID, Layout, Rect
 from diomat.primitives.fingers import (CONTACT, CONTACT_INSET, DIFF_CONTACT, GATE_BAR, GATE_PITCH, LI_OVER,
                                        M1_OVER, M1_STRIP, POLY_CONTACT_GAP, SD, VIA)
@@ -37,6 +29,7 @@ M4_OVER = 0.03        # met4 and met3 past a drawn via3, 0.09 past its cut
 M3_AREA = 0.24
 CUT_PITCH = 0.4       # via2 and via3 cuts
 VIA1_PITCH = 0.32
+M1_SPACE = 0.14
 VIA1_STEP = 4.0       # via1 along an output strip, joining its m1 and m2
 TAP_SPACE = 0.4       # p+ diffusion to the n+ tap of a lane
 TAP = 0.5
@@ -94,10 +87,10 @@ def plans(unit: sizes.UnitSizes = sizes.UNIT) -> dict[str, CellPlan]:
     for cell in segmentation.CELLS:
         found[cell.name] = CellPlan(cell.name, cell.units, cell.cascode(unit), cell.switch(unit),
                                     f"D_{cell.name}", cell.casc, cell.on, cell.off)
-    from diomat import bias
-    replica = bias.BIAS.replica_cascode(unit)
-    found["replica"] = CellPlan("replica", bias.BIAS.replica_units, segmentation.Fingers(replica.count, replica.width),
-                                None, "RT", "VBP")
+    cascode = next(part for part in bias.replica_parts() if part.role == "replica cascode")
+    drain, _, source, _ = cascode.nets
+    found["replica"] = CellPlan("replica", bias.BIAS.replica_units,
+                                segmentation.Fingers(cascode.fingers, cascode.width), None, source, drain)
     return found
 
 
@@ -135,7 +128,12 @@ def band(frame: Frame, index: int) -> tuple[float, float]:
 
 
 def frame(edge: float = 0.0) -> Frame:
-    """Stack the tiers and buses of the row up from its lower edge."""
+    """Stack the tiers and buses of the row up from its lower edge.
+
+    Top to bottom a cell holds the source bus S_a, tier 0, the drain bus C_a, tier 1 (drawn
+    upside down), the source bus S_b, tier 2, the drain bus C_b and the switch tier. Every
+    cell uses the same heights, and a cell with one cascode tier uses tier 2 only.
+    """
     switch_top = round(edge + PORT + GATE_BAR + GATE_PITCH + POLY_CONTACT_GAP + BAND, 3)
     c_b = round(switch_top + POLY_CONTACT_GAP + GATE_PITCH + GATE_BAR + BAR_CLEAR, 3)
     tier2_top = round(c_b + BUS + ROW_GAP + BAND, 3)
@@ -165,11 +163,6 @@ def box(cell: Layout, layer: str, x: float, y: float, width: float, height: floa
     return cell.paint(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
-def cuts_length(count: int, drawn: float) -> float:
-    """Length of a drawn via area that holds count cuts in a row."""
-    return round(drawn + (count - 1) * CUT_PITCH, 3)
-
-
 def via2_via3(cell: Layout, x1: float, x2: float, y1: float, y2: float, via3: bool = True):
     """Join m2 to met3, and met3 to met4, over a drawn via2 from (x1, y1) to (x2, y2)."""
     cell.paint("via2", x1, y1, x2, y2)
@@ -189,13 +182,6 @@ def via2_via3(cell: Layout, x1: float, x2: float, y1: float, y2: float, via3: bo
         grow = snap((M3_AREA / width - height) / 2 + GRID)
         m3[1], m3[3] = m3[1] - grow, m3[3] + grow
     cell.paint("metal3", *m3)
-
-
-def via1_area(cell: Layout, x: float, y1: float, y2: float):
-    """Paint a drawn via1 of VIA width from y1 to y2 with met1 and met2 reaching 0.03 um past its ends."""
-    cell.paint("via1", x - VIA / 2, y1, x + VIA / 2, y2)
-    cell.paint("metal1", x - VIA / 2, y1 - 0.03, x + VIA / 2, y2 + 0.03)
-    cell.paint("metal2", x - VIA / 2, y1 - 0.03, x + VIA / 2, y2 + 0.03)
 
 
 def bar_pad(cell: Layout, x: float, bar: float):
@@ -280,19 +266,29 @@ def draw_tier(cell: Layout, tier: Tier, above: list, below: list, strips: dict):
 
 
 def bus_vias(cell: Layout, tier: Tier, net: str, bus: float, current_per_column: float):
-    """Land the strips of one net's columns on the m2 bus from bus to bus + BUS, in the half that faces the tier."""
+    """Land the strips of one net's columns on the m2 bus from bus to bus + BUS, in the half that faces the tier.
+
+    The cuts stand in one line along the strip, or in several lines side by side where a
+    short, wide finger carries more current than one line holds.
+    """
     count = vias_needed("via1", current_per_column)
-    length = round(VIA + (count - 1) * VIA1_PITCH, 3)
     half = (BUS - HALF_GAP) / 2
-    if length + 0.06 > half:
-        raise ValueError(f"{count} via1 cuts do not fit half of the bus")
+    per_line = int((half - 0.06 - VIA) // VIA1_PITCH) + 1
+    lines = math.ceil(count / per_line)
+    length = round(VIA + (min(count, per_line) - 1) * VIA1_PITCH, 3)
+    width = round(VIA + (lines - 1) * VIA1_PITCH, 3)
+    if width / 2 + M1_SPACE + M1_STRIP / 2 > tier.pitch:
+        raise ValueError(f"{count} via1 cuts do not fit between the strips at a pitch of {tier.pitch} um")
     if tier.bottom > bus:
         low = round(bus + BUS - 0.03 - length, 3)
     else:
         low = round(bus + 0.03, 3)
     for index, column in enumerate(tier.columns):
         if column == net:
-            via1_area(cell, tier.column_x(index), low, low + length)
+            x = tier.column_x(index)
+            cell.paint("via1", x - width / 2, low, x + width / 2, low + length)
+            cell.paint("metal1", x - width / 2, low - 0.03, x + width / 2, low + length + 0.03)
+            cell.paint("metal2", x - width / 2, low - 0.03, x + width / 2, low + length + 0.03)
 
 
 def strip_end(tier: Tier, bus: float) -> tuple[float, float]:
