@@ -1,10 +1,4 @@
-"""Current-cell array layout
-
-The tail array sits on top with its channel of met3 drain buses. Under it lies the row of
-cascode and switch cells, the replica's cascode at the left end. Each cell's source riser
-leaves its drain bus on met4 straight down to the cell. The IOUTP and IOUTN bands run on
-met4 over the switch tiers, and the switch gates come out on m2 at the row's lower edge.
-"""
+"""Current-cell array layout"""
 
 import copy
 
