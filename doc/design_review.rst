@@ -3,7 +3,7 @@ Plan review of dac10
 
 The plan of dac10 was checked against concrete cases before design work started. Each row below is a case that broke the plan, worked through at a real corner with real loads. The fix is now part of the design or of a part still to be built. Where the covering test belongs to a part that is not built yet, the row says so, and that part stands in ``signoff/pending``.
 
-A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic at commit 4b99e82, and from ``make bias-report`` at commit 986a2e1, which holds the same circuit. The zout, settle and carry figures come from the same command at commit 92c1c6d, and the fault figures from ``signoff run signoff/dac10.toml --only faults`` at that commit. A review of the landed placement added P1, R2, R4 and R5. The figures of P1, R2 and R5 come from ``make study`` at commit 62c6bc7, and those of O5 and R4 from the linearity bench and its tests, with the run named in each row.
+A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic at commit 4b99e82, and from ``make bias-report`` at commit 986a2e1, which holds the same circuit. The zout, settle and carry figures come from the same command at commit 92c1c6d, and the fault figures from ``signoff run signoff/dac10.toml --only faults`` at that commit. A review of the landed placement added P1, P2, R1 to R5. The figures of P1, R2 and R5 come from ``make study`` at commit 62c6bc7, those of O5 and R4 from the linearity bench and its tests, with the run named in each row, and those of B4, P2, R1 and R3 from ``make layout``, ``make layout-check`` and the layout tests at commit c62e29b.
 
 .. list-table::
    :header-rows: 1
@@ -67,13 +67,13 @@ A second reading of the plan added case S1, and a review of the changed bias add
    * - B3
      - Benches at five corners would take about 67 min on 2 cores.
      - medium
-     - Each bench is timed at one corner, and the cascodes and switches of dac10 are drawn with a few wide fingers each, while the unit cells keep one finger a unit.
-     - The times of one corner and of five corners of each bench on the dac10 schematic, on 8 cores and on 2, in the README. The extracted netlist is not built yet.
+     - Each bench is timed at one corner. The cascodes and switches of dac10 are drawn with a few wide fingers each (an MSB cascode 8 of 80 um, each MSB switch 4 of 80 um), while the tails keep one finger a unit and the stand-alone unit cells keep one finger a unit for every device.
+     - The times of one corner and of five corners of each bench on the dac10 schematic, on 8 cores and on 2, in the README. ``make layout`` prints 1,779 kit devices for ``dac10_array`` with its parts. The extracted netlist of the whole block is not built yet.
    * - B4
      - Straps sized for current density alone drop 17 mV across the tail array and move full scale by about 3.8 %.
      - high
-     - Straps are sized for density and for 1 mV each of drop, and the layout check holds the computed drop to 2 mV.
-     - ``diomat/primitives/straps.py`` sizes the met3 and met4 column straps and the met5 top strap of ``tail_array`` to 3.95 um and 14.15 um. ``make layout-check`` computes 1.991 mV from the drawn widths, and ``tests/test_layout_check.py`` fails a column or the top strap cut just past 2 mV. ``make supply-drop`` solves Magic's resistance extraction: a spread of 0.79 mV over the tail sources, against 0.84 mV in the grid form of the model and 1.64 mV in the strap model that the check holds.
+     - Straps are sized for density and for a share of the drop, and the layout check holds the drop computed from the drawn widths and cuts to 2 mV (rows P2 and R3).
+     - ``diomat/primitives/straps.py`` sizes the met3 and met4 column straps and the met5 top strap of ``tail_array`` to 5.95 um and 25.70 um. ``make layout-check`` computes 1.999 mV in the grid model from the drawn widths and cuts, and ``tests/test_layout_check.py`` fails a column or the top strap cut just past 2 mV.
    * - B5
      - One copy of IREF slews about 40 pF of cascode gates in 1.7 us, against 1 us.
      - medium
@@ -109,6 +109,21 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - high
      - The study adds 25 fixed second-order fields in u and v under the same 0.1 LSB limit, and a score over 1,000 random fields that gates nothing. The 32 free pair slots (the other pair of every group and the new centre row) are given to the small cells, the replica and the dummies by a slot search on the cells' first and second moments, written as data that the split-and-shift generator reads.
      - ``make study`` and ``make study-limit`` (``tests/test_study.py``): worst 0.053 LSB over the fixed list (v² at code 32), score 0.026 LSB median and 0.048 LSB worst, against 0.197 LSB and 0.157 LSB for the old slot list. The aim of 0.05 LSB is missed by 0.003 LSB, set by the spread of the MSB cells themselves (0.040 LSB under v²). ``tests/test_study.py`` checks one field against the unit sums, and ``tests/test_slot_search.py`` the search's estimate against the study within 3 %.
+   * - P2
+     - The layout check held a strap model that leaves out the via stacks and the rails. It read 1.991 mV against the 2 mV limit, where the grid model read 2.77 mV and agreed with Magic's resistance extraction on the spread within 6 %.
+     - medium
+     - The limit covers the drop from the VDD feeds to each row's rail at the tail sources, stacks and rails included. The check holds the grid model, computed from the drawn strap widths and the cuts counted in the GDS at every stack and feed, and prints the strap model beside it.
+     - ``make layout-check`` on ``tail_array`` and ``dac10_array`` (1.999 mV at column strap 7, row 0). ``tests/test_layout_check.py``: a stack with one via1 fewer at the worst place reads 2.016 mV and fails, a stack or a feed without one of its vias fails as missing. ``make supply-drop`` on ``dac10_array`` (README).
+   * - R1
+     - An MSB cascode of W 640 um in 4 to 6 fingers gives 107 um to 160 um a finger, past the W 100 um where the kit's pfet_g5v0d10v5 bins end, so ngspice finds no model and every run on the extracted block is void.
+     - high
+     - No finger is wider than 80 um. The MSB cascode takes 8 fingers and each switch 4, drawn in tiers of upright fingers.
+     - ``diomat/segmentation.py`` cuts every device into fingers of at most 80 um, and ``tests/test_dac10_array.py`` holds the row's plans and the drawn fingers to it (519 cascode and switch fingers of 10 um to 80 um). ``dac10_array`` passes LVS with sizes in ``signoff run``.
+   * - R3
+     - The strap generator spent the whole 2 mV on the column and top straps, so a mesh that met its own shares would fail a check that also counts the stacks and rails (2.8 mV to 3.6 mV).
+     - high
+     - The shares are 0.6 mV for the column straps, 0.6 mV for the top strap and 0.8 mV for the via stacks and rails. The column straps cannot reach their share within the 6.35 um pitch (5.95 um drawn, 0.70 mV), so the generator computes the grid model of what it draws and widens the top strap until it holds 2 mV (25.70 um, 0.57 mV).
+     - ``tests/test_straps.py`` (the grid model with per-stack cuts in closed form on a small mesh) and ``make layout-check`` (1.999 mV on ``tail_array`` and ``dac10_array``). The density rule of every strap, bus, stack and feed is held by the same check.
    * - R2
      - Under fields scaled to 2 %, exchanging one pair moves an MSB cell by at most 2 units times 2 %, about 0.04 LSB, so a single-pair sequence_swap can never pass the 0.1 LSB limit.
      - medium
