@@ -6,7 +6,7 @@ from pathlib import Path
 from diomat.cli import FlowError
 from diomat.files import publish, scratch
 from diomat.kit import KitError, kit_file
-from diomat.layout_check import LAYERS
+from diomat.layout_check import LAYERS, read_gds
 
 # conductors above diffusion, tap and poly, bottom up
 STACK = ("licon", "li", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4", "via4", "met5")
@@ -52,20 +52,7 @@ class Devices:
 
 def read_cell(gds: Path, cell: str):
     """Read a GDS and return its layout and the named cell."""
-    import klayout.db as db
-
-    gds = Path(gds)
-    if not gds.is_file():
-        raise FlowError(f"no GDS file {gds}")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise FlowError(f"cannot read {gds}: {str(error).splitlines()[0]}") from error
-    top = layout.cell(cell)
-    if top is None:
-        raise FlowError(f"{gds} has no cell {cell}")
-    return layout, top
+    return read_gds(gds, cell)
 
 
 def count_devices(gds: Path, cell: str) -> Devices:

@@ -283,8 +283,8 @@ class Drawing:
         return round(value / self.dbu)
 
 
-def load_layers(path: Path, cell: str) -> Drawing:
-    """Read the GDS and return the drawing of its cell."""
+def read_gds(path: Path, cell: str):
+    """Read a GDS and return its layout and the named cell; refuse a missing or garbled file."""
     import klayout.db as db
 
     path = Path(path)
@@ -298,7 +298,12 @@ def load_layers(path: Path, cell: str) -> Drawing:
     top = layout.cell(cell)
     if top is None:
         raise CheckError(f"the GDS {path} has no cell {cell}")
-    return Drawing(layout, top)
+    return layout, top
+
+
+def load_layers(path: Path, cell: str) -> Drawing:
+    """Read the GDS and return the drawing of its cell."""
+    return Drawing(*read_gds(path, cell))
 
 
 def ring_slots(rows: int, columns: int) -> dict:

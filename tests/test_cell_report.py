@@ -128,7 +128,7 @@ def test_count_refuses_bad_input(tmp_path, case, report):
         tiny_gds(gds)
     elif case == "text file":
         gds.write_text("not a GDS stream\n")
-    wanted = {"missing file": "no GDS file", "missing cell": "has no cell nocell",
+    wanted = {"missing file": "no GDS at", "missing cell": "has no cell nocell",
               "text file": "cannot read"}[case]
     with pytest.raises(FlowError, match=wanted):
         count_devices(gds, "nocell" if case == "missing cell" else "tiny")
@@ -176,7 +176,7 @@ def test_picture_refuses_bad_input(tmp_path, case, report):
     if case == "missing cell":
         tiny_gds(gds)
     path = tmp_path / "pictures" / "tiny.png"
-    with pytest.raises(FlowError, match="no GDS file" if case == "missing file" else "has no cell nocell"):
+    with pytest.raises(FlowError, match="no GDS at" if case == "missing file" else "has no cell nocell"):
         write_picture(gds, "nocell" if case == "missing cell" else "tiny", path)
     assert not path.exists()
 

@@ -1,10 +1,5 @@
 """msb_unit_wide fault in the tail array's layout and netlists"""
 
-import json
-import os
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -14,6 +9,7 @@ from diomat import tail_array as array
 from diomat.primitives import placer
 from diomat.primitives.fingers import GATE_BAR
 from diomat.primitives.tail_slot import GEOMETRY, RAIL, SlotError
+from patched import run_patched
 
 ROOT = Path(__file__).resolve().parent.parent
 WIDE_PATCH = ROOT / "tests" / "faults" / "msb_unit_wide.patch"
@@ -172,19 +168,8 @@ def test_pair_of_two_widths_is_refused(report):
 
 def test_wide_patch_applies_and_widens_the_layout(tmp_path, report):
     report(f"applying {WIDE_PATCH.name} to a copy of diomat/ and generating the tail array there")
-    shutil.copytree(ROOT / "diomat", tmp_path / "diomat", ignore=shutil.ignore_patterns("__pycache__"))
-    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(WIDE_PATCH)],
-                             cwd=tmp_path, capture_output=True, text=True)
-    assert applied.returncode == 0, f"patch failed:\n{applied.stdout}{applied.stderr}"
-    assert "fuzz" not in applied.stdout and "offset" not in applied.stdout, applied.stdout
-
-    # run the patched generator with the copy first on the path
-    environment = dict(os.environ, PYTHONPATH=str(tmp_path))
-    run = subprocess.run([sys.executable, "-c", GENERATE], cwd=tmp_path, env=environment,
-                         capture_output=True, text=True)
-    assert run.returncode == 0, f"patched generator failed:\n{run.stderr}"
-    found = json.loads(run.stdout)
-    assert Path(found["package"]).resolve().is_relative_to(tmp_path.resolve()), found["package"]
+    found, applied = run_patched(tmp_path, WIDE_PATCH, GENERATE)
+    assert "fuzz" not in applied and "offset" not in applied, applied
 
     heights = {float(height): count for height, count in found["heights"].items()}
     report(f"patched diffusions by height: {heights}")

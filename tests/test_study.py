@@ -5,7 +5,6 @@ import itertools
 import json
 import math
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -17,6 +16,7 @@ from diomat import fields, linearity, study
 from diomat.primitives import placer
 from diomat.sizes import UNIT_CURRENT
 from diomat.study import PEAK, Case, Pitch, StudyError
+from patched import run_patched
 
 ROOT = Path(__file__).resolve().parent.parent
 SWAP_PATCH = ROOT / "tests" / "faults" / "sequence_swap.patch"
@@ -548,18 +548,7 @@ def test_study_fails_on_an_output_that_is_a_file(tmp_path, report):
 def patched_owners(tmp_path_factory) -> list:
     """Unit owners of split and shift from a patched copy of the package, generated there."""
     copy = tmp_path_factory.mktemp("sequence_swap")
-    shutil.copytree(ROOT / "diomat", copy / "diomat", ignore=shutil.ignore_patterns("__pycache__"))
-    applied = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i", str(SWAP_PATCH)],
-                             cwd=copy, capture_output=True, text=True)
-    assert applied.returncode == 0, f"patch failed:\n{applied.stdout}{applied.stderr}"
-
-    # run the patched generator with the copy first on the path
-    environment = dict(os.environ, PYTHONPATH=str(copy))
-    run = subprocess.run([sys.executable, "-c", GENERATE], cwd=copy, env=environment,
-                         capture_output=True, text=True)
-    assert run.returncode == 0, f"patched generator failed:\n{run.stderr}"
-    found = json.loads(run.stdout)
-    assert Path(found["package"]).resolve().is_relative_to(copy.resolve()), found["package"]
+    found, _ = run_patched(copy, SWAP_PATCH, GENERATE)
     return found["units"]
 
 

@@ -17,13 +17,13 @@ LADDER = CASES / "supply_drop_ladder.spice"
 UNIT = sizes.UNIT_CURRENT
 
 
-def edited(tmp_path: Path, changes: dict) -> Path:
-    """Copy the ladder with whole lines replaced, or removed where the new line is None."""
-    lines = LADDER.read_text().splitlines()
+def edited(tmp_path: Path, changes: dict, source: Path = LADDER, name: str = "edited.spice") -> Path:
+    """Copy a case with whole lines replaced, or removed where the new line is None."""
+    lines = source.read_text().splitlines()
     for old, new in changes.items():
         assert old in lines, old
         lines = [line for line in (new if line == old else line for line in lines) if line is not None]
-    path = tmp_path / "edited.spice"
+    path = tmp_path / name
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -206,14 +206,7 @@ def rail_figures(positions: Path = RAIL_NODES) -> np.ndarray:
 
 
 def edited_nodes(tmp_path: Path, changes: dict) -> Path:
-    """Copy the rail case's node positions with whole lines replaced, or removed where the new line is None."""
-    lines = RAIL_NODES.read_text().splitlines()
-    for old, new in changes.items():
-        assert old in lines, old
-        lines = [line for line in (new if line == old else line for line in lines) if line is not None]
-    path = tmp_path / "edited.res.ext"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return edited(tmp_path, changes, RAIL_NODES, "edited.res.ext")
 
 
 def test_rail_drops_in_closed_form(report):
