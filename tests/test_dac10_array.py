@@ -194,3 +194,31 @@ def test_built_array_has_the_planned_devices(built, report):
     devices = count_devices(built["gds"], array.NAME)
     assert devices.total == sum(array.device_parts().values()) == 1779
     assert devices.shorted == array.device_parts()["spare and array dummies"] + array.device_parts()["dummy ring"]
+
+
+def test_short_wide_cascode_lands_on_several_lines_of_via1(report):
+    report("checking that a cascode cut to W 5 um and L 0.5 um a unit lands its drain strip on four lines of via1")
+    from diomat.magic import Layout
+
+    unit = sizes.UnitSizes(tail=sizes.UNIT.tail, cascode=sizes.Device(width=5.0, length=0.5), switch=sizes.UNIT.switch)
+    plan = cascode_row.plans(unit)["m0"]
+    assert (plan.cascode.count, plan.cascode.width, plan.tiers) == (2, 80.0, [0, 0, 2])
+    drawn = Layout("probe")
+    rows = cascode_row.frame()
+    cascode_row.draw_cell(drawn, plan, 0.0, rows, unit)
+
+    # the drain column between the two fingers carries 834 uA, 11 via1 at 125 C, in four lines of up to 3
+    landings = [rect for layer, rect in drawn.shapes if layer == "via1" and rows.c_b <= rect.y1
+                and rect.y2 <= rows.c_b + cascode_row.BUS and rect.y1 > rows.c_b + cascode_row.BUS / 2]
+    widths = sorted({round(rect.width, 3) for rect in landings})
+    assert cascode_row.vias_needed("via1", plan.current) == 11
+    assert widths == [round(cascode_row.VIA + 3 * cascode_row.VIA1_PITCH, 3)]
+
+
+def test_via1_that_does_not_fit_between_strips_fails(report):
+    report("checking that more via1 lines than the column pitch holds are refused")
+    from diomat.magic import Layout
+
+    tier = cascode_row.Tier(0.0, 10.0, 80.0, 0.5, ["VBC"] * 2, ["S", "D", "S"])
+    with pytest.raises(ValueError, match="do not fit between the strips"):
+        cascode_row.bus_vias(Layout("probe"), tier, "D", 0.0, 30 * 82e-6)
