@@ -274,7 +274,7 @@ The resistor drop agrees with the sheet and head resistance of the model within 
 
 ## dac10 schematic and testbenches
 
-`make schematic` writes the xschem schematics and symbols of `dac10_bias`, `dac10_array` and `dac10` with `python3 -m diomat.dac10_schematic`, and `make netlist` netlists them into `build/xschem/` and checks every device against the sizes. The array holds one tail device for every unit (1023 in all, each drawing its own mismatch), and one cascode and one switch pair for every cell, in fingers of at most 80 um (`diomat/segmentation.py`), because the kit's pfet_g5v0d10v5 models end at W 100 um. The cells m0 to m30 are steered by T[0] to T[30], s0 to s2 by S[0] to S[2], and b4, b2 and b1 by B[2], B[1] and B[0]. Their inner nodes are `tail_m0`, `casc_m0` and so on, reached in a testbench as `v(xdut.xarray.tail_m0)`.
+`make schematic` writes the xschem schematics and symbols of `dac10_bias`, `dac10_array` and `dac10` with `python3 -m diomat.dac10_schematic`, and `make netlist` netlists them into `build/xschem/` and checks every device against the sizes. The array holds one tail device for every unit (1023 in all, each drawing its own mismatch), and one cascode and one switch pair for every cell, in fingers of at most 80 um (`diomat/segmentation.py`), because the kit's pfet_g5v0d10v5 models end at W 100 um. The cells m0 to m30 are steered by T[0] to T[30], s0 to s2 by S[0] to S[2], and b4, b2 and b1 by B[2], B[1] and B[0]. Their inner nodes are `tail_m0`, `casc_m0` and so on, reached in a testbench as `v(xdut.xarray.tail_m0)`. The array also holds the bias's replica, 8 tails (MRT) on `RT` under its cascode MRC, because `dac10_array` draws them beside the array's own, so `dac10_bias` holds the mirror, the VBC branch and the capacitors.
 
 The ports of `dac10` are, in order: VDD VSS IREF IOUTP IOUTN T[30:0] TB[30:0] S[2:0] SB[2:0] B[2:0] BB[2:0] VBP VBC. A gate at 0 V steers its cell to IOUTP. `dac10` has no layout yet, so sign-off holds its schematic to each row (the ROW/schematic items).
 
@@ -462,20 +462,23 @@ The kit models the mismatch of pfet_g5v0d10v5 as a threshold shift only, so the 
 
 ## Run times
 
-The stages of CI were timed in clean clones beside `../shared`, with an empty HOME, one on all 8 cores at commit 7ef21a9 and one under `taskset -c 0,1` at commit 9972686, which changed only the input checks of the loop, both from a time stamp on every line of the run. The package cache of this machine was warm, so `make env` took about 24 s, against 49 s with a cold download at commit ad6e31e.
+The stages of CI were timed in clean clones beside `../shared`, with an empty HOME, at commit 2807d50, once on all 8 cores and once under `taskset -c 0,1`, both from a time stamp on every line of the run. The package cache of this machine was warm, so `make env` took 19 s to 35 s, against 49 s with a cold download at commit ad6e31e.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| `make env` | 23 s | 24 s |
-| `make netlist` and `make layout` (6 cells) | 7 s | 7 s |
-| pytest (912 tests) | 96 s | 100 s |
-| `make layout-check` (tail_array, mirror_n, dac10_bias) | 1 s | 1 s |
-| `signoff run` | 230 s | 492 s |
-| `.ci/run` | 357 s | 624 s |
+| `make env` | 19 s | 35 s |
+| `make netlist` and `make layout` (7 cells, with their pictures) | 17 s | 24 s |
+| pytest (1,008 tests) | 91 s | 108 s |
+| `make layout-check` (tail_array, mirror_n, dac10_bias, dac10_array) | 2 s | 1 s |
+| `signoff run` | 566 s | 956 s |
+| `.ci/run` | 694 s | 1,127 s |
 | `make study`, not part of CI (at 62c6bc7) | 7.1 s | 7.0 s |
 | `make mc SAMPLES=300`, not part of CI (at d89e51f) | 227 s | |
+| `make supply-drop` on dac10_array, not part of CI (at 309b87c) | 286 s | |
 
-Inside `signoff run` the checks took DRC 25 s (33 s on 2 cores), LVS 12 s (28 s), extraction 18 s (42 s), spec 114 s (377 s) and faults 115 s (114 s). The spec check now runs the linearity bench too, for the 40 samples of the yield rows at tt and at five corners for the SFDR row. One sample at tt on the schematic took 2.4 s of setup, 0.3 s for the first operating point and 2.5 s for the sweep of 40 points (380 iterations), measured with ngspice's `rusage all` on the deck that signoff wrote at commit 6ca17fb, and the same within 0.1 s under `taskset -c 0,1`. `signoff sim signoff/dac10.toml linearity --schematic`, which runs the 45 runs of the bench alone, took 37 s on 8 cores and 127 s on 2. The release fault msb_unit_wide_yield adds another 40 samples, only with `--release`.
+`signoff run` runs its checks side by side, so its time is about that of the longest. Inside it the checks took DRC 182 s (203 s on 2 cores), LVS 109 s (200 s), extraction 483 s (715 s), spec 104 s (792 s) and faults 82 s (163 s). Most of the extraction is Magic's resistance extraction of `dac10_array` on one core. Run alone with a configuration in `build/` that lists only `dac10_array`, on 8 cores at commit c62e29b, its DRC took 148 s, LVS 103 s and extraction with "rc" 464 s (251,774 resistors and 39.4 pF of wiring), and under `taskset -c 0,1` 262 s, 219 s and 789 s, the three running side by side.
+
+Before `dac10_array`, at commit 7ef21a9 on 8 cores and 9972686 on 2, `.ci/run` took 357 s and 624 s, with `signoff run` at 230 s and 492 s. Inside it the checks took DRC 25 s (33 s on 2 cores), LVS 12 s (28 s), extraction 18 s (42 s), spec 114 s (377 s) and faults 115 s (114 s). The spec check runs the linearity bench too, for the 40 samples of the yield rows at tt and at five corners for the SFDR row. One sample at tt on the schematic took 2.4 s of setup, 0.3 s for the first operating point and 2.5 s for the sweep of 40 points (380 iterations), measured with ngspice's `rusage all` on the deck that signoff wrote at commit 6ca17fb, and the same within 0.1 s under `taskset -c 0,1`. `signoff sim signoff/dac10.toml linearity --schematic`, which runs the 45 runs of the bench alone, took 37 s on 8 cores and 127 s on 2. The release fault msb_unit_wide_yield adds another 40 samples, only with `--release`.
 
 At commit 1797281 on 8 cores and e09dee2 on 2, before the linearity bench, `.ci/run` took 509 s and 785 s, with pytest (827 tests) at 157 s and 140 s and `signoff run` at 292 s and 585 s. The machine ran the same stages faster in the later runs, so the difference between the two sets is not the cost of the linearity bench, which the figures of the bench alone give.
 
@@ -485,7 +488,7 @@ At 3cc7196 the checks inside `signoff run` took DRC 31 s (39 s on 2 cores), LVS 
 
 At commit ad6e31e, before the bias, the same checks took DRC 23 s (22 s on 2 cores), LVS 18 s (38 s), extraction 17 s (38 s) and faults 18 s (21 s). The faults check runs cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. On `mirror_n` alone, with a configuration in `build/` that lists only that cell, at commit b86478e, DRC took 7 s on 8 cores and 8 s on 2, and LVS and extraction 1 s each. `make supply-drop`, which is not part of CI, took 37 s on 8 cores at commit 403af0a, most of it in Magic's resistance extraction. `make sizing`, also not part of CI, took 41 s on 8 cores and 106 s on 2 at commit bf94a0b.
 
-The dac10 schematic holds 1,148 kit devices (1,023 tails, 37 cascodes, 74 switches and 14 bias devices), which `make netlist` prints. Each bench was timed at commit 92c1c6d on the deck that signoff wrote for tt, run alone with ngspice's `rusage all` before and after the analysis, once on all 8 cores and once under `taskset -c 0,1`, and then as `signoff sim signoff/dac10.toml NAME --schematic` over the five corners on both. Setup is the time up to the first analysis, the parsing and the expansion of the kit's device subcircuits included.
+The dac10 schematic holds 1,148 kit devices (1,023 tails, 37 cascodes, 74 switches and 14 bias devices, 2 of which, the replica's tails and cascode, sit in `dac10_array` since commit 42d6a79), which `make netlist` prints. Each bench was timed at commit 92c1c6d on the deck that signoff wrote for tt, run alone with ngspice's `rusage all` before and after the analysis, once on all 8 cores and once under `taskset -c 0,1`, and then as `signoff sim signoff/dac10.toml NAME --schematic` over the five corners on both. Setup is the time up to the first analysis, the parsing and the expansion of the kit's device subcircuits included.
 
 | Bench | Setup, 8 cores / 2 cores | Analysis, 8 cores / 2 cores | Five corners, 8 cores / 2 cores |
 |---|---|---|---|
