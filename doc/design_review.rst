@@ -113,22 +113,22 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - The layout check held a strap model that leaves out the via stacks and the rails. It read 1.991 mV against the 2 mV limit, where the grid model read 2.77 mV and agreed with Magic's resistance extraction on the spread within 6 %.
      - medium
      - The limit covers the drop from the VDD feeds to each row's rail at the tail sources, stacks and rails included. The check holds the grid model, computed from the drawn strap widths and the cuts counted in the GDS at every stack and feed, and prints the strap model beside it.
-     - ``make layout-check`` on ``tail_array`` and ``dac10_array`` (1.999 mV at column strap 7, row 0). ``tests/test_layout_check.py``: a stack with one via1 fewer at the worst place reads 2.016 mV and fails, a stack or a feed without one of its vias fails as missing. ``make supply-drop`` on ``dac10_array`` (README).
+     - ``make layout-check`` on ``tail_array`` and ``dac10_array`` (1.999 mV at column strap 7, row 0). ``tests/test_layout_check.py``: a stack with one via1 fewer at the worst place reads 2.016 mV and fails, a stack or a feed without one of its vias fails as missing. ``make supply-drop`` on ``dac10_array`` reads 1.966 mV at the rails against 1.999 mV in the grid model (README).
    * - R1
      - An MSB cascode of W 640 um in 4 to 6 fingers gives 107 um to 160 um a finger, past the W 100 um where the kit's pfet_g5v0d10v5 bins end, so ngspice finds no model and every run on the extracted block is void.
      - high
      - No finger is wider than 80 um. The MSB cascode takes 8 fingers and each switch 4, drawn in tiers of upright fingers.
      - ``diomat/segmentation.py`` cuts every device into fingers of at most 80 um, and ``tests/test_dac10_array.py`` holds the row's plans and the drawn fingers to it (519 cascode and switch fingers of 10 um to 80 um). ``dac10_array`` passes LVS with sizes in ``signoff run``.
-   * - R3
-     - The strap generator spent the whole 2 mV on the column and top straps, so a mesh that met its own shares would fail a check that also counts the stacks and rails (2.8 mV to 3.6 mV).
-     - high
-     - The shares are 0.6 mV for the column straps, 0.6 mV for the top strap and 0.8 mV for the via stacks and rails. The column straps cannot reach their share within the 6.35 um pitch (5.95 um drawn, 0.70 mV), so the generator computes the grid model of what it draws and widens the top strap until it holds 2 mV (25.70 um, 0.57 mV).
-     - ``tests/test_straps.py`` (the grid model with per-stack cuts in closed form on a small mesh) and ``make layout-check`` (1.999 mV on ``tail_array`` and ``dac10_array``). The density rule of every strap, bus, stack and feed is held by the same check.
    * - R2
      - Under fields scaled to 2 %, exchanging one pair moves an MSB cell by at most 2 units times 2 %, about 0.04 LSB, so a single-pair sequence_swap can never pass the 0.1 LSB limit.
      - medium
      - The patch exchanges the pair in all four quadrant lists, as a fault of the generator would, and was moved onto the new slot list.
      - The fault sequence_swap in ``signoff run`` (``make study-limit``): 0.161 LSB and 0.199 LSB under the symmetrical gradients and 0.212 LSB under v². A scratch variant that made the same swap in one quadrant only, on the 32-row slot list of commit 48934d8, gave 0.068 LSB and was not caught; it is not committed.
+   * - R3
+     - The strap generator spent the whole 2 mV on the column and top straps, so a mesh that met its own shares would fail a check that also counts the stacks and rails (2.8 mV to 3.6 mV).
+     - high
+     - The shares are 0.6 mV for the column straps, 0.6 mV for the top strap and 0.8 mV for the via stacks and rails. The column straps cannot reach their share within the 6.35 um pitch (5.95 um drawn, 0.70 mV), so the generator computes the grid model of what it draws and widens the top strap until it holds 2 mV (25.70 um, 0.57 mV).
+     - ``tests/test_straps.py`` (the grid model with per-stack cuts in closed form on a small mesh) and ``make layout-check`` (1.999 mV on ``tail_array`` and ``dac10_array``). The density rule of every strap, bus, stack and feed is held by the same check.
    * - R4
      - A second sweep of 38 points for the output conductance of each cell would raise a sample from about 25 s to about 41 s on the schematic and to about 75 s on the extracted block, about 60 min on 2 cores in all.
      - high
