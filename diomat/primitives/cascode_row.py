@@ -34,6 +34,7 @@ VIA1_STEP = 4.0       # via1 along an output strip, joining its m1 and m2
 TAP_SPACE = 0.4       # p+ diffusion to the n+ tap of a lane
 TAP = 0.5
 STACK = 2.0           # output stack along its strip
+LANDING = 0.8         # drawn via area across a bus, two cuts high
 M3_SPACE = 0.3
 VBC_LINE = 0.4
 RISER_X = 0.1         # source riser's landing from the cell's left edge
@@ -310,8 +311,6 @@ def stack(cell: Layout, x1: float, bus: float, length: float, via3: bool = True)
     middle = bus + BUS / 2
     via2_via3(cell, x1, x1 + length, middle - LANDING / 2, middle + LANDING / 2, via3)
 
-
-LANDING = 0.8         # drawn via area across a bus, two cuts high
 
 
 def riser_width(current: float, layer: str) -> float:
