@@ -30,10 +30,9 @@ schematic: $(READY)
 	$(PYTHON) -m diomat.tail_array --schematic
 	$(PYTHON) -m diomat.primitives.mirror --schematic
 
-# write the sign-off testbenches from the unit sizes and the segmentation
+# write the stand-alone MSB cell's testbench from the unit sizes
 bench: $(READY)
 	$(PYTHON) -m diomat.cellsim --bench benches/unit_zout.sp
-	$(PYTHON) -m diomat.dacbench
 
 # netlist the schematics, which must match the sizes, and the testbenches into the decks that signoff runs
 netlist: $(READY)

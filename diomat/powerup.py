@@ -59,14 +59,16 @@ def measure(path: Path) -> dict[str, float]:
         raise PowerupError(f"final IOUTP {output.final:.6f} V lies {100 * gain:+.2f} % from the ideal "
                            f"{IDEAL_FULL_SCALE:.4f} V, beyond +/-{100 * GAIN_LIMIT:g} %")
 
-    # settle both bias lines to their own band, and keep the output's peak, which shows a race of the two
+    # settle both bias lines to their own band
     vbp = settle_named("VBP", time, waves["vbp"], BIAS_BAND)
     vbc = settle_named("VBC", time, waves["vbc"], BIAS_BAND)
+
+    # keep the output's peak over the whole run, ramp included, which shows a race of the two lines
     return {"powerup_us": output.seconds * 1e6,
             "vbp_settle_us": vbp.seconds * 1e6,
             "vbc_settle_us": vbc.seconds * 1e6,
             "final_v": output.final,
-            "peak_v": float(waves["ioutp"][time >= IREF_STEP].max())}
+            "powerup_peak_v": float(waves["ioutp"].max())}
 
 
 def main(argv=None) -> int:

@@ -7,7 +7,6 @@ from pathlib import Path
 
 from diomat import cellcurrents, cli, dac10_schematic, files, schematic, segmentation, sizes
 from diomat.carry import carry_codes
-from diomat.dacbench import steering
 from diomat.schematic import SCHEMATIC_DIR, SchematicError
 
 COMMAND = "python3 -m diomat.testbench"
@@ -40,6 +39,52 @@ CARRY_RELTOL = 1e-6
 CARRY_FILE = "carry.txt"
 PITCH = 120
 
+# gain: the ideal full-scale current of code 1023
+IDEAL_FULL_SCALE = FULL_CODE / 4 * REFERENCE
+
+# powerup: VDD ramps in 1 us, IREF steps on 0.1 us later and the run lasts three times the 1 us limit after it
+RAMP = 1e-6
+STEP = 1.1e-6
+STEP_EDGE = 10e-9
+POWERUP_STOP = 4.1e-6
+POWERUP_STEP = 2e-9
+POWERUP_MAX = 5e-9
+POWERUP_FILE = "powerup.txt"
+
+# psrr: 1 V of AC on VDD, read at 10 kHz, 100 kHz and 1 MHz
+PSRR_START = 1e4
+PSRR_STOP = 1e6
+
+# glitch: code 511 to 512 with the settle bench's gate edges
+GLITCH_FROM = 511
+GLITCH_TO = 512
+GLITCH_FILE = "glitch.txt"
+LOW_GATE = "glow"
+
+# margin probes: one copy of every cell's tail unit, cascode and switch, each terminal on a source of its own
+INNER = "m" + sizes.MODEL
+PROBE_SYMBOL = schematic.kit_model(sizes.MODEL)
+# the diffusion figures that the kit's symbol gives every device, the array's included
+PROBE_DIFFUSION = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
+                   "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+                   "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
+
+
+def steering(code: int) -> dict[str, bool]:
+    """Which cells a code steers to IOUTP: thermometer MSB and sub-MSB, binary LSB."""
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code <= FULL_CODE:
+        raise ValueError(f"code {code!r} is outside 0 to {FULL_CODE}")
+    msb, sub, binary = code >> 5, (code >> 3) & 3, code & 7
+    on = {}
+    for cell in segmentation.CELLS:
+        if cell.bus == "T":
+            on[cell.name] = cell.bit < msb
+        elif cell.bus == "S":
+            on[cell.name] = cell.bit < sub
+        else:
+            on[cell.name] = bool(binary & cell.units)
+    return on
+
 
 def number(value: float) -> str:
     return f"{value:.6g}"
@@ -52,13 +97,22 @@ def escape(text: str) -> str:
 
 @dataclass
 class Part:
-    """A two-pin testbench element: its xschem symbol, its pins' nets, and the line it netlists to."""
+    """A testbench element: its xschem symbol, its pins' nets, and the line it netlists to.
+
+    A two-pin part has its plus pin 30 above its origin and its minus pin 30 below; any other
+    part gives each pin's offset and net in pins.
+    """
     symbol: str
     name: str
     plus: str
     minus: str
     attributes: dict
     line: str
+    pins: tuple = ()
+
+    def placed(self) -> tuple:
+        """(dx, dy, net, flip) of every pin."""
+        return self.pins or ((0, -30, self.plus, True), (0, 30, self.minus, True))
 
 
 def vsource(name: str, plus: str, minus: str, value: str) -> Part:
@@ -79,6 +133,17 @@ def resistor(name: str, plus: str, minus: str, ohms: float) -> Part:
 def capacitor(name: str, plus: str, minus: str, farads: float) -> Part:
     return Part("capa.sym", name, plus, minus, {"value": number(farads), "m": "1"},
                 f"{name} {plus} {minus} {number(farads)} m=1")
+
+
+def probe(name: str, drain: str, gate: str, source: str, body: str, length: float, width: float,
+          mult: int) -> Part:
+    """A kit pfet that stands for a device of the array, with its size, fingers and diffusion figures."""
+    attributes = {"L": number(length), "W": number(width), "nf": "1", "mult": str(mult),
+                  "model": PROBE_SYMBOL, "spiceprefix": "X"}
+    line = (f"X{name} {drain} {gate} {source} {body} {sizes.MODEL} L={number(length)} W={number(width)} nf=1 "
+            f"{PROBE_DIFFUSION} mult={mult} m={mult}")
+    pins = ((20, 30, drain, True), (-20, 0, gate, False), (20, -30, source, True), (20, 0, body, True))
+    return Part(f"sky130_fd_pr/{PROBE_SYMBOL}.sym", name, drain, source, attributes, line, pins)
 
 
 def bsource(name: str, plus: str, minus: str, expression: str) -> Part:
@@ -279,7 +344,172 @@ def linearity_bench() -> Bench:
     return bench
 
 
-BENCHES = {"zout": zout_bench, "settle": settle_bench, "carry": carry_bench, "linearity": linearity_bench}
+def code_gates(code: int) -> dict[str, str]:
+    """Labels that tie every gate for one code: 0 V steers a cell to IOUTP, VDD steers it away.
+
+    The low gates sit on a 0 V source, because xschem cannot repeat the net 0 on a bus label.
+    """
+    steered = steering(code)
+    on = {name: LOW_GATE if value else "vdd" for name, value in steered.items()}
+    off = {name: "vdd" if value else LOW_GATE for name, value in steered.items()}
+    return gate_labels(on, off)
+
+
+def low_gate() -> Part:
+    return vsource("vglow", LOW_GATE, "0", "0")
+
+
+def loads() -> list[Part]:
+    """Each output into 37.5 ohm through a 0 V source that reads its current."""
+    return [vsource("vmp", "ioutp", "loadp", "0"), resistor("rlp", "loadp", "0", LOAD),
+            vsource("vmn", "ioutn", "loadn", "0"), resistor("rln", "loadn", "0", LOAD)]
+
+
+def probes() -> list[Part]:
+    """For every cell a tail unit, its cascode and its IOUTP switch, each terminal on a source of its own.
+
+    The sources are moved onto the array's node voltages before a second operating point, so the
+    probes load nothing. Each probe is drawn as the device that it stands for, fingers and
+    diffusion figures included, because the kit's drain and source resistance moves VDS inside the
+    device by several millivolts.
+    """
+    unit = sizes.UNIT
+    parts = [vsource("vq_vdd", "q_vdd", "0", "3.3"), vsource("vq_vbp", "q_vbp", "0", "1.4"),
+             vsource("vq_vbc", "q_vbc", "0", "0.6"), vsource("vq_out", "q_out", "0", "1")]
+    for cell in segmentation.CELLS:
+        name = cell.name
+        tail, cascode, switch = cell.tail_device(unit), cell.cascode(unit), cell.switch(unit)
+        parts += [
+            vsource(f"vq_tail_{name}", f"q_tail_{name}", "0", "2.3"),
+            vsource(f"vq_casc_{name}", f"q_casc_{name}", "0", "1.6"),
+            probe(f"MQT_{name}", f"q_tail_{name}", "q_vbp", "q_vdd", "q_vdd", tail.length, tail.width, 1),
+            probe(f"MQC_{name}", f"q_casc_{name}", "q_vbc", f"q_tail_{name}", "q_vdd", unit.cascode.length,
+                  cascode.width, cascode.count),
+            probe(f"MQS_{name}", "q_out", "0", f"q_casc_{name}", "q_vdd", unit.switch.length, switch.width,
+                  switch.count),
+        ]
+    return parts
+
+
+def probe_vector(device: str, cell: str, what: str) -> str:
+    return f"@m.xmq{device}_{cell}.{INNER}[{what}]"
+
+
+def set_probes(index: str = "") -> list[str]:
+    """Move the probe sources onto the array's node voltages, taken at vector index if given."""
+    def node(name):
+        return f"v({name}){index}"
+
+    lines = [f"alter vq_vdd dc = {node('vdd')}", f"alter vq_vbp dc = {node('vbp')}",
+             f"alter vq_vbc dc = {node('vbc')}", f"alter vq_out dc = {node('ioutp')}"]
+    for cell in segmentation.CELLS:
+        lines += [f"alter vq_tail_{cell.name} dc = {node(f'xdut.xarray.{cell.tail}')}",
+                  f"alter vq_casc_{cell.name} dc = {node(f'xdut.xarray.{cell.casc}')}"]
+    return lines
+
+
+def margins() -> list[str]:
+    """Least VSD minus VDSsat over the cells, read from the probes after their operating point.
+
+    VSD is the probe's own, inside its drain and source resistance, as the device that it stands
+    for sees it.
+    """
+    lines = []
+    for cell in segmentation.CELLS:
+        for device, prefix in (("t", "mt"), ("c", "mc"), ("s", "ms")):
+            lines.append(f"let {prefix}_{cell.name} = abs({probe_vector(device, cell.name, 'vds')}) "
+                         f"- abs({probe_vector(device, cell.name, 'vdsat')})")
+    first = segmentation.CELLS[0].name
+    for figure, prefix in (("tail_margin_v", "mt"), ("cascode_margin_v", "mc"), ("switch_margin_v", "ms")):
+        lines.append(f"let {figure} = {prefix}_{first}")
+        for cell in segmentation.CELLS[1:]:
+            lines += [f"if {prefix}_{cell.name} < {figure}", f"let {figure} = {prefix}_{cell.name}", "end"]
+    return lines + ["print tail_margin_v cascode_margin_v switch_margin_v"]
+
+
+def bias_bench() -> Bench:
+    """Operating point at code 1023, then the probes on the array's node voltages."""
+    bench = Bench("bias", "dac10 bias margins at code 1023, outputs into 37.5 ohm", pins(code_gates(FULL_CODE)))
+    bench.parts = supply_parts() + [low_gate()] + loads() + probes()
+    bench.control = ["set numdgt=8", "op", "let vbp_v = v(vbp)", "let vbc_v = v(vbc)", "print vbp_v vbc_v",
+                     *set_probes(), "op", *margins()]
+    return bench
+
+
+def gain_bench() -> Bench:
+    """Operating point at code 1023: the full-scale current against 255.75 times IREF."""
+    bench = Bench("gain", "dac10 full-scale gain error at code 1023, outputs into 37.5 ohm",
+                  pins(code_gates(FULL_CODE)))
+    bench.parts = supply_parts() + [low_gate()] + loads()
+    bench.control = ["set numdgt=8", "op", "let full_scale_ma = i(vmp) * 1e3",
+                     f"let gain_error_pct = (i(vmp) / {IDEAL_FULL_SCALE:.9e} - 1) * 100",
+                     "print full_scale_ma gain_error_pct"]
+    return bench
+
+
+def powerup_bench() -> Bench:
+    """VDD ramp, then IREF stepped on at code 1023; the post script reads the waveforms.
+
+    The margins are taken at the last time point: the probe sources are set from it and one
+    operating point of the probes follows, whose own solution of the array is not read.
+    """
+    bench = Bench("powerup", "dac10 power-up at code 1023: VDD ramp, then the IREF step",
+                  pins(code_gates(FULL_CODE)))
+    bench.parts = [vsource("vdd", "vdd", "0", f"pwl(0 0 {number(RAMP)} {{vdd}})"),
+                   isource("iref", "vdd", "iref",
+                           f"pwl(0 0 {number(STEP)} 0 {number(STEP + STEP_EDGE)} {number(REFERENCE)})"),
+                   low_gate(), *loads(), *probes()]
+    bench.control = ["set numdgt=8",
+                     f"tran {number(POWERUP_STEP)} {number(POWERUP_STOP)} 0 {number(POWERUP_MAX)} uic",
+                     f"wrdata {POWERUP_FILE} v(ioutp) v(vbp) v(vbc)",
+                     *set_probes("[length(time) - 1]"), "op", *margins()]
+    return bench
+
+
+def psrr_bench() -> Bench:
+    """AC from VDD to IOUTP at code 1023, both outputs into 37.5 ohm, IREF without AC."""
+    bench = Bench("psrr", "dac10 supply rejection at code 1023: 1 V of AC on VDD, outputs into 37.5 ohm",
+                  pins(code_gates(FULL_CODE)))
+    bench.parts = [vsource("vdd", "vdd", "0", "dc {vdd} ac 1"),
+                   isource("iref", "vdd", "iref", f"dc {number(REFERENCE)} ac 0"), low_gate(),
+                   resistor("rlp", "ioutp", "0", LOAD), resistor("rln", "ioutn", "0", LOAD)]
+    bench.control = [f"ac dec 1 {number(PSRR_START)} {number(PSRR_STOP)}",
+                     "let psrr_10k_db = -db(v(ioutp)[0])", "let psrr_100k_db = -db(v(ioutp)[1])",
+                     "let psrr_db = -db(v(ioutp)[2])",
+                     "let vbp_gain = mag(v(vbp)[2])", "let vbc_gain = mag(v(vbc)[2])",
+                     "let vbp_error_pct = 100 * mag(1 - v(vbp)[2])",
+                     "print psrr_10k_db psrr_100k_db psrr_db vbp_gain vbc_gain vbp_error_pct"]
+    return bench
+
+
+def glitch_bench() -> Bench:
+    """Code 511 to 512 with the settle bench's gate edges into 37.5 ohm and 10 pF on each output."""
+    before, after = steering(GLITCH_FROM), steering(GLITCH_TO)
+    on, off = {}, {}
+    for cell in segmentation.CELLS:
+        name = cell.name
+        if before[name] == after[name]:
+            on[name], off[name] = (LOW_GATE, "vdd") if after[name] else ("vdd", LOW_GATE)
+        else:
+            on[name], off[name] = ("gon", "goff") if after[name] else ("goff", "gon")
+    bench = Bench("glitch", f"dac10 glitch from code {GLITCH_FROM} to {GLITCH_TO}, 200 ps gate edges, "
+                  "37.5 ohm and 10 pF", pins(gate_labels(on, off)))
+    start, end = number(EDGE_START), number(EDGE_START + EDGE)
+    bench.parts = supply_parts() + [
+        low_gate(),
+        vsource("vgon", "gon", "0", f"pwl(0 {{vdd}} {start} {{vdd}} {end} 0)"),
+        vsource("vgoff", "goff", "0", f"pwl(0 0 {start} 0 {end} {{vdd}})"),
+        resistor("rlp", "ioutp", "0", LOAD), capacitor("clp", "ioutp", "0", SETTLE_LOAD_F),
+        resistor("rln", "ioutn", "0", LOAD), capacitor("cln", "ioutn", "0", SETTLE_LOAD_F),
+    ]
+    bench.control = [f"tran {number(SETTLE_STEP)} {number(SETTLE_STOP)} 0 {number(SETTLE_MAX)}",
+                     f"wrdata {GLITCH_FILE} v(ioutp) v(gon)"]
+    return bench
+
+
+BENCHES = {"zout": zout_bench, "settle": settle_bench, "carry": carry_bench, "linearity": linearity_bench,
+           "bias": bias_bench, "gain": gain_bench, "powerup": powerup_bench, "psrr": psrr_bench,
+           "glitch": glitch_bench}
 NAMES = tuple(BENCHES)
 
 
@@ -297,7 +527,7 @@ def sheet_text(bench: Bench) -> str:
         labels += 1
         lines.append(schematic.label(x, y, net, f"l{labels}", flip))
 
-    used = {net for part in bench.parts for net in (part.plus, part.minus)}
+    used = {pin[2] for part in bench.parts for pin in part.placed()}
     for port in dac10_schematic.PORTS[dac10_schematic.TOP]:
         x, y = symbol.pins[port]
         label(x, y, bench.pins[port], x > 0)
@@ -308,8 +538,8 @@ def sheet_text(bench: Bench) -> str:
         x, y = 400 + PITCH * (index % 16), 200 * (index // 16)
         attributes = " ".join(f"{key}={escape(value)}" for key, value in part.attributes.items())
         lines.append(f"C {{{part.symbol}}} {x} {y} 0 0 {{name={part.name} {attributes}}}")
-        label(x, y - 30, part.plus, True)
-        label(x, y + 30, part.minus, True)
+        for dx, dy, net, flip in part.placed():
+            label(x + dx, y + dy, net, flip)
     control = "\n".join([*bench.options, ".control", *bench.control, ".endc"])
     lines.append(f"C {{code_shown.sym}} -200 400 0 0 {{name=control only_toplevel=true value={escape(control)}}}")
     return "\n".join(lines) + "\n"

@@ -131,3 +131,71 @@ def test_held_outputs_against_free_outputs(tmp_path, report):
 
     # the held level departs from the free one by the cells' output conductance times the gain error
     assert np.abs(held - free).max() < 1e-6
+
+
+BIAS_DECK = ROOT / "build" / "xschem" / "tb_bias.spice"
+PARTS = {"t": ("mt", "xmt_{}_0"), "c": ("mc", "xmc_{}"), "s": ("ms", "xmsp_{}")}
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_probe_margins_against_the_devices(tmp_path, corner, report):
+    report(f"running the bias deck at {corner} with every probed device's own VDS and VDSsat beside its probe")
+    deck = require(BIAS_DECK).read_text().splitlines()
+    extra, names = [], []
+    for cell in segmentation.CELLS:
+        for device, (prefix, template) in PARTS.items():
+            inner = f"@m.xdut.xarray.{template.format(cell.name)}.{INNER}"
+            extra.append(f"let own_{prefix}_{cell.name} = abs({inner}[vds]) - abs({inner}[vdsat])")
+            names += [f"{prefix}_{cell.name}", f"own_{prefix}_{cell.name}"]
+
+    # the margin of the tail as the probes read it before they carried the device's diffusion resistance
+    probe = f"@m.xmqt_m0.{INNER}"
+    extra.append(f"let node_mt_m0 = v(q_vdd) - v(q_tail_m0) - abs({probe}[vdsat])")
+    names.append("node_mt_m0")
+    for start in range(0, len(names), 20):
+        extra.append("print " + " ".join(names[start:start + 20]))
+    end = deck.index(".endc")
+    text = "\n".join([deck[0], *header(corner), *deck[1:end], *extra, *deck[end:]]) + "\n"
+    figures = spice.run(text, tmp_path, "bias")
+
+    # compare every probe with its device
+    worst = max(((abs(figures[f"{prefix}_{cell.name}"] - figures[f"own_{prefix}_{cell.name}"]), prefix, cell.name)
+                 for cell in segmentation.CELLS for prefix, _ in PARTS.values()))
+    for figure, prefix in (("tail_margin_v", "mt"), ("cascode_margin_v", "mc"), ("switch_margin_v", "ms")):
+        own = min(figures[f"own_{prefix}_{cell.name}"] for cell in segmentation.CELLS)
+        report(f"{figure}: probes {figures[figure]:.5f} V, devices {own:.5f} V")
+        assert figures[figure] == pytest.approx(own, abs=1e-3)
+    node = figures["node_mt_m0"] - figures["own_mt_m0"]
+    report(f"largest difference {worst[0] * 1e3:.3f} mV ({worst[1]} of {worst[2]}); "
+           f"the tail read across its terminals is {node * 1e3:.2f} mV high")
+    assert worst[0] < 1e-3
+    assert node > 1e-3
+
+
+GAIN_DECK = ROOT / "build" / "xschem" / "tb_gain.spice"
+
+
+@pytest.mark.spice
+def test_gain_error_against_the_sum_of_cell_currents(tmp_path, report):
+    report("running the gain deck on the dac10 schematic at tt with every cascode current printed")
+    deck = require(GAIN_DECK).read_text().splitlines()
+    sums = " + ".join(f"abs(@m.xdut.xarray.xmc_{cell.name}.{INNER}[id])" for cell in segmentation.CELLS)
+    extra = [f"let cells_ma = ({sums}) * 1e3", "print cells_ma"]
+    end = deck.index(".endc")
+    figures = spice.run("\n".join([deck[0], *header(), *deck[1:end], *extra, *deck[end:]]) + "\n", tmp_path, "gain")
+    load, cells = figures["full_scale_ma"], figures["cells_ma"]
+    second = (cells / (testbench.IDEAL_FULL_SCALE * 1e3) - 1) * 100
+    report(f"load current {load:.5f} mA, sum of the 37 cascode currents {cells:.5f} mA")
+    report(f"gain error {figures['gain_error_pct']:+.4f} % from the load, {second:+.4f} % from the cells")
+    assert load == pytest.approx(26.667, rel=0.03)
+    assert figures["gain_error_pct"] == pytest.approx(second, abs=0.01)
+
+
+@pytest.mark.spice
+def test_error_in_the_title_does_not_void_a_run(tmp_path, report):
+    report("checking that a title naming an error passes and a bad element still fails")
+    good = "* gain error deck\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = v(a)\nprint x\n.endc\n.end\n"
+    assert spice.run(good, tmp_path / "good", "deck")["x"] == pytest.approx(1.0)
+    with pytest.raises(spice.SpiceError):
+        spice.run(good.replace("r1 a 0 1k", "r1 a 0 1k\nq9 a b"), tmp_path / "bad", "deck")

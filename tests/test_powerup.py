@@ -17,7 +17,7 @@ import postrun
 ROOT = Path(__file__).resolve().parent.parent
 START = powerup.IREF_STEP
 END = START + powerup.LEAST_RUN
-NAMES = ["powerup_us", "vbp_settle_us", "vbc_settle_us", "final_v", "peak_v"]
+NAMES = ["powerup_us", "vbp_settle_us", "vbc_settle_us", "final_v", "powerup_peak_v"]
 TAU_OUT, TAU_VBP, TAU_VBC = 50e-9, 80e-9, 60e-9
 VBP_FINAL, VBC_FINAL = 2.3, 1.6
 
@@ -76,7 +76,7 @@ def test_figures_against_hand(report, capsys, good):
                 "vbp_settle_us": TAU_VBP * math.log((3.3 - VBP_FINAL) / 1e-3) * 1e6,
                 "vbc_settle_us": TAU_VBC * math.log((3.3 - VBC_FINAL) / 1e-3) * 1e6,
                 "final_v": final,
-                "peak_v": final}
+                "powerup_peak_v": final}
     report(f"ideal full scale 255.75 x 104.27 uA x 37.5 ohm = {final:.6f} V")
     report("in closed form: 50 ns x ln(2046), 80 ns x ln(1.0 V / 1 mV), 60 ns x ln(1.7 V / 1 mV), "
            "and a monotonic edge peaks at its final value")
@@ -130,6 +130,42 @@ def test_no_output(report, capsys, tmp_path):
     waves = waveforms(time)
     waves["ioutp"] = np.zeros_like(time)
     report(refused(capsys, [str(write(tmp_path / "powerup.txt", time, waves))], "no output"))
+
+
+# keep the highest output of the run, a race before or after the step included
+def figures_of(capsys, path):
+    assert run_main([str(path)]) == 0
+    out = capsys.readouterr().out
+    return {match.group(1): float(match.group(2)) for match in map(FIGURE.match, out.splitlines()) if match}
+
+
+def bump(time, centre, height, width=40e-9):
+    return height * np.exp(-((time - centre) / width) ** 2)
+
+
+@pytest.mark.parametrize("first, second", [(1.2, 1.5), (1.5, 1.2)])
+def test_peak_takes_the_higher_bump(report, capsys, tmp_path, first, second):
+    time = grid()
+    waves = waveforms(time)
+    waves["ioutp"] = waves["ioutp"] + bump(time, 0.6e-6, first * 0.1) + bump(time, 1.5e-6, second * 0.1)
+    found = figures_of(capsys, write(tmp_path / "powerup.txt", time, waves))
+    highest = float(waves["ioutp"].max())
+    report(f"bumps of {first * 0.1:.2f} V before the step and {second * 0.1:.2f} V after it: "
+           f"powerup_peak_v {found['powerup_peak_v']:.6f}, highest sample {highest:.6f} V")
+    assert found["powerup_peak_v"] == pytest.approx(highest, abs=1e-6)
+    assert found["powerup_peak_v"] > 0.11
+
+
+@pytest.mark.parametrize("over", [0.0299, 0.0301])
+def test_peak_near_three_percent(report, capsys, tmp_path, over):
+    time = grid()
+    waves = waveforms(time)
+    final = powerup.IDEAL_FULL_SCALE
+    waves["ioutp"] = waves["ioutp"] + bump(time, 1.6e-6, (1 + over) * final - final * (1 - math.exp(-0.5e-6 / TAU_OUT)))
+    found = figures_of(capsys, write(tmp_path / "powerup.txt", time, waves))
+    report(f"a race {100 * over:.2f} % over the ideal output: powerup_peak_v {found['powerup_peak_v']:.6f} V "
+           f"against the row's 1.03 V")
+    assert (found["powerup_peak_v"] > 1.03) == (over > 0.03)
 
 
 # hold the last part of each waveform inside its band

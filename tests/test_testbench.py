@@ -6,14 +6,15 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diomat import cellcurrents, cli, dacbench, linearity, schematic, segmentation, spice, testbench
+from diomat import cellcurrents, cli, dac10_schematic, linearity, schematic, segmentation, spice, testbench
 from diomat.carry import carry_codes
 from diomat.schematic import SchematicError
 
 import resave
 
 ROOT = Path(__file__).resolve().parent.parent
-SHEETS = ["tb_zout.sch", "tb_settle.sch", "tb_carry.sch", "tb_linearity.sch"]
+SHEETS = [f"tb_{name}.sch" for name in
+          ("zout", "settle", "carry", "linearity", "bias", "gain", "powerup", "psrr", "glitch")]
 TABLE = re.compile(r"^(?:vdd \* )?pwl\(v\(idx\), (.*)\)$")
 UNIT = 104.27e-6 / 4
 
@@ -111,6 +112,144 @@ def test_gate_labels_follow_the_bits(report):
     assert labels["S[2:0]"] == "lo*3"
 
 
+# the code benches' steering
+@pytest.mark.parametrize("code, on", [
+    (0, set()),
+    (1, {"b1"}),
+    (7, {"b4", "b2", "b1"}),
+    (8, {"s0"}),
+    (31, {"s0", "s1", "s2", "b4", "b2", "b1"}),
+    (32, {"m0"}),
+    (1023, {cell.name for cell in segmentation.CELLS}),
+])
+def test_steering(code, on, report):
+    report(f"checking the cells that code {code} steers to IOUTP")
+    steered = testbench.steering(code)
+    assert {name for name, value in steered.items() if value} == on
+    assert sum(cell.units for cell in segmentation.CELLS if steered[cell.name]) == code
+
+
+@pytest.mark.parametrize("code", [-1, 1024, 3.0, True, "5"])
+def test_steering_refuses_codes(code, report):
+    with pytest.raises(ValueError) as error:
+        testbench.steering(code)
+    report(f"code {code!r}: {error.value}")
+
+
+def test_code_gates(report):
+    labels = testbench.code_gates(32 + 16 + 2)
+    report(f"code 50: T[30:0] = {labels['T[30:0]']}, S[2:0] = {labels['S[2:0]']}, B[2:0] = {labels['B[2:0]']}")
+    assert labels["T[30:0]"] == "vdd*30,glow" and labels["TB[30:0]"] == "glow*30,vdd"
+    assert labels["S[2:0]"] == "vdd,glow*2" and labels["SB[2:0]"] == "glow,vdd*2"
+    assert labels["B[2:0]"] == "vdd,glow,vdd" and labels["BB[2:0]"] == "glow,vdd,glow"
+    full = testbench.code_gates(1023)
+    assert {full[f"{bus}[{top}:0]"] for bus, top in (("T", 30), ("S", 2), ("B", 2))} == {"glow*31", "glow*3"}
+
+
+@pytest.mark.parametrize("name", ["bias", "gain", "powerup", "psrr"])
+def test_full_code_benches_tie_the_gates(report, name):
+    bench = testbench.BENCHES[name]()
+    on = [net for bus, top in (("T", 30), ("S", 2), ("B", 2)) for net in expanded(bench, f"{bus}[{top}:0]")]
+    off = [net for bus, top in (("T", 30), ("S", 2), ("B", 2)) for net in expanded(bench, f"{bus}B[{top}:0]")]
+    parts = parts_of(bench)
+    report(f"{name}: {len(on)} on gates at {set(on)}, {len(off)} off gates at {set(off)}, "
+           f"vglow {parts['vglow'].line}")
+    assert set(on) == {"glow"} and set(off) == {"vdd"} and len(on) == 37
+    assert parts["vglow"].line == "vglow glow 0 0"
+
+
+def test_glitch_gates(report):
+    bench = testbench.glitch_bench()
+    nets = {}
+    for bus, top in (("T", 30), ("S", 2), ("B", 2)):
+        cells = sorted((cell for cell in segmentation.CELLS if cell.bus == bus), key=lambda cell: -cell.bit)
+        for cell, gate, other in zip(cells, expanded(bench, f"{bus}[{top}:0]"), expanded(bench, f"{bus}B[{top}:0]")):
+            nets[cell.name] = (gate, other)
+    before, after = testbench.steering(511), testbench.steering(512)
+    moving = sorted(name for name in nets if before[name] != after[name])
+    report(f"cells that move from 511 to 512: {moving}; m15 {nets['m15']}, s0 {nets['s0']}, b1 {nets['b1']}")
+    assert moving == sorted(["m15", "s0", "s1", "s2", "b4", "b2", "b1"])
+    for name, (gate, other) in nets.items():
+        if name == "m15":
+            assert (gate, other) == ("gon", "goff")
+        elif name in moving:
+            assert (gate, other) == ("goff", "gon")
+        elif after[name]:
+            assert (gate, other) == ("glow", "vdd")
+        else:
+            assert (gate, other) == ("vdd", "glow")
+    parts = parts_of(bench)
+    assert parts["vgon"].line == "vgon gon 0 pwl(0 {vdd} 1e-09 {vdd} 1.2e-09 0)"
+    assert parts["vgoff"].line == "vgoff goff 0 pwl(0 0 1e-09 0 1.2e-09 {vdd})"
+    assert bench.control[-1] == "wrdata glitch.txt v(ioutp) v(gon)"
+
+
+# the margin probes
+def test_probes_stand_for_their_devices(report):
+    devices = {device.name: dict(device.values) for device in dac10_schematic.array_devices()}
+    parts = parts_of(testbench.bias_bench())
+    checked = 0
+    for cell in segmentation.CELLS:
+        for probe, device in ((f"MQT_{cell.name}", f"XMT_{cell.name}_0"), (f"MQC_{cell.name}", f"XMC_{cell.name}"),
+                              (f"MQS_{cell.name}", f"XMSP_{cell.name}")):
+            words = dict(word.split("=", 1) for word in parts[probe].line.split()[6:] if "=" in word)
+            wanted = devices[device]
+            assert float(words["L"]) == wanted["L"] and float(words["W"]) == wanted["W"], probe
+            assert int(words["m"]) == int(words["mult"]) == wanted["m"], probe
+            assert words["nf"] == "1" and words["nrd"] == "'0.29" and words["nrs"] == "'0.29", probe
+            checked += 1
+    report(f"{checked} probes carry the L, W, fingers and diffusion figures of their devices; "
+           f"b1 cascode {parts['MQC_b1'].line.split()[6:8]}, m0 switch {parts['MQS_m0'].line.split()[6:8]}")
+
+
+def test_probe_diffusion_matches_the_kit_symbol(report):
+    symbol = (spice.model_lib().parents[1] / "xschem" / "sky130_fd_pr" / f"{testbench.PROBE_SYMBOL}.sym").read_text()
+    for key in ("ad", "as", "pd", "ps", "nrd", "nrs"):
+        found = re.search(rf"\b{key}=\\\\\"('[^']*')\\\\\"", symbol)
+        assert found, key
+        report(f"{key}: symbol {found.group(1)}")
+        assert f"{key}={found.group(1)}" in testbench.PROBE_DIFFUSION
+
+
+def test_margins_take_the_least_cell(report):
+    lines = testbench.margins()
+    for prefix, figure in (("mt", "tail_margin_v"), ("mc", "cascode_margin_v"), ("ms", "switch_margin_v")):
+        compared = [line for line in lines if line.startswith(f"if {prefix}_")]
+        assert len(compared) == len(segmentation.CELLS) - 1
+        assert all(line.endswith(f"< {figure}") for line in compared)
+    report(f"{lines[0]}")
+    assert lines[0] == f"let mt_m0 = abs(@m.xmqt_m0.{testbench.INNER}[vds]) - abs(@m.xmqt_m0.{testbench.INNER}[vdsat])"
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("values, least", [((0.31, 0.22), 0.22), ((0.22, 0.31), 0.22)])
+def test_least_margin_chain_in_ngspice(tmp_path, values, least, report):
+    report(f"running the if chain of the decks in ngspice on {values}")
+    deck = ["* least margin chain", "v1 a 0 1", "r1 a 0 1k", ".control", "op",
+            f"let mt_a = {values[0]}", f"let mt_b = {values[1]}", "let tail_margin_v = mt_a",
+            "if mt_b < tail_margin_v", "let tail_margin_v = mt_b", "end", "print tail_margin_v", ".endc", ".end"]
+    figures = spice.run("\n".join(deck) + "\n", tmp_path, "chain")
+    assert figures["tail_margin_v"] == pytest.approx(least)
+
+
+# the psrr bench reads its three frequencies by index
+@pytest.mark.spice
+def test_psrr_frequencies_in_ngspice(tmp_path, report):
+    bench = testbench.psrr_bench()
+    sweep = bench.control[0]
+    deck = ["* psrr sweep points", "vdd vdd 0 dc 3.3 ac 1", "r1 vdd ioutp 1k", "c1 ioutp 0 1n", ".control", sweep,
+            "let f0 = real(frequency[0])", "let f1 = real(frequency[1])", "let f2 = real(frequency[2])",
+            "let points = length(frequency)", "let psrr_db = -db(v(ioutp)[2])", "print f0 f1 f2 points psrr_db",
+            ".endc", ".end"]
+    figures = spice.run("\n".join(deck) + "\n", tmp_path, "psrr")
+    pole = 1 / (2 * np.pi * 1e3 * 1e-9)
+    hand = 10 * np.log10(1 + (1e6 / pole) ** 2)
+    report(f"{sweep}: {figures['f0']:g}, {figures['f1']:g}, {figures['f2']:g} Hz; an RC low pass at 1 MHz "
+           f"reads {figures['psrr_db']:.3f} dB, by hand {hand:.3f} dB")
+    assert (figures["f0"], figures["f1"], figures["f2"], figures["points"]) == (1e4, 1e5, 1e6, 3)
+    assert figures["psrr_db"] == pytest.approx(hand, abs=1e-3)
+
+
 # the carry bench's tables
 def test_carry_gate_tables(report):
     codes = carry_codes()
@@ -122,7 +261,7 @@ def test_carry_gate_tables(report):
         on_values, off_values = table_values(on_gate), table_values(off_gate)
         assert len(on_values) == len(off_values) == len(codes)
         for index, code in enumerate(codes):
-            steered = dacbench.steering(code)[cell.name]
+            steered = testbench.steering(code)[cell.name]
             assert on_values[index] == (0 if steered else 1), (cell.name, code)
             assert off_values[index] == (1 if steered else 0), (cell.name, code)
             checked += 1
@@ -215,7 +354,7 @@ def test_carry_gates_in_ngspice(report, tmp_path):
     assert np.allclose(data[:, 1], codes, rtol=0, atol=1e-9)
     column = 3
     for cell in segmentation.CELLS:
-        steered = np.array([dacbench.steering(code)[cell.name] for code in codes])
+        steered = np.array([testbench.steering(code)[cell.name] for code in codes])
         on_gate, off_gate = data[:, column], data[:, column + 2]
         assert np.allclose(on_gate, np.where(steered, 0.0, 3.3), rtol=0, atol=1e-9), cell.name
         assert np.allclose(off_gate, np.where(steered, 3.3, 0.0), rtol=0, atol=1e-9), cell.name
@@ -240,6 +379,26 @@ ZOUT_FAULTS = [
     ("a changed control line", lambda lines: [line.replace("dc vout 0.9 1 0.1", "dc vout 0.8 1 0.2")
                                               for line in lines], "control block differs"),
 ]
+
+
+BIAS_FAULTS = [
+    ("a probe without its drain resistance", lambda lines: [line.replace("nrd='0.29 / W' ", "") if index > 0 and
+                                                            lines[index - 1].startswith("XMQT_m0 ") else line
+                                                            for index, line in enumerate(lines)], "missing: XMQT_m0"),
+    ("a cascode probe of one finger", lambda lines: [line.replace("mult=8 m=8", "mult=1 m=1") if index > 0 and
+                                                     lines[index - 1].startswith("XMQC_m7 ") else line
+                                                     for index, line in enumerate(lines)], "missing: XMQC_m7"),
+]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("fault, change, match", BIAS_FAULTS, ids=[fault[0] for fault in BIAS_FAULTS])
+def test_check_catches_probe_faults(report, netlists, tmp_path, fault, change, match):
+    broken = edit(netlists["bias"], tmp_path, change)
+    assert broken.read_text() != netlists["bias"].read_text()
+    with pytest.raises(SchematicError, match=match) as error:
+        testbench.check_netlist(broken, testbench.bias_bench())
+    report(f"tb_bias with {fault}: {str(error.value).splitlines()[1]}")
 
 
 @pytest.mark.spice
