@@ -3,7 +3,7 @@ Plan review of dac10
 
 The plan of dac10 was checked against concrete cases before design work started. Each row below is a case that broke the plan, worked through at a real corner with real loads. The fix is now part of the design or of a part still to be built. Where the covering test belongs to a part that is not built yet, the row says so, and that part stands in ``signoff/pending``.
 
-A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic at commit 4b99e82, and from ``make bias-report`` at commit 986a2e1, which holds the same circuit. The zout, settle and carry figures come from the same command at commit 92c1c6d, and the fault figures from ``signoff run signoff/dac10.toml --only faults`` at that commit. A review of the landed placement added P1, P2, R1 to R5. The figures of P1, R2 and R5 come from ``make study`` at commit 62c6bc7, those of O5 and R4 from the linearity bench and its tests, with the run named in each row, and those of B4, P2, R1 and R3 from ``make layout``, ``make layout-check`` and the layout tests at commit c62e29b.
+A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic at commit 4b99e82, and from ``make bias-report`` at commit 986a2e1, which holds the same circuit. The zout, settle and carry figures come from the same command at commit 92c1c6d, and the fault figures from ``signoff run signoff/dac10.toml --only faults`` at that commit. A review of the landed placement added P1, P2, R1 to R5. The figures of P1, R2 and R5 come from ``make study`` at commit 62c6bc7, those of O5 and R4 from the linearity bench and its tests, with the run named in each row, and those of B4, P2, R1 and R3 from ``make layout``, ``make layout-check`` and the layout tests at commit c62e29b. A review of the top cell, the re-simulation after extraction and the views added E1, E2 and X1 to X5. E2 is entered here with the bias benches of commit 7f34323, and the others stay with the parts that they concern, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -98,12 +98,12 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - A power-up figure taken against the final value of a short run passes by construction: cut 1 us after the step, a waveform that settles at 1.81 us read 0.997 us while IOUTP was 60 % above full scale.
      - medium
      - ``diomat/powerup.py`` runs 3 us past the IREF step, takes the final value from the last 0.5 us, refuses a waveform whose last part leaves the band or drifts, and refuses a final value more than 3 % from the ideal 1.0 V.
-     - ``tests/test_powerup.py`` and ``tests/test_settling.py``: a first-order edge against tau ln(2046) in closed form, an overshooting edge, a waveform still moving at the end, finals 2.9 % and 3.1 % off, and missing or garbled files.
+     - ``tests/test_powerup.py`` and ``tests/test_settling.py``: a first-order edge against tau ln(2046) in closed form, an overshooting edge, a waveform still moving at the end, finals 2.9 % and 3.1 % off, and missing or garbled files. The script also prints powerup_peak_v, the highest IOUTP of the whole run, and the own row powerup_peak holds it to 1.03 V (the ideal output plus 3 %), so a waveform 60 % above full scale fails even where it settles in time. ``tests/test_powerup.py`` reads races 2.99 % and 3.01 % over the ideal output on either side of 1.03 V and takes the higher of two bumps in both orders.
    * - S4
      - With the VBC branch at one IREF and VBP held by the replica's gm alone, the two nodes raced at power-up: VBP fell to 0.05 V and IOUTP peaked at 1.69 V.
      - medium
      - The VBC branch runs at 8 IREF, so it discharges the cascode gates as fast as the replica at 2 IREF pulls VBP down, and VBP carries only 1.7 pF of added capacitance.
-     - The power-up bench prints the settling of VBP and VBC to 1 mV and the peak of IOUTP. On the schematic the peak stays within 0.2 mV of the final value at every corner, and VBP settles 0.04 us to 0.12 us before VBC. VBC therefore does not settle first, and no race is seen.
+     - The power-up bench prints the settling of VBP and VBC to 1 mV and the peak of IOUTP, and the own row powerup_peak holds the peak to 1.03 V, so a race that returns fails a row. On the dac10 schematic at commit 7f34323 the peak reads 0.99985 V to 1.00020 V, equal to the final value within 0.1 mV at every corner, and VBP settles 0.04 us to 0.12 us before VBC. The row stays in ``signoff/pending`` until the dac10 layout exists.
    * - P1
      - The paper's three gradients are rotationally symmetric or linear, and quadrant mirroring cancels only odd fields. Each sub-MSB cell took the same slot of one group in all four quadrants, and b2 and b1 sat in one quadrant each, so a second-order field scaled to 2 % gave 0.197 LSB (u²-v², at code 8) while the study printed 0.057 LSB at worst.
      - high
@@ -139,3 +139,8 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - medium
      - The array grows by one pair row at its centre, inside the dummy ring. The replica's 8 units take one mirrored group of 4 pairs chosen by the same moment rule, and its drains end on a bus of their own (``RT``). The study takes the replica as one more owner and holds the full-scale shift to 0.5 %.
      - ``make study``: worst shift +0.344 % over the fixed list (v²), 0.304 % worst over the random score. Row order, whose replica sits in the top row, reaches 2.02 %. tail_array with the replica passes DRC, LVS and extraction in ``signoff run``, and the layout check. ``make supply-drop`` puts the replica's mean drop 0.024 mV above the cells' (commit 5e117be).
+   * - E2
+     - The bias bench's probe devices read the tail margin 4.9 mV higher than the tail's own VDS minus VDSsat (0.2740 V against 0.2691 V at tt), because ngspice takes VDS inside the kit's diffusion resistance and the probes carried no nrd or nrs. Every cascode and switch probe was W 80 um, where the small cells' devices are narrower.
+     - low
+     - Each probe is drawn with the W, L and fingers of the device that it stands for and the kit symbol's ad, as, pd, ps, nrd and nrs, and the margin uses the probe's own VSD inside that resistance. The bias, gain and power-up benches are now xschem testbenches.
+     - ``tests/test_dac10_benches.py`` compares all 111 probes with their devices' own ``@m[vds]`` and ``@m[vdsat]`` on the dac10 schematic at tt and ss_hot, within 1 mV (they agree within 1 uV). The tail margin read across the probe's terminals comes out 6.4 mV high and fails that bound. ``tests/test_testbench.py`` holds every probe's size to its device and fails a netlist whose probe lacks nrd or has one cascode finger for eight. The least tail margin is now 0.224 V at sf_cold and the least cascode margin 0.228 V at ss_hot (commit 7f34323).

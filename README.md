@@ -254,17 +254,17 @@ The branches run at multiples of IREF to settle the gate loads at power-up: VBC 
 
 `make bias-sizing` runs `python3 -m diomat.biassim`. It simulates 25 sizes of the triode copy (4 to 8 fingers) and the resistor (L 2 um to 4 um) at all five corners, each under a lumped array of 1023 units, and keeps the one with the widest window. Each corner loads the resistor and capacitor corner that sign-off pairs with it (high at ss_hot and fs_hot, low at ff_cold and sf_cold), because the resistor moves by about 14 % either way between them. The report prints the window at every corner, the gate loads, and the resistor and triode drops beside a hand calculation. It exits 1 when the search picks other sizes than `diomat/bias.py` holds. `make bias-report` refreshes the committed copy in `doc/bias.txt`.
 
-The bias benches run on the whole dac10 schematic. At commit 4b99e82, `signoff sim signoff/dac10.toml NAME --schematic` gave:
+The bias, gain and power-up benches run on the whole dac10 schematic. At commit 7f34323, `signoff sim signoff/dac10.toml NAME --schematic` gave:
 
-| Corner | VBP (V) | VBC (V) | Tail margin (V) | Cascode margin (V) | Switch margin (V) | Gain error (%) | Power-up (us) | VBP, VBC to 1 mV (us) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.373 | 0.604 | 0.274 | 0.395 | 0.298 | -0.003 | 0.642 | 0.535, 0.632 |
-| ss_hot | 1.321 | 0.472 | 0.275 | 0.229 | 0.171 | -0.005 | 0.783 | 0.678, 0.719 |
-| ff_cold | 1.437 | 0.777 | 0.241 | 0.582 | 0.371 | -0.001 | 0.468 | 0.370, 0.488 |
-| fs_hot | 1.478 | 0.579 | 0.326 | 0.339 | 0.043 | +0.019 | 0.759 | 0.647, 0.736 |
-| sf_cold | 1.287 | 0.633 | 0.229 | 0.437 | 0.501 | -0.016 | 0.528 | 0.427, 0.529 |
+| Corner | VBP (V) | VBC (V) | Tail margin (V) | Cascode margin (V) | Switch margin (V) | Gain error (%) | Power-up (us) | VBP, VBC to 1 mV (us) | IOUTP peak (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.373 | 0.604 | 0.269 | 0.394 | 0.296 | -0.003 | 0.642 | 0.535, 0.632 | 0.99998 |
+| ss_hot | 1.321 | 0.472 | 0.270 | 0.228 | 0.169 | -0.005 | 0.783 | 0.678, 0.719 | 0.99997 |
+| ff_cold | 1.437 | 0.777 | 0.236 | 0.582 | 0.369 | -0.001 | 0.478 | 0.370, 0.488 | 1.00010 |
+| fs_hot | 1.478 | 0.579 | 0.321 | 0.339 | 0.041 | +0.019 | 0.760 | 0.648, 0.737 | 1.00020 |
+| sf_cold | 1.287 | 0.633 | 0.224 | 0.436 | 0.500 | -0.016 | 0.529 | 0.429, 0.530 | 0.99985 |
 
-A margin is VSD minus VDSsat, the least over the 37 cells. The switch margin is printed and gates nothing, because it is set by the switch threshold against the 1.0 V output. The peak of IOUTP during power-up stays within 0.2 mV of its final value at every corner, so the output does not overshoot.
+A margin is VSD minus VDSsat, the least over the 37 cells. The switch margin is printed and gates nothing, because it is set by the switch threshold against the 1.0 V output. The peak of IOUTP during power-up equals its final value within 0.1 mV at every corner, so the output does not overshoot, and the powerup_peak row holds with 29.8 mV to spare. The margins at the last time point of the power-up run equal those of the operating point within 0.01 mV.
 
 ### Bias layout
 
@@ -278,23 +278,25 @@ The resistor drop agrees with the sheet and head resistance of the model within 
 
 The ports of `dac10` are, in order: VDD VSS IREF IOUTP IOUTN T[30:0] TB[30:0] S[2:0] SB[2:0] B[2:0] BB[2:0] VBP VBC. A gate at 0 V steers its cell to IOUTP. `dac10` has no layout yet, so sign-off holds its schematic to each row (the ROW/schematic items).
 
-`make bench` writes the decks from the segmentation with `python3 -m diomat.dacbench`. Each drives the switch gates from the supply for code 1023, feeds 104.27 uA into IREF, and loads each output with 37.5 ohm to VSS.
+Every bench of dac10 is an xschem testbench around the dac10 symbol (`xschem/tb_NAME.sch`), drawn by `python3 -m diomat.testbench`, which `make schematic` runs. `make netlist` netlists them into `build/xschem/tb_NAME.spice`, the decks that signoff runs, and holds every element and the control block of each to what the generator drew. Each feeds 104.27 uA into IREF and drives the switch gates from sources, 0 V to steer a cell to IOUTP and VDD to steer it away. A gate held at 0 V sits on a 0 V source (net `glow`), because xschem cannot repeat the net 0 on a bus label, and a gate held high sits on VDD itself, so it follows the supply's ramp and ripple as a gate driver on VDD would. The decks solve with KLU (`.options klu`), which cut the time of the zout and carry decks by 30 % and 50 % against ngspice's default solver.
 
-| Bench | Deck | Figures | Rows |
+| Bench | What it runs | Figures | Rows |
 |---|---|---|---|
-| bias | operating point | vbp_v, vbc_v, tail_margin_v, cascode_margin_v, switch_margin_v | own rows bias_tail_margin and bias_cascode_margin, at least 0.2 V |
-| gain | operating point | full_scale_ma, gain_error_pct = I(IOUTP) / (255.75 IREF) - 1 | gain_error, +/-3 % |
-| powerup | VDD ramped 0 to 3.3 V in 1 us, IREF stepped on at 1.1 us, run to 4.1 us | powerup_us, vbp_settle_us, vbc_settle_us, final_v, peak_v, and the three margins at the last time point | own rows powerup (at most 1 us), powerup_tail_margin and powerup_cascode_margin (at least 0.2 V) |
+| bias | operating point at code 1023, each output into 37.5 ohm | vbp_v, vbc_v, tail_margin_v, cascode_margin_v, switch_margin_v | own rows bias_tail_margin and bias_cascode_margin, at least 0.2 V |
+| gain | operating point at code 1023 | full_scale_ma, gain_error_pct = I(IOUTP) / (255.75 IREF) - 1 | gain_error, +/-3 % |
+| powerup | VDD ramped 0 to 3.3 V in 1 us, IREF stepped on at 1.1 us in 10 ns, run to 4.1 us | powerup_us, vbp_settle_us, vbc_settle_us, final_v, powerup_peak_v, and the three margins at the last time point | own rows powerup (at most 1 us), powerup_peak (at most 1.03 V), powerup_tail_margin and powerup_cascode_margin (at least 0.2 V) |
+| psrr | AC of 1 V on the VDD source, none on IREF, code 1023, each output into 37.5 ohm, at 10 kHz, 100 kHz and 1 MHz | psrr_db = 20 log10(1 V / abs(v(IOUTP))) at 1 MHz, psrr_10k_db, psrr_100k_db, vbp_gain and vbc_gain (abs(v(VBP)) and abs(v(VBC)) at 1 MHz), vbp_error_pct = abs(1 - v(VBP)) | psrr, stretch, at least 40 dB |
+| glitch | transient from code 511 to 512 with the settle bench's gate edges, 37.5 ohm and 10 pF on each output, run to 15.1 ns | glitch_area_pvs, glitch_positive_pvs, glitch_negative_pvs, glitch_net_pvs, glitch_peak_mv, glitch_peak_ns, edge_ns, step_lsb | glitch, stretch, at most 5 pV s |
 
-Signoff renumbers the devices of an extracted netlist, so the margins come from probe devices in the deck: for every cell a tail, a cascode finger and a switch finger, each terminal on a source of its own. After a first operating point the sources are set to the array's node voltages and a second operating point gives the probes' VDSsat. The probes load nothing. In the power-up deck the sources take the values of the last time point of the transient. `signoff run` notes these 111 probes as kit devices that are in no layout, which is what they are.
+Signoff renumbers the devices of an extracted netlist, so the margins come from probe devices in the deck: for every cell a tail unit, its cascode and its IOUTP switch, each terminal on a source of its own. After a first operating point the sources are set to the array's node voltages, and a second operating point gives each probe's own VSD and VDSsat. The probes load nothing. Each probe is drawn as the device that it stands for, with the same W, L and fingers (an MSB cascode is 8 fingers of 80 um, a b1 cascode one of 20 um) and the kit symbol's diffusion figures (ad, as, pd, ps, nrd and nrs), and the margin uses the VSD inside the device's drain and source resistance, as the device itself sees it. Read across the terminals, the tail margin came out 6.4 mV higher than the tail's own. `tests/test_dac10_benches.py` compares every probe with its device's own `@m[vds]` and `@m[vdsat]` on the schematic at tt and ss_hot and holds them within 1 mV (they agree to 1 uV). In the power-up deck the sources take the values of the last time point of the transient. `signoff run` notes these 111 probes as kit devices that are in no layout, which is what they are.
 
-The power-up post script `python3 -m diomat.powerup` reads the waveforms that the deck writes (`powerup.txt`). It takes the final value as the time-weighted mean of the last 0.5 us and the output band as +/-0.5 LSB of that value. It exits 1 when the run ends less than 3 us after the step, when any sample of the last 0.5 us lies outside its band or the waveform drifts there, or when the final IOUTP lies more than 3 % from the ideal 1.0 V. A figure can therefore never read as fast while the output is still moving. The same rules live in `diomat/settling.py` for the full-scale settle bench.
+The power-up post script `python3 -m diomat.powerup` reads the waveforms that the deck writes (`powerup.txt`). It takes the final value as the time-weighted mean of the last 0.5 us and the output band as +/-0.5 LSB of that value. It exits 1 when the run ends less than 3 us after the step, when any sample of the last 0.5 us lies outside its band or the waveform drifts there, or when the final IOUTP lies more than 3 % from the ideal 1.0 V. A figure can therefore never read as fast while the output is still moving. The same rules live in `diomat/settling.py` for the full-scale settle bench. powerup_peak_v is the highest IOUTP of the whole run, the ramp included, so a race of VBP and VBC that overshoots the output fails the powerup_peak row even when the output settles in time.
 
-The gain error is compared once with a second method. `tests/test_dacbench.py` runs the gain deck at tt with the drain currents of the 37 cascodes added up, and both give -0.0031 %.
+The gain error is compared once with a second method. `tests/test_dac10_benches.py` runs the gain deck at tt with the drain currents of the 37 cascodes added up, and both give -0.0031 %.
 
 ### Impedance, settling and carry testbenches
 
-The zout, settle, carry and linearity benches are xschem testbenches around the dac10 symbol (`xschem/tb_zout.sch`, `tb_settle.sch`, `tb_carry.sch` and `tb_linearity.sch`), drawn by `python3 -m diomat.testbench`, which `make schematic` runs. `make netlist` netlists them into `build/xschem/tb_NAME.spice`, the decks that signoff runs, and holds every element and the control block of each to what the generator drew. Each feeds 104.27 uA into IREF and drives the switch gates from sources, 0 V to steer a cell to IOUTP and 3.3 V to steer it away. The decks solve with KLU (`.options klu`), which cut the time of the zout and carry decks by 30 % and 50 % against ngspice's default solver.
+The zout, settle and carry benches hold the impedance, settling and carry rows.
 
 | Bench | What it runs | Figures | Row |
 |---|---|---|---|
@@ -406,8 +408,8 @@ At commit 62c6bc7 split and shift gives at worst 0.053 LSB of DNL (v² at code 3
 | Command | Result |
 |---|---|
 | `make env` | creates the Python environment in `build/venv` |
-| `make schematic` | redraws `xschem/*.sch` and `*.sym` of the unit cells, `dac10_bias`, `dac10_array` and `dac10` from the sizes, the testbenches `xschem/tb_zout.sch`, `tb_settle.sch`, `tb_carry.sch` and `tb_linearity.sch`, and `spice/tail_array.spice`, `spice/dac10_array.spice` and `spice/mirror_n.spice` (generated files, committed) |
-| `make bench` | writes `benches/unit_zout.sp` from the sizes, and `benches/bias.sp`, `gain.sp` and `powerup.sp` from the segmentation (generated, committed) |
+| `make schematic` | redraws `xschem/*.sch` and `*.sym` of the unit cells, `dac10_bias`, `dac10_array` and `dac10` from the sizes, the nine testbenches `xschem/tb_NAME.sch` of dac10, and `spice/tail_array.spice`, `spice/dac10_array.spice` and `spice/mirror_n.spice` (generated files, committed) |
+| `make bench` | writes `benches/unit_zout.sp`, the deck of the stand-alone MSB cell, from the sizes (generated, committed) |
 | `make netlist` | netlists them into `build/xschem/` with xschem in batch, the testbenches as top-level decks, and prints the kit device count of each dac10 cell |
 | `make layout` | draws every layout through Magic into `build/mag/` and `build/gds/`, prints the size, area and device count of each cell, and writes its picture to `build/pictures/CELL.png`; `CELLS=name` draws only those |
 | `make layout-check` | checks the dummy ring, the guard-ring taps, the straps and the buses of the built tail array and dac10_array, and the centroids of mirror_n and of the mirror in dac10_bias |
@@ -431,7 +433,7 @@ Every netlist, .mag, GDS and generated file is written under a temporary name in
 | diomat/ | sizes, sizing, equations, mismatch fit, linearity loop, cell testbench, bias and its sizing, segmentation, dac10 schematics and testbenches, settling, power-up and carry figures, cell currents of the linearity bench and its long Monte Carlo, Magic writer, primitives and the slot search, second-order fields, placement study, layout check, device count and picture of each cell, supply drop, file and command helpers |
 | xschem/ | generated schematics, symbols and testbenches |
 | spice/ | generated schematic netlists |
-| benches/ | ngspice decks |
+| benches/ | the stand-alone MSB cell's deck and the A_VT fit deck |
 | signoff/ | `dac10.toml`, the locked limits and the pending list |
 | tests/ | pytest, `tests/cases` (own inputs), `tests/fixtures` (inputs from elsewhere), `tests/faults` (planted bugs) |
 | doc/ | plan review table, sizing and bias reports, placement study |
