@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export OMP_NUM_THREADS := 1
 PYTHON := python3
 
-.PHONY: all env schematic bench netlist layout layout-check sizing sizing-report bias-sizing bias-report slots study study-limit supply-drop mc test pytest signoff pending clean distclean
+.PHONY: all env schematic bench netlist layout layout-check sizing sizing-report bias-sizing bias-report slots study study-limit supply-drop mc glitch-edges test pytest signoff pending clean distclean
 
 all: netlist layout layout-check sizing bias-sizing study signoff
 
@@ -72,6 +72,11 @@ study: $(READY)
 # hold split and shift to the study's own DNL and full-scale shift limits
 study-limit: $(READY)
 	$(PYTHON) -m pytest tests/test_study.py::test_split_and_shift_holds_own_limit tests/test_study.py::test_replica_holds_shift_limit
+
+# run the glitch bench at tt with other gate edges, EDGES in ps
+EDGES ?= 100 200 400
+glitch-edges: $(READY)
+	$(PYTHON) -m diomat.glitch_edges --edges $(EDGES)
 
 # run the linearity bench for many Monte Carlo samples at tt, and print both yields with their lower bounds
 SAMPLES ?= 300
