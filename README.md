@@ -338,6 +338,69 @@ The fault msb_unit_wide (`tests/faults/msb_unit_wide.patch`) draws every tail un
 
 msb_unit_wide is caught at every corner, 0.42 LSB to 0.48 LSB past the limit. cascode_min_length is caught at fs_hot by 5.09 MOhm, at ss_hot, and at tt by only 0.19 MOhm, and passes at both cold corners. The release twin msb_unit_wide_yield is described with the linearity bench below.
 
+### Supply rejection
+
+The psrr bench puts 1 V of AC on the VDD source at code 1023, none on IREF, and loads each output with 37.5 ohm. The bias, its decoupling and the array see the same ripple, so the figure holds the whole block. At commit 7f34323, `signoff sim signoff/dac10.toml psrr --schematic` gave:
+
+| Corner | 10 kHz (dB) | 100 kHz (dB) | 1 MHz, psrr_db (dB) | abs(v(VBP)) at 1 MHz | abs(v(VBC)) at 1 MHz | abs(1 - v(VBP)) at 1 MHz (%) |
+|---|---|---|---|---|---|---|
+| tt | 58.84 | 40.62 | 21.43 | 0.984 | 0.892 | 3.88 |
+| ss_hot | 55.71 | 38.43 | 19.51 | 0.977 | 0.660 | 5.90 |
+| ff_cold | 63.23 | 48.48 | 28.91 | 0.996 | 0.979 | 1.22 |
+| fs_hot | 57.52 | 39.26 | 20.39 | 0.975 | 0.795 | 5.22 |
+| sf_cold | 60.66 | 43.98 | 24.50 | 0.992 | 0.956 | 2.25 |
+
+The stretch row asks for 40 dB at 1 MHz and is missed at every corner, by 20.5 dB at ss_hot, so it stays in `signoff/pending` as diomat:stretch:psrr. The figure falls about 20 dB a decade above 10 kHz. Note that abs(v(VBP)) near 0.98 looks close to 1 but drops the phase, and abs(1 - v(VBP)) is the figure that counts, because the tails' gm adds to about 70 mS and 40 dB needs VBP to follow VDD within about 0.4 %.
+
+VBP sets the figure at tt and at ss_hot, the worst corner. Runs at both corners, each with one element changed in a copy of the deck, gave at 1 MHz:
+
+| Change | tt (dB) | ss_hot (dB) |
+|---|---|---|
+| none | 21.43 | 19.51 |
+| an ideal 1 uF from VBP to VDD | 39.08 | 35.14 |
+| an ideal 1 uF from VBC to VDD | 20.84 | 17.18 |
+| both | 46.20 | 45.61 |
+| VBP and VBC from ideal sources on VDD, the bias cut from the array | 46.20 | 45.60 |
+| no ac keyword on IREF | 21.43 | 19.51 |
+
+Split into its three paths (the array with ideal bias lines, the VBP error alone and the VBC error alone, which add as complex numbers to the total within 0.01 dB), the output at 1 MHz gives 22.6 dB through VBP, 43.3 dB through VBC and 46.2 dB through the array at tt, and 20.8 dB, 36.3 dB and 45.6 dB at ss_hot. The array alone, with the tails' and cascodes' output conductance, therefore holds about 46 dB, and the row needs both bias lines to follow VDD. At 10 kHz the VBP and VBC errors nearly cancel each other (about 52 dB each at tt, opposite in phase), so decoupling VBP alone costs 8.5 dB at 10 kHz at tt while it gains 17.7 dB at 1 MHz. The bias is changed for this row in its own design study.
+
+The AC figure is compared once with a transient. `tests/test_ripple.py` runs the same deck with a 10 mV, 1 MHz sine on VDD for 8.5 us and fits the fundamental of IOUTP and VDD over the last 4 periods (`diomat/ripple.py`, which fits a ramp and the first three harmonics so that the drift does not leak into the tone). At tt the transient gives 21.4255 dB against 21.4274 dB from AC, and the 4 periods before the last give 21.4252 dB, so the bias has reached its periodic state. The test holds the two within 1 dB.
+
+### Glitch
+
+The glitch bench steps the code from 511 to 512, where MSB cell m15 (32 units) turns on to IOUTP while s0 to s2 and b4, b2 and b1 (31 units) turn away. The moving gates switch with the settle bench's edges: 200 ps from 1.0 ns over the full 0 V to 3.3 V swing, the two gates of each moving cell crossing at mid swing. Each output carries 37.5 ohm and 10 pF, and the run lasts to 15.1 ns.
+
+The post script `python3 -m diomat.glitch` reads IOUTP and the gate of m15's IOUTP switch from `glitch.txt`. The ideal step runs from the mean of IOUTP before the gate moves to the mean of its last 1 ns, and steps at the instant at which the gate passes half way. The script integrates IOUTP minus that step, split at every zero crossing, and glitch_area_pvs is the larger of the positive and the negative area. It exits 1 when the last 2 ns lie outside +/-0.5 LSB of the final value or drift, when the run ends less than 12 ns after the gate's midpoint, when less than 0.5 ns precede the edge, when the final value lies more than 3 % from the ideal code 512 output, when the step lies outside 0.5 LSB to 1.5 LSB, or when the gate does not pass its midpoint exactly once. `tests/test_glitch.py` holds a one-LSB step through the 37.5 ohm and 10 pF pole alone to its closed form, 1 LSB times 375 ps (0.36658 pV s against 0.36657 pV s), and picks the larger of two unequal lobes in both orders.
+
+At commit 7f34323, `signoff sim signoff/dac10.toml glitch --schematic` gave:
+
+| Corner | glitch_area_pvs | Positive lobe (pV s) | Negative lobe (pV s) | Net (pV s) | Peak (mV), at (ns) |
+|---|---|---|---|---|---|
+| tt | 1.341 | 0.567 | 1.341 | -0.774 | -9.33, 1.195 |
+| ss_hot | 1.427 | 0.650 | 1.427 | -0.777 | -9.36, 1.195 |
+| ff_cold | 1.274 | 0.498 | 1.274 | -0.775 | -9.28, 1.195 |
+| fs_hot | 1.371 | 0.592 | 1.371 | -0.778 | -9.40, 1.195 |
+| sf_cold | 1.311 | 0.538 | 1.311 | -0.773 | -9.28, 1.194 |
+
+The stretch row of 5 pV s holds at every corner, with 3.57 pV s to spare at ss_hot. The glitch is the negative lobe, and the edge sets most of it. `make glitch-edges EDGES="100 200 400 600 800"` runs the same deck at tt with both gate sources moved to another edge and measures each run with the post script. At commit a812e36 it gave:
+
+| Gate edge (ps) | glitch_area_pvs | Positive lobe (pV s) | Negative lobe (pV s) | Peak (mV) |
+|---|---|---|---|---|
+| 100 | 0.815 | 0.014 | 0.815 | -6.13 |
+| 200 | 1.341 | 0.567 | 1.341 | -9.33 |
+| 400 | 3.255 | 2.532 | 3.255 | -14.10 |
+| 600 | 5.784 | 5.078 | 5.784 | -17.46 |
+| 800 | 8.707 | 7.957 | 8.707 | -19.99 |
+
+Three parts make up the glitch. They were taken apart at tt in scratch copies of the deck at commit 7f34323, which are not committed: 0 V sources in the drains of the moving switches and cascodes gave their currents and charges, and runs from 511 to 543 (m15 alone) and from 511 to 480 (the six other cells alone) gave each side, whose two errors add up to the carry's within 0.1 pV s.
+
+- The switches break before they make. A switch's threshold is about 1.33 V with its body at VDD, and its source (the cascode drain) sits at 1.52 V, so it conducts only with its gate below about 0.19 V. With the two gates crossing at mid swing, both switches of every moving cell are off for about 84 % of the edge (172 ps of 200 ps). IOUTP loses the moving cells' current in that window, the currents charge their cascode drains, which rise by 0.22 V, and when m15's switch turns on its cascode drain returns the charge into IOUTP. This part alone gives lobes of 1.15 pV s and 1.24 pV s at 200 ps and 3.1 pV s and 3.3 pV s at 400 ps, and grows faster than the edge.
+- The gate edges couple into IOUTP through the switches' gate to drain overlap, about 240 fC on each side. m15's falling gate (320 um of switch) and the rising gates of the cells that turn away (310 um) cancel within 3.5 %, which leaves -8.5 fC, about -0.32 pV s at every edge.
+- The output node is 37.5 ohm with about 15.5 pF (the 10 pF load and about 5.5 pF of switch drains), so a one-LSB step lags the ideal step by about 0.57 pV s at every edge. Ideal switches would read that much.
+
+The area would reach 5 pV s with an edge of about 540 ps, interpolated between the 400 ps and 600 ps runs. The gate swing and the crossing point come from the testbench, which stands in for the driver. A driver whose gates cross low would shorten the window in which both switches are off, and that is a design change for its own issue. The switch sizes are unchanged here. Note that the bench's gate sources are ideal and without skew, so it shows neither driver impedance nor skew between cells. The step reads 1.0016 LSB at 200 ps and 1.020 LSB at 800 ps, because the cascode drains' swing moves VBC by about 3 mV, which recovers over many nanoseconds. That shifts the final value by a few hundredths of an LSB and the area by less than 0.1 pV s.
+
 ### Linearity testbench and Monte Carlo
 
 The DNL and INL come from the cell currents of the transistor-level array, run through the behavioural loop of `diomat/linearity.py`. The linearity bench (`xschem/tb_linearity.sch`, drawn by `python3 -m diomat.testbench`) is one DC sweep of 40 points, one ngspice run a Monte Carlo sample. It holds both outputs and the bias as the carry bench does, and every point starts from the last.
