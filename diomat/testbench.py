@@ -245,16 +245,21 @@ def settle_bench() -> Bench:
     off = {cell.name: "goff" for cell in segmentation.CELLS}
     bench = Bench("settle", "dac10 settling from code 0 to 1023, 200 ps gate edges, 37.5 ohm and 10 pF",
                   pins(gate_labels(on, off)))
+    bench.parts = supply_parts() + edge_parts()
+    bench.control = [f"tran {number(SETTLE_STEP)} {number(SETTLE_STOP)} 0 {number(SETTLE_MAX)}",
+                     f"wrdata {SETTLE_FILE} v(ioutp) v(gon)"]
+    return bench
+
+
+def edge_parts() -> list[Part]:
+    """The falling gon and rising goff gate edges, and 37.5 ohm and 10 pF on each output."""
     start, end = number(EDGE_START), number(EDGE_START + EDGE)
-    bench.parts = supply_parts() + [
+    return [
         vsource("vgon", "gon", "0", f"pwl(0 {{vdd}} {start} {{vdd}} {end} 0)"),
         vsource("vgoff", "goff", "0", f"pwl(0 0 {start} 0 {end} {{vdd}})"),
         resistor("rlp", "ioutp", "0", LOAD), capacitor("clp", "ioutp", "0", SETTLE_LOAD_F),
         resistor("rln", "ioutn", "0", LOAD), capacitor("cln", "ioutn", "0", SETTLE_LOAD_F),
     ]
-    bench.control = [f"tran {number(SETTLE_STEP)} {number(SETTLE_STOP)} 0 {number(SETTLE_MAX)}",
-                     f"wrdata {SETTLE_FILE} v(ioutp) v(gon)"]
-    return bench
 
 
 def bus_labels() -> dict[str, str]:
@@ -494,14 +499,7 @@ def glitch_bench() -> Bench:
             on[name], off[name] = ("gon", "goff") if after[name] else ("goff", "gon")
     bench = Bench("glitch", f"dac10 glitch from code {GLITCH_FROM} to {GLITCH_TO}, 200 ps gate edges, "
                   "37.5 ohm and 10 pF", pins(gate_labels(on, off)))
-    start, end = number(EDGE_START), number(EDGE_START + EDGE)
-    bench.parts = supply_parts() + [
-        low_gate(),
-        vsource("vgon", "gon", "0", f"pwl(0 {{vdd}} {start} {{vdd}} {end} 0)"),
-        vsource("vgoff", "goff", "0", f"pwl(0 0 {start} 0 {end} {{vdd}})"),
-        resistor("rlp", "ioutp", "0", LOAD), capacitor("clp", "ioutp", "0", SETTLE_LOAD_F),
-        resistor("rln", "ioutn", "0", LOAD), capacitor("cln", "ioutn", "0", SETTLE_LOAD_F),
-    ]
+    bench.parts = supply_parts() + [low_gate()] + edge_parts()
     bench.control = [f"tran {number(SETTLE_STEP)} {number(SETTLE_STOP)} 0 {number(SETTLE_MAX)}",
                      f"wrdata {GLITCH_FILE} v(ioutp) v(gon)"]
     return bench
