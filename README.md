@@ -553,12 +553,34 @@ At 3cc7196 the checks inside `signoff run` took DRC 31 s (39 s on 2 cores), LVS 
 
 At commit ad6e31e, before the bias, the same checks took DRC 23 s (22 s on 2 cores), LVS 18 s (38 s), extraction 17 s (38 s) and faults 18 s (21 s). The faults check runs cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. On `mirror_n` alone, with a configuration in `build/` that lists only that cell, at commit b86478e, DRC took 7 s on 8 cores and 8 s on 2, and LVS and extraction 1 s each. `make supply-drop`, which is not part of CI, took 37 s on 8 cores at commit 403af0a, most of it in Magic's resistance extraction. `make sizing`, also not part of CI, took 41 s on 8 cores and 106 s on 2 at commit bf94a0b.
 
-The dac10 schematic holds 1,148 kit devices (1,023 tails, 37 cascodes, 74 switches and 14 bias devices, 2 of which, the replica's tails and cascode, sit in `dac10_array` since commit 42d6a79), which `make netlist` prints. Each bench was timed at commit 92c1c6d on the deck that signoff wrote for tt, run alone with ngspice's `rusage all` before and after the analysis, once on all 8 cores and once under `taskset -c 0,1`, and then as `signoff sim signoff/dac10.toml NAME --schematic` over the five corners on both. Setup is the time up to the first analysis, the parsing and the expansion of the kit's device subcircuits included.
+The dac10 schematic holds 1,148 kit devices (1,023 tails, 37 cascodes, 74 switches and 14 bias devices, 2 of which, the replica's tails and cascode, sit in `dac10_array` since commit 42d6a79), which `make netlist` prints. The bias and power-up decks add 111 probes. Each bench was timed at commit 29c2bfd on the deck that signoff wrote for tt, run alone with ngspice's `rusage all` at the start of the control block and after the analysis, once on all 8 cores and once under `taskset -c 0,1`, and then as `signoff sim signoff/dac10.toml NAME --schematic` over the five corners on both (the linearity bench with its 40 samples as well). Setup is the time up to the first analysis, the parsing and the expansion of the kit's device subcircuits included. The machine ran faster than at commit 92c1c6d, when the settle analysis took 37.1 s.
 
 | Bench | Setup, 8 cores / 2 cores | Analysis, 8 cores / 2 cores | Five corners, 8 cores / 2 cores |
 |---|---|---|---|
-| zout (DC of 2 points and AC, 819 iterations) | 4.5 s / 4.0 s | 6.8 s / 6.8 s | 11 s / 29 s |
-| settle (1,529 time points, 3,140 iterations) | 4.5 s / 3.2 s | 37.1 s / 33.3 s | 45 s / 104 s |
-| carry (256 points, 2,605 iterations) | 4.2 s / 3.2 s | 24.0 s / 21.2 s | 33 s / 95 s |
+| bias (two operating points, 764 iterations) | 2.3 s / 2.9 s | 3.4 s / 4.9 s | 9 s / 24 s |
+| gain (operating point, 382 iterations) | 2.1 s / 2.3 s | 1.1 s / 1.7 s | 5 s / 13 s |
+| powerup (855 time points, 2,049 iterations) | 2.4 s / 2.6 s | 11.4 s / 13.7 s | 18 s / 51 s |
+| psrr (operating point and 3 AC points, 382 iterations) | 2.0 s / 2.2 s | 1.1 s / 1.3 s | 5 s / 13 s |
+| glitch (1,525 time points, 3,255 iterations) | 2.1 s / 2.2 s | 15.5 s / 18.2 s | 21 s / 57 s |
+| zout (DC of 2 points and AC, 819 iterations) | 2.2 s / 2.2 s | 3.9 s / 3.5 s | 8 s / 18 s |
+| settle (1,530 time points, 3,526 iterations) | 3.1 s / 2.2 s | 16.9 s / 18.1 s | 23 s / 60 s |
+| carry (256 points, 2,632 iterations) | 2.3 s / 2.4 s | 14.6 s / 14.4 s | 25 s / 54 s |
+| linearity (40 points, 540 iterations; 45 runs) | 2.2 s / 2.2 s | 2.8 s / 3.0 s | 37 s / 118 s |
 
-A single run uses one thread, so it takes about as long on 2 cores, and the five corners share the cores. The faults msb_unit_wide and cascode_min_length repeat the carry and zout benches at five corners. `signoff run signoff/dac10.toml --only faults` took 804 s on 8 cores at commit 92c1c6d, because without the spec check beside it signoff first runs every row of the unpatched design one job at a time (775 s). A whole `signoff run` reuses its own spec check instead, and its faults check took 132 s at commit 3cc7196.
+The table below counts the simulations of one `signoff run` and gives the core time of each from the single runs above (setup plus analysis on 8 cores). It is the start of the budget of the re-simulation on the extracted block, which will cost more a run. The stand-alone unit_zout deck runs on the extracted `unit_cell_msb` and took 0.4 s.
+
+| Runs | Check | Count | One run | Core time |
+|---|---|---|---|---|
+| unit_zout | spec | 5 corners | 0.4 s | 2 s |
+| bias, gain, powerup, psrr, glitch | spec | 5 corners each | 3.1 s to 17.6 s | 217 s |
+| zout, settle, carry | spec | 5 corners each | 6.1 s to 20.0 s | 216 s |
+| linearity | spec | 5 corners and 40 samples at tt | 5.0 s | 225 s |
+| cascode_min_length_cell (rebuilds and extracts the unit cells), unit_zout | faults | 5 corners | 0.4 s | 2 s |
+| msb_unit_wide (redraws and netlists the schematics), carry | faults | 5 corners | 16.9 s | 85 s |
+| cascode_min_length (redraws and netlists the schematics), zout | faults | 5 corners | 6.1 s | 31 s |
+| dummy_column and guard_tap (rebuild tail_array), sequence_swap | faults | one each, no simulation | | |
+| msb_unit_wide_yield, linearity | faults, `--release` only | 40 samples | 5.0 s | 200 s |
+
+In all, one `signoff run` simulates for about 780 core-seconds, about 13 minutes of one core or 6.5 minutes on 2, beside the DRC, LVS and extraction of the seven cells.
+
+A single run uses one thread, so it takes about as long on 2 cores, and the five corners share the cores. `signoff run signoff/dac10.toml --only faults` took 804 s on 8 cores at commit 92c1c6d, because without the spec check beside it signoff first runs every row of the unpatched design one job at a time (775 s). A whole `signoff run` reuses its own spec check instead, and its faults check took 132 s at commit 3cc7196.
