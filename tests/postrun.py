@@ -36,3 +36,28 @@ def uneven_grid(end, seed, mean_step):
     time *= end / time[-1]
     time[-1] = end
     return time
+
+
+def edit_line(path, index, change):
+    """Rewrite line index of a waveform file with change(line), or swap it with the next when change is None."""
+    lines = path.read_text().splitlines()
+    if change is None:
+        lines[index], lines[index + 1] = lines[index + 1], lines[index]
+    else:
+        lines[index] = change(lines[index])
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def garbled(line):
+    return line.replace("e-", "x-", 1)
+
+
+def three_fields(line):
+    return " ".join(line.split()[:3])
+
+
+def not_a_number(line):
+    fields = line.split()
+    fields[1] = "nan"
+    return " ".join(fields)

@@ -187,34 +187,24 @@ def test_missing_file(report, capsys, tmp_path):
 
 
 def test_garbled_number(report, capsys, good):
-    lines = good.read_text().splitlines()
-    lines[700] = lines[700].replace("e-", "x-", 1)
-    good.write_text("\n".join(lines) + "\n")
+    postrun.edit_line(good, 700, postrun.garbled)
     report(refused(capsys, [str(good)], "line 701 does not parse"))
 
 
 def test_three_fields(report, capsys, good):
-    lines = good.read_text().splitlines()
-    lines[40] = " ".join(lines[40].split()[:3])
-    good.write_text("\n".join(lines) + "\n")
+    postrun.edit_line(good, 40, postrun.three_fields)
     report(refused(capsys, [str(good)], "line 41 holds 3 fields, not 4"))
 
 
 def test_not_a_number(report, capsys, good):
-    lines = good.read_text().splitlines()
-    numbers = lines[1200].split()
-    numbers[1] = "nan"
-    lines[1200] = " ".join(numbers)
-    good.write_text("\n".join(lines) + "\n")
+    postrun.edit_line(good, 1200, postrun.not_a_number)
     report(refused(capsys, [str(good)], "line 1201 holds a value that is not a number"))
 
 
-
 def test_time_not_increasing(report, capsys, good):
-    lines = good.read_text().splitlines()
-    lines[500], lines[501] = lines[501], lines[500]
-    good.write_text("\n".join(lines) + "\n")
+    postrun.edit_line(good, 500, None)
     report(refused(capsys, [str(good)], "line 502: time does not increase"))
+
 
 # read the file from the sign-off folder
 def test_signoff_dir(report, capsys, good, monkeypatch):

@@ -220,16 +220,12 @@ def test_empty_file(report, capsys, tmp_path):
 
 
 def test_garbled_number(report, capsys, good):
-    lines = good.read_text().splitlines()
-    lines[700] = lines[700].replace("e-", "x-", 1)
-    good.write_text("\n".join(lines) + "\n")
+    postrun.edit_line(good, 700, postrun.garbled)
     report(refused(capsys, [str(good)], "line 701 does not parse"))
 
 
 def test_three_fields(report, capsys, good):
-    lines = good.read_text().splitlines()
-    lines[40] = " ".join(lines[40].split()[:3])
-    good.write_text("\n".join(lines) + "\n")
+    postrun.edit_line(good, 40, postrun.three_fields)
     report(refused(capsys, [str(good)], "line 41 holds 3 fields, not 4"))
 
 
