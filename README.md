@@ -527,21 +527,21 @@ The kit models the mismatch of pfet_g5v0d10v5 as a threshold shift only, so the 
 
 ## Run times
 
-The stages of CI were timed in clean clones beside `../shared`, with an empty HOME, at commit 2807d50, once on all 8 cores and once under `taskset -c 0,1`, both from a time stamp on every line of the run. The package cache of this machine was warm, so `make env` took 19 s to 35 s, against 49 s with a cold download at commit ad6e31e.
+The stages of CI were timed in clean clones beside `../shared`, with an empty HOME, once on all 8 cores at commit 91b30af and once under `taskset -c 0,1` at commit 6b67d8e, which differ only in the README and a test helper, both from a time stamp on every line of the run. The package cache of this machine was warm, so `make env` took about 20 s, against 49 s with a cold download at commit ad6e31e.
 
 | Stage | 8 cores | 2 cores |
 |---|---|---|
-| `make env` | 19 s | 35 s |
-| `make netlist` and `make layout` (7 cells, with their pictures) | 17 s | 24 s |
-| pytest (1,008 tests) | 91 s | 108 s |
-| `make layout-check` (tail_array, mirror_n, dac10_bias, dac10_array) | 2 s | 1 s |
-| `signoff run` | 566 s | 956 s |
-| `.ci/run` | 694 s | 1,127 s |
+| `make env` | 22 s | 21 s |
+| `make netlist` and `make layout` (7 cells, with their pictures) | 22 s | 20 s |
+| pytest (1,078 tests) | 142 s | 139 s |
+| `make layout-check` (tail_array, mirror_n, dac10_bias, dac10_array) | 1 s | 2 s |
+| `signoff run` | 756 s | 973 s |
+| `.ci/run` | 943 s | 1,155 s |
 | `make study`, not part of CI (at 62c6bc7) | 7.1 s | 7.0 s |
 | `make mc SAMPLES=300`, not part of CI (at d89e51f) | 227 s | |
 | `make supply-drop` on dac10_array, not part of CI (at 309b87c) | 286 s | |
 
-`signoff run` runs its checks side by side, so its time is about that of the longest. Inside it the checks took DRC 182 s (203 s on 2 cores), LVS 109 s (200 s), extraction 483 s (715 s), spec 104 s (792 s) and faults 82 s (163 s). Most of the extraction is Magic's resistance extraction of `dac10_array` on one core. Run alone with a configuration in `build/` that lists only `dac10_array`, on 8 cores at commit c62e29b, its DRC took 148 s, LVS 103 s and extraction with "rc" 464 s (251,774 resistors and 39.4 pF of wiring), and under `taskset -c 0,1` 262 s, 219 s and 789 s, the three running side by side.
+`signoff run` runs its checks side by side, so its time is about that of the longest. Inside it the checks took DRC 249 s (222 s on 2 cores), LVS 140 s (200 s), extraction 673 s (663 s), spec 141 s (816 s) and faults 82 s (157 s). The spec check now runs nine dac10 benches at five corners and the 40 samples, the simulations counted in the table at the end of this section. At commit 2807d50, before the psrr and glitch benches, the same checks took DRC 182 s (203 s), LVS 109 s (200 s), extraction 483 s (715 s), spec 104 s (792 s) and faults 82 s (163 s), and `.ci/run` 694 s and 1,127 s. The extraction, which did not change, took 190 s longer on 8 cores than at 2807d50, so the spread of this machine between runs is larger than the cost of the two new benches. Most of the extraction is Magic's resistance extraction of `dac10_array` on one core. Run alone with a configuration in `build/` that lists only `dac10_array`, on 8 cores at commit c62e29b, its DRC took 148 s, LVS 103 s and extraction with "rc" 464 s (251,774 resistors and 39.4 pF of wiring), and under `taskset -c 0,1` 262 s, 219 s and 789 s, the three running side by side.
 
 Before `dac10_array`, at commit 7ef21a9 on 8 cores and 9972686 on 2, `.ci/run` took 357 s and 624 s, with `signoff run` at 230 s and 492 s. Inside it the checks took DRC 25 s (33 s on 2 cores), LVS 12 s (28 s), extraction 18 s (42 s), spec 114 s (377 s) and faults 115 s (114 s). The spec check runs the linearity bench too, for the 40 samples of the yield rows at tt and at five corners for the SFDR row. One sample at tt on the schematic took 2.4 s of setup, 0.3 s for the first operating point and 2.5 s for the sweep of 40 points (380 iterations), measured with ngspice's `rusage all` on the deck that signoff wrote at commit 6ca17fb, and the same within 0.1 s under `taskset -c 0,1`. `signoff sim signoff/dac10.toml linearity --schematic`, which runs the 45 runs of the bench alone, took 37 s on 8 cores and 127 s on 2. The release fault msb_unit_wide_yield adds another 40 samples, only with `--release`.
 
