@@ -39,8 +39,8 @@ CARRY_RELTOL = 1e-6
 CARRY_FILE = "carry.txt"
 PITCH = 120
 
-# gain: the ideal full-scale current of code 1023
-IDEAL_FULL_SCALE = FULL_CODE / 4 * REFERENCE
+# gain: the ideal full-scale current of code 1023, in A
+IDEAL_FULL_SCALE_CURRENT = FULL_CODE / 4 * REFERENCE
 
 # powerup: VDD ramps in 1 us, IREF steps on 0.1 us later and the run lasts three times the 1 us limit after it
 RAMP = 1e-6
@@ -447,7 +447,7 @@ def gain_bench() -> Bench:
                   pins(code_gates(FULL_CODE)))
     bench.parts = supply_parts() + [low_gate()] + loads()
     bench.control = ["set numdgt=8", "op", "let full_scale_ma = i(vmp) * 1e3",
-                     f"let gain_error_pct = (i(vmp) / {IDEAL_FULL_SCALE:.9e} - 1) * 100",
+                     f"let gain_error_pct = (i(vmp) / {IDEAL_FULL_SCALE_CURRENT:.9e} - 1) * 100",
                      "print full_scale_ma gain_error_pct"]
     return bench
 

@@ -185,7 +185,7 @@ def test_gain_error_against_the_sum_of_cell_currents(tmp_path, report):
     end = deck.index(".endc")
     figures = spice.run("\n".join([deck[0], *header(), *deck[1:end], *extra, *deck[end:]]) + "\n", tmp_path, "gain")
     load, cells = figures["full_scale_ma"], figures["cells_ma"]
-    second = (cells / (testbench.IDEAL_FULL_SCALE * 1e3) - 1) * 100
+    second = (cells / (testbench.IDEAL_FULL_SCALE_CURRENT * 1e3) - 1) * 100
     report(f"load current {load:.5f} mA, sum of the 37 cascode currents {cells:.5f} mA")
     report(f"gain error {figures['gain_error_pct']:+.4f} % from the load, {second:+.4f} % from the cells")
     assert load == pytest.approx(26.667, rel=0.03)
