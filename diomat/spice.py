@@ -9,9 +9,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from diomat.cli import FlowError
+from diomat.files import ROOT
 from diomat.kit import kit_file
 
-ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dac10.limits.toml"
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.\[\]]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$")
 

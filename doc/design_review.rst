@@ -18,7 +18,7 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - A quarter-W/L wide-swing diode for VBC holds the tail at the cascode's overdrive (0.30 V against 0.75 V of VDSsat at tt). Every tail is in triode and the MSB cell reads about 1 MOhm.
      - high
      - VBC is set for a tail VSD of its VDSsat plus 0.2 V. The sizing bench sets VBC this way, and the bias must do the same.
-     - ``python3 -m diomat.cellsim`` prints the margins at all five corners with an ideal VBC. The bias bench on the dac10 schematic holds the least tail and cascode margins over the 37 cells to 0.2 V in two own rows (0.229 V at sf_cold and 0.229 V at ss_hot).
+     - ``python3 -m diomat.benches.unit_cell_bench`` prints the margins at all five corners with an ideal VBC. The bias bench on the dac10 schematic holds the least tail and cascode margins over the 37 cells to 0.2 V in two own rows (0.229 V at sf_cold and 0.229 V at ss_hot).
    * - O2
      - Sizing the tail for the largest sigma that meets the yield (about 1.6 %) shrinks it to about W 2.2 um, L 1.16 um, and the MSB cell falls to 5.9 MOhm.
      - high
@@ -28,12 +28,12 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - The hand estimate of 35 MOhm was 2.6 times too high. With L 1 um cascodes the MSB cell gave 5.8 MOhm at fs 125 C.
      - medium
      - Cascodes start at L 2 um, and the margin at each corner comes from simulation. The switch was widened to W 10 um for its margin at ss 125 C.
-     - ``make sizing`` and the hand estimate test in ``tests/test_cellsim.py``, which compares the small-signal chain with 1/Re(Y) at tt.
+     - ``make sizing`` and the hand estimate test in ``tests/test_unit_cell_bench.py``, which compares the small-signal chain with 1/Re(Y) at tt.
    * - O4
      - Read as 1/abs(Y) at 1 kHz, the impedance includes 5 pF to 10 pF of switch drains and bus. A cell of exactly 9.6 MOhm reads 8.8 MOhm.
      - medium
      - The figure is 1/Re(Y), compared once with a two-point DC measurement at 0.9 V and 1.0 V.
-     - The two-point test in ``tests/test_cellsim.py`` on one lumped cell. On dac10 the zout bench prints both figures at every corner, and ``tests/test_dac10_benches.py`` holds them within 15 % at tt (45.3 MOhm and 48.7 MOhm). The secant over 0.9 V to 1.0 V reads 4 % to 23 % higher, because the cell's resistance falls as IOUTP rises.
+     - The two-point test in ``tests/test_unit_cell_bench.py`` on one lumped cell. On dac10 the zout bench prints both figures at every corner, and ``tests/test_dac10_benches.py`` holds them within 15 % at tt (45.3 MOhm and 48.7 MOhm). The secant over 0.9 V to 1.0 V reads 4 % to 23 % higher, because the cell's resistance falls as IOUTP rises.
    * - O5
      - A loop that sums fixed cell currents cannot show the effect of the cell impedance on SFDR.
      - medium
@@ -43,12 +43,12 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - Swapping two entries of a shifted sequence only relabels two MSB cells, so the sequence_swap fault cannot be caught.
      - high
      - The sequence is an explicit slot list, and the fault exchanges a centre pair and a corner pair between two cells. The library's own gradient DNL limit is 0.1 LSB.
-     - The placer (``diomat/primitives/placer.py``) takes an explicit list of pair slots for each quadrant and the centre row, and ``tests/test_placer.py`` holds both generators to it. ``make study`` holds split and shift to 0.1 LSB under all three gradients and the 25 fixed fields of P1 (worst 0.053 LSB at commit 62c6bc7). The fault sequence_swap exchanges the pair of m1 beside the centre row with the corner pair of m0 in every quadrant, and fails ``make study-limit`` at 0.161 LSB and 0.199 LSB under the symmetrical gradients and 0.212 LSB under v². ``tests/test_study.py`` checks that the sorted cell currents change after the patch. R2 gives the bound for one quadrant.
+     - The placer (``diomat/primitives/placer.py``) takes an explicit list of pair slots for each quadrant and the centre row, and ``tests/test_placer.py`` holds both generators to it. ``make study`` holds split and shift to 0.1 LSB under all three gradients and the 25 fixed fields of P1 (worst 0.053 LSB at commit 62c6bc7). The fault sequence_swap exchanges the pair of m1 beside the centre row with the corner pair of m0 in every quadrant, and fails ``make study-limit`` at 0.161 LSB and 0.199 LSB under the symmetrical gradients and 0.212 LSB under v². ``tests/test_placement_study.py`` checks that the sorted cell currents change after the patch. R2 gives the bound for one quadrant.
    * - L2
      - A "last exit from the band" measure never triggers on a monotonic edge, and a band centred on 1.0 V reports 2.74 ns for an edge that settles at 4.74 ns.
      - medium
      - settle_ns is computed from the saved waveform against the mean of the last 1 ns, and the script fails when the last 2 ns are outside the band.
-     - ``diomat/settle.py`` and ``tests/test_settle.py``: a first-order edge against tau ln(2046) in closed form, an overshooting edge, an edge that never settles, one sample pushed out of the band just inside and just outside the last 2 ns, and missing or garbled waveforms. The settle bench on the dac10 schematic gives 4.74 ns to 5.07 ns.
+     - ``diomat/benches/settle.py`` and ``tests/test_settle.py``: a first-order edge against tau ln(2046) in closed form, an overshooting edge, an edge that never settles, one sample pushed out of the band just inside and just outside the last 2 ns, and missing or garbled waveforms. The settle bench on the dac10 schematic gives 4.74 ns to 5.07 ns.
    * - L3
      - The cascode_min_length fault was expected to fail the impedance row at fs 125 C alone.
      - medium
@@ -63,7 +63,7 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - Four faults rebuild the whole layout, and the 3 % wide fault reruns 40 samples.
      - high
      - The layout is one Magic cell a primitive. msb_unit_wide fails the carry DNL row in CI, and its yield twin runs only at a release. The layout faults are planted in the stand-alone tail array cell.
-     - ``diomat/build.py`` builds each cell in its own Magic run. The faults dummy_column and guard_tap rebuild only ``tail_array`` (``make layout CELLS=tail_array``) and run ``make layout-check``, which they fail in ``signoff run``'s faults check. msb_unit_wide rebuilds only the schematics and fails carry_dnl on the dac10 schematic at every corner (0.92 LSB to 0.98 LSB at code 512). Its twin msb_unit_wide_yield has release = true and runs the 40 samples of the linearity bench. In ``signoff run signoff/dac10.toml --release`` at commit d89e51f it failed dnl_yield with a yield of 0 (worst abs(DNL) 0.74 LSB to 1.21 LSB at code 512).
+     - ``diomat/cells/build.py`` builds each cell in its own Magic run. The faults dummy_column and guard_tap rebuild only ``tail_array`` (``make layout CELLS=tail_array``) and run ``make layout-check``, which they fail in ``signoff run``'s faults check. msb_unit_wide rebuilds only the schematics and fails carry_dnl on the dac10 schematic at every corner (0.92 LSB to 0.98 LSB at code 512). Its twin msb_unit_wide_yield has release = true and runs the 40 samples of the linearity bench. In ``signoff run signoff/dac10.toml --release`` at commit d89e51f it failed dnl_yield with a yield of 0 (worst abs(DNL) 0.74 LSB to 1.21 LSB at code 512).
    * - B3
      - Benches at five corners would take about 67 min on 2 cores.
      - medium
@@ -93,12 +93,12 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - A triode VBC generator alone drops about 1.27 times the tail VDSsat, so the tail margin moves by 0.135 V between ff -40 C and ss 125 C, where 0.107 V lies between the tail and cascode limits.
      - high
      - A res_high_po resistor of fixed drop sits above the triode copy. ``make bias-sizing`` runs 25 sizes of the triode copy and the resistor at all five corners, with the resistor corner that sign-off pairs with each, and keeps the one with the widest window (7 fingers of 15/2 and L 3.5 um). It prints the window at every corner, and compares the resistor and triode drops with a hand calculation.
-     - ``make bias-sizing`` and ``tests/test_biassim.py`` (the triode drop in closed form within 20 %, measured 9 % low). The bias bench rows give 0.229 V of tail margin at sf_cold and 0.229 V of cascode margin at ss_hot.
+     - ``make bias-sizing`` and ``tests/test_bias_corners.py`` (the triode drop in closed form within 20 %, measured 9 % low). The bias bench rows give 0.229 V of tail margin at sf_cold and 0.229 V of cascode margin at ss_hot.
    * - S3
      - A power-up figure taken against the final value of a short run passes by construction: cut 1 us after the step, a waveform that settles at 1.81 us read 0.997 us while IOUTP was 60 % above full scale.
      - medium
-     - ``diomat/powerup.py`` runs 3 us past the IREF step, takes the final value from the last 0.5 us, refuses a waveform whose last part leaves the band or drifts, and refuses a final value more than 3 % from the ideal 1.0 V.
-     - ``tests/test_powerup.py`` and ``tests/test_settling.py``: a first-order edge against tau ln(2046) in closed form, an overshooting edge, a waveform still moving at the end, finals 2.9 % and 3.1 % off, and missing or garbled files. The script also prints powerup_peak_v, the highest IOUTP of the whole run, and the own row powerup_peak holds it to 1.03 V (the ideal output plus 3 %), so a waveform 60 % above full scale fails even where it settles in time. ``tests/test_powerup.py`` reads races 2.99 % and 3.01 % over the ideal output on either side of 1.03 V and takes the higher of two bumps in both orders.
+     - ``diomat/benches/powerup.py`` runs 3 us past the IREF step, takes the final value from the last 0.5 us, refuses a waveform whose last part leaves the band or drifts, and refuses a final value more than 3 % from the ideal 1.0 V.
+     - ``tests/test_powerup.py`` and ``tests/test_transient.py``: a first-order edge against tau ln(2046) in closed form, an overshooting edge, a waveform still moving at the end, finals 2.9 % and 3.1 % off, and missing or garbled files. The script also prints powerup_peak_v, the highest IOUTP of the whole run, and the own row powerup_peak holds it to 1.03 V (the ideal output plus 3 %), so a waveform 60 % above full scale fails even where it settles in time. ``tests/test_powerup.py`` reads races 2.99 % and 3.01 % over the ideal output on either side of 1.03 V and takes the higher of two bumps in both orders.
    * - S4
      - With the VBC branch at one IREF and VBP held by the replica's gm alone, the two nodes raced at power-up: VBP fell to 0.05 V and IOUTP peaked at 1.69 V.
      - medium
@@ -108,7 +108,7 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - The paper's three gradients are rotationally symmetric or linear, and quadrant mirroring cancels only odd fields. Each sub-MSB cell took the same slot of one group in all four quadrants, and b2 and b1 sat in one quadrant each, so a second-order field scaled to 2 % gave 0.197 LSB (u²-v², at code 8) while the study printed 0.057 LSB at worst.
      - high
      - The study adds 25 fixed second-order fields in u and v under the same 0.1 LSB limit, and a score over 1,000 random fields that gates nothing. The 32 free pair slots (the other pair of every group and the new centre row) are given to the small cells, the replica and the dummies by a slot search on the cells' first and second moments, written as data that the split-and-shift generator reads.
-     - ``make study`` and ``make study-limit`` (``tests/test_study.py``): worst 0.053 LSB over the fixed list (v² at code 32), score 0.026 LSB median and 0.048 LSB worst, against 0.197 LSB and 0.157 LSB for the old slot list. The aim of 0.05 LSB is missed by 0.003 LSB, set by the spread of the MSB cells themselves (0.040 LSB under v²). ``tests/test_study.py`` checks one field against the unit sums, and ``tests/test_slot_search.py`` the search's estimate against the study within 3 %.
+     - ``make study`` and ``make study-limit`` (``tests/test_placement_study.py``): worst 0.053 LSB over the fixed list (v² at code 32), score 0.026 LSB median and 0.048 LSB worst, against 0.197 LSB and 0.157 LSB for the old slot list. The aim of 0.05 LSB is missed by 0.003 LSB, set by the spread of the MSB cells themselves (0.040 LSB under v²). ``tests/test_placement_study.py`` checks one field against the unit sums, and ``tests/test_slot_search.py`` the search's estimate against the study within 3 %.
    * - P2
      - The layout check held a strap model that leaves out the via stacks and the rails. It read 1.991 mV against the 2 mV limit, where the grid model read 2.77 mV and agreed with Magic's resistance extraction on the spread within 6 %.
      - medium
@@ -118,7 +118,7 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - An MSB cascode of W 640 um in 4 to 6 fingers gives 107 um to 160 um a finger, past the W 100 um where the kit's pfet_g5v0d10v5 bins end, so ngspice finds no model and every run on the extracted block is void.
      - high
      - No finger is wider than 80 um. The MSB cascode takes 8 fingers and each switch 4, drawn in tiers of upright fingers.
-     - ``diomat/segmentation.py`` cuts every device into fingers of at most 80 um, and ``tests/test_dac10_array.py`` holds the row's plans and the drawn fingers to it (519 cascode and switch fingers of 10 um to 80 um). ``dac10_array`` passes LVS with sizes in ``signoff run``.
+     - ``diomat/design/segmentation.py`` cuts every device into fingers of at most 80 um, and ``tests/test_dac10_array.py`` holds the row's plans and the drawn fingers to it (519 cascode and switch fingers of 10 um to 80 um). ``dac10_array`` passes LVS with sizes in ``signoff run``.
    * - R2
      - Under fields scaled to 2 %, exchanging one pair moves an MSB cell by at most 2 units times 2 %, about 0.04 LSB, so a single-pair sequence_swap can never pass the 0.1 LSB limit.
      - medium
@@ -143,4 +143,4 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - The bias bench's probe devices read the tail margin 4.9 mV higher than the tail's own VDS minus VDSsat (0.2740 V against 0.2691 V at tt), because ngspice takes VDS inside the kit's diffusion resistance and the probes carried no nrd or nrs. Every cascode and switch probe was W 80 um, where the small cells' devices are narrower.
      - low
      - Each probe is drawn with the W, L and fingers of the device that it stands for and the kit symbol's ad, as, pd, ps, nrd and nrs, and the margin uses the probe's own VSD inside that resistance. The bias, gain and power-up benches are now xschem testbenches.
-     - ``tests/test_dac10_benches.py`` compares all 111 probes with their devices' own ``@m[vds]`` and ``@m[vdsat]`` on the dac10 schematic at tt and ss_hot, within 1 mV (they agree within 1 uV). The tail margin read across the probe's terminals comes out 6.4 mV high and fails that bound. ``tests/test_testbench.py`` holds every probe's size to its device and fails a netlist whose probe lacks nrd or has one cascode finger for eight. The least tail margin is now 0.224 V at sf_cold and the least cascode margin 0.228 V at ss_hot (commit 7f34323).
+     - ``tests/test_dac10_benches.py`` compares all 111 probes with their devices' own ``@m[vds]`` and ``@m[vdsat]`` on the dac10 schematic at tt and ss_hot, within 1 mV (they agree within 1 uV). The tail margin read across the probe's terminals comes out 6.4 mV high and fails that bound. ``tests/test_testbenches.py`` holds every probe's size to its device and fails a netlist whose probe lacks nrd or has one cascode finger for eight. The least tail margin is now 0.224 V at sf_cold and the least cascode margin 0.228 V at ss_hot (commit 7f34323).

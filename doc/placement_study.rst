@@ -51,14 +51,14 @@ You run the study with::
 
     make study
 
-which runs ``python3 -m diomat.study`` and writes its plots to ``build/study/``. The run takes about 5 s. Give ``--output DIR`` to write the plots elsewhere, ``--seed N`` to draw the random score from another seed, and ``--field NAME`` (one of the paper's gradients or a field of the fixed list) to print that field alone with each cell's error in LSB. An unknown field or a seed that is not a whole number stops the command with one error line.
+which runs ``python3 -m diomat.studies.placement_study`` and writes its plots to ``build/study/``. The run takes about 5 s. Give ``--output DIR`` to write the plots elsewhere, ``--seed N`` to draw the random score from another seed, and ``--field NAME`` (one of the paper's gradients or a field of the fixed list) to print that field alone with each cell's error in LSB. An unknown field or a seed that is not a whole number stops the command with one error line.
 
 The study prints one line for each gradient and fixed field with both sequences side by side, the worst of the fixed list for each sequence, the random score, and a last line that starts with ``PASS`` or ``FAIL``. The exit status is 1 when split and shift misses an own limit under any gradient or fixed field. The folder then holds one plot of DNL and INL by code for each of the six gradient cases, one for the worst fixed field of each sequence, and ``placements.png``, which shows the owner of every unit slot of both sequences, drawn to scale.
 
 Fields
 ------
 
-Each unit is placed at its centre in the drawn array. The horizontal unit pitch is half the column pitch that ``diomat.tail_array.column_pitch`` gives for split and shift (3.175 um), and the vertical pitch is the row pitch of the pair slot (6.35 um).
+Each unit is placed at its centre in the drawn array. The horizontal unit pitch is half the column pitch that ``diomat.cells.tail_array.column_pitch`` gives for split and shift (3.175 um), and the vertical pitch is the row pitch of the pair slot (6.35 um).
 
 The three gradients of the paper use the unit centre x and y from the array centre, and (X, Y), the centre of the upper right corner unit, 15.5 unit pitches across and 16 row pitches up:
 
@@ -79,13 +79,13 @@ The three gradients of the paper use the unit centre x and y from the array cent
      - 0.02 (x X + y Y) / (X² + Y²)
      - a plane rising along the diagonal towards the upper right corner, 2 % there and -2 % at the lower left corner
 
-The paper's three gradients are rotationally symmetric or linear, so they never test a field that differs along the two axes. The fixed list (``diomat/fields.py``) uses u = x / X and v = y / Y, which run from -1 to 1 across the array. It holds u, v, u², v² and uv alone, and the sum and the difference of every two of them, 25 fields in all. Each is scaled so that the unit farthest from the centre value deviates by 2 %. The random score draws the five coefficients from a normal distribution (seed 1 unless ``--seed`` is given) for 1,000 fields with the same scaling.
+The paper's three gradients are rotationally symmetric or linear, so they never test a field that differs along the two axes. The fixed list (``diomat/design/fields.py``) uses u = x / X and v = y / Y, which run from -1 to 1 across the array. It holds u, v, u², v² and uv alone, and the sum and the difference of every two of them, 25 fields in all. Each is scaled so that the unit farthest from the centre value deviates by 2 %. The random score draws the five coefficients from a normal distribution (seed 1 unless ``--seed`` is given) for 1,000 fields with the same scaling.
 
-A cell's current is the sum of its units' currents at 26.07 uA a unit. The output levels come from ``diomat.linearity``, the behavioural loop that the linearity bench also uses, and the DNL and INL are endpoint figures in LSB. The code printed for a DNL is the upper code of the step. Mirrored cells often tie to within rounding, and the lowest code of a tie is printed.
+A cell's current is the sum of its units' currents at 26.07 uA a unit. The output levels come from ``diomat.design.linearity``, the behavioural loop that the linearity bench also uses, and the DNL and INL are endpoint figures in LSB. The code printed for a DNL is the upper code of the step. Mirrored cells often tie to within rounding, and the lowest code of a tie is printed.
 
 The bias forces its replica tails to their nominal current, so every tail of the array follows by the ratio of the cells' mean unit current to the replica's. The full-scale shift is that ratio less one. A replica at one edge of the array would see up to 2 % of a gradient that the cells average out.
 
-``tests/test_study.py`` compares the study with a calculation from the unit sums at one point. Under the field v², it walks the owner grid of split and shift, sums 1 + 0.02 v² over the units of s0, b4, b2, b1 and of all 37 cells, and gets a DNL at code 8 of +0.014798 LSB and a full-scale shift of +0.344029 %. The study gives the same to 1e-9.
+``tests/test_placement_study.py`` compares the study with a calculation from the unit sums at one point. Under the field v², it walks the owner grid of split and shift, sums 1 + 0.02 v² over the units of s0, b4, b2, b1 and of all 37 cells, and gets a DNL at code 8 of +0.014798 LSB and a full-scale shift of +0.344029 %. The study gives the same to 1e-9.
 
 Results
 -------
@@ -137,7 +137,7 @@ Own limits
 
 The library holds split and shift to 0.1 LSB of DNL, a fifth of the 0.5 LSB DNL specification, under each gradient and each fixed field. That leaves the rest of the specification to random mismatch. It also holds the full-scale shift to 0.5 % under each of them. The limits are not applied to row order, which is shown only as the reference, nor to the random score.
 
-``make study-limit`` runs both limits on their own as the pytest selection ``tests/test_study.py::test_split_and_shift_holds_own_limit`` and ``tests/test_study.py::test_replica_holds_shift_limit``, one test for each gradient and fixed field.
+``make study-limit`` runs both limits on their own as the pytest selection ``tests/test_placement_study.py::test_split_and_shift_holds_own_limit`` and ``tests/test_placement_study.py::test_replica_holds_shift_limit``, one test for each gradient and fixed field.
 
 The sequence_swap fault
 -----------------------
@@ -171,4 +171,4 @@ Under fields scaled to 2 %, exchanging one pair moves an MSB cell by at most 2 u
      - 0.212 at 64
      - fails
 
-The patched figures come from ``python3 -m diomat.study`` in a copy of commit 62c6bc7 with the patch applied, where nine fixed fields with a u² or v² term fail, besides both symmetrical gradients. The patched tree fails ``make study-limit``, and its output contains ``split and shift misses the 0.1 LSB limit``. The odd fields cannot see the swap, because they cancel over four mirrored quadrants.
+The patched figures come from ``python3 -m diomat.studies.placement_study`` in a copy of commit 62c6bc7 with the patch applied, where nine fixed fields with a u² or v² term fail, besides both symmetrical gradients. The patched tree fails ``make study-limit``, and its output contains ``split and shift misses the 0.1 LSB limit``. The odd fields cannot see the swap, because they cancel over four mirrored quadrants.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from diomat.layout_check import check
+from diomat.checks.layout_check import check
 
 
 def edit(views, tmp_path: Path, change) -> tuple[Path, Path]:

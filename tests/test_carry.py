@@ -3,7 +3,8 @@
 import numpy as np
 import pytest
 
-from diomat import carry, cli
+from diomat import cli
+from diomat.benches import carry
 from diomat.spice import FIGURE
 
 import postrun

@@ -6,8 +6,8 @@ import klayout.db as db
 import klayout.lay as lay
 import pytest
 
-from diomat import build
-from diomat.cell_report import Devices, count_devices, write_picture
+from diomat.cells import build
+from diomat.checks.cell_report import Devices, count_devices, write_picture
 from diomat.cli import FlowError
 
 # sky130 GDS layers, written by number so that the test does not share the module's table

@@ -10,9 +10,9 @@ import klayout.db as db
 import pytest
 from gds_edit import edit, findings_by_name
 
-from diomat import layout_check
-from diomat.layout_check import CheckError, centroid_offsets, check, worst_offset
-from diomat.magic import build
+from diomat.checks import layout_check
+from diomat.checks.layout_check import CheckError, centroid_offsets, check, worst_offset
+from diomat.primitives.magic import build
 from diomat.primitives.mirror import MIRROR_N, Mirror, draw, finger_centres
 from diomat.primitives.mirror import reversed_rows
 
@@ -238,7 +238,7 @@ def test_command_line_gives_one_error_line(built, tmp_path, report):
                     shape.delete()
 
     gds, description = edit(built, tmp_path, change)
-    result = subprocess.run([sys.executable, "-m", "diomat.layout_check", str(gds)],
+    result = subprocess.run([sys.executable, "-m", "diomat.checks.layout_check", str(gds)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
     assert result.stdout == ""

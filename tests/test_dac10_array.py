@@ -2,10 +2,12 @@
 
 import pytest
 
-from diomat import bias, dac10_array as array, dac10_schematic, segmentation, sizes
-from diomat.magic import Rect
+from diomat.cells import dac10_array as array
+from diomat.design import bias, segmentation, sizes
 from diomat.primitives import cascode_row, placer
-from diomat.schematic import expand_bus
+from diomat.primitives.magic import Rect
+from diomat.schematics import dac10
+from diomat.schematics.unit_cells import expand_bus
 
 
 @pytest.fixture(scope="module")
@@ -17,8 +19,8 @@ def test_array_schematic_holds_the_replica(report):
     report("checking that the dac10 array schematic holds the bias's replica and the bias cell does not")
     parts = {part.name: part for part in bias.replica_parts()}
     assert set(parts) == {"MRT", "MRC"}
-    array_devices = {device.name: device for device in dac10_schematic.array_devices()}
-    bias_devices = {device.name for device in dac10_schematic.bias_devices()}
+    array_devices = {device.name: device for device in dac10.array_devices()}
+    bias_devices = {device.name for device in dac10.bias_devices()}
     for name, part in parts.items():
         device = array_devices[f"X{name}"]
         assert device.nodes == part.nets
@@ -29,7 +31,7 @@ def test_array_schematic_holds_the_replica(report):
 
 def test_row_plans_follow_the_schematic(report):
     report("checking each cell of the row against the fingers and nets of the dac10 array schematic")
-    devices = {device.name: device for device in dac10_schematic.array_devices()}
+    devices = {device.name: device for device in dac10.array_devices()}
     plans = cascode_row.plans()
     for cell in segmentation.CELLS:
         plan = plans[cell.name]
@@ -81,7 +83,7 @@ def test_ports_are_labelled_and_the_drain_buses_are_not(cell, report):
     assert all(ports.count(name) == 1 for name in array.PORTS if name != "VDD")
     plain = {label.text for label in cell.labels if not label.port}
     assert plain == {f"D_{name}" for name in placer.CELLS} | {"RT"}
-    assert array.PORTS == [name for port in dac10_schematic.PORTS[array.NAME] for name in expand_bus(port)]
+    assert array.PORTS == [name for port in dac10.PORTS[array.NAME] for name in expand_bus(port)]
 
 
 def test_gate_ports_sit_on_m2_at_the_lower_edge(cell, report):
@@ -175,13 +177,13 @@ def test_description_adds_the_row_buses(cell, report):
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     """Build the array once through Magic into its own folder."""
-    from diomat.magic import build
+    from diomat.primitives.magic import build
     return build(array.dac10_array(), tmp_path_factory.mktemp("dac10_array"))
 
 
 def test_built_array_passes_the_layout_check(built, report):
     report("checking the built array with the layout check: dummy ring, guard-ring taps, grid drop and density")
-    from diomat.layout_check import check
+    from diomat.checks.layout_check import check
     findings = check(built["gds"], built["description"])
     assert [finding.line() for finding in findings if not finding.passed] == []
     names = {finding.check for finding in findings}
@@ -190,7 +192,7 @@ def test_built_array_passes_the_layout_check(built, report):
 
 def test_built_array_has_the_planned_devices(built, report):
     report("checking the devices counted in the GDS against the planned parts")
-    from diomat.cell_report import count_devices
+    from diomat.checks.cell_report import count_devices
     devices = count_devices(built["gds"], array.NAME)
     assert devices.total == sum(array.device_parts().values()) == 1779
     assert devices.shorted == array.device_parts()["spare and array dummies"] + array.device_parts()["dummy ring"]
@@ -198,7 +200,7 @@ def test_built_array_has_the_planned_devices(built, report):
 
 def test_short_wide_cascode_lands_on_several_lines_of_via1(report):
     report("checking that a cascode cut to W 5 um and L 0.5 um a unit lands its drain strip on four lines of via1")
-    from diomat.magic import Layout
+    from diomat.primitives.magic import Layout
 
     unit = sizes.UnitSizes(tail=sizes.UNIT.tail, cascode=sizes.Device(width=5.0, length=0.5), switch=sizes.UNIT.switch)
     plan = cascode_row.plans(unit)["m0"]
@@ -217,7 +219,7 @@ def test_short_wide_cascode_lands_on_several_lines_of_via1(report):
 
 def test_via1_that_does_not_fit_between_strips_fails(report):
     report("checking that more via1 lines than the column pitch holds are refused")
-    from diomat.magic import Layout
+    from diomat.primitives.magic import Layout
 
     tier = cascode_row.Tier(0.0, 10.0, 80.0, 0.5, ["VBC"] * 2, ["S", "D", "S"])
     with pytest.raises(ValueError, match="do not fit between the strips"):

@@ -6,7 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diomat import carry, linearity, segmentation, sizes, spice, testbench
+from diomat import spice
+from diomat.benches import carry
+from diomat.design import conditions, linearity, segmentation, sizes
+from diomat.schematics import testbenches
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "build" / "xschem" / "dac10.spice"
@@ -42,7 +45,7 @@ def test_zout_against_two_dc_points(tmp_path, report):
 
 def carry_deck(netlist: Path, codes: list[int], folder: Path) -> str:
     """The carry bench over a few codes, then every cell's cascode current at the last code."""
-    bench = testbench.carry_bench(codes)
+    bench = testbenches.carry_bench(codes)
     lines = ["* carry bench with cell currents", *header(), f".include {netlist}", *bench.lines(), ".control",
              *bench.control, f"alter vidx dc = {len(codes) - 1}", "op"]
     names = []
@@ -55,7 +58,7 @@ def carry_deck(netlist: Path, codes: list[int], folder: Path) -> str:
 
 def run_carry(netlist: Path, codes: list[int], folder: Path) -> tuple[dict, np.ndarray]:
     figures = spice.run(carry_deck(netlist, codes, folder), folder, "carry")
-    found = carry.carry_dnl(*carry.read_sweep(folder / testbench.CARRY_FILE), expected=codes)
+    found = carry.carry_dnl(*carry.read_sweep(folder / testbenches.CARRY_FILE), expected=codes)
     currents = np.array([figures[f"cell_{cell.name}"] for cell in segmentation.CELLS])
     return found, currents
 
@@ -102,12 +105,12 @@ def test_carry_against_the_loop(tmp_path, wide, report):
 
 def free_deck(netlist: Path, codes: list[int]) -> str:
     """The carry bench with each output into 37.5 ohm and the bias left free, as the circuit runs."""
-    bench = testbench.carry_bench(codes)
+    bench = testbenches.carry_bench(codes)
     held = {"vmp", "bhp", "vmn", "bhn", "vbph", "rbph", "vbch", "rbch"}
     parts = [part.line for part in bench.parts if part.name not in held]
     loads = [f"rlp ioutp 0 {sizes.LOAD_OHM:g}", f"rln ioutn 0 {sizes.LOAD_OHM:g}"]
     lines = ["* carry codes with free outputs", *header(), f".include {netlist}", bench.lines()[0], *parts, *loads,
-             f".options klu reltol={testbench.CARRY_RELTOL:g}", ".control", f"dc vidx 0 {len(codes) - 1} 1",
+             f".options klu reltol={testbenches.CARRY_RELTOL:g}", ".control", f"dc vidx 0 {len(codes) - 1} 1",
              "wrdata free.txt v(ioutp) v(code)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -119,7 +122,7 @@ def test_held_outputs_against_free_outputs(tmp_path, report):
     report(f"running codes {codes} at tt with the outputs held and again with them into 37.5 ohm")
     held_folder, free_folder = tmp_path / "held", tmp_path / "free"
     run_carry(require(NETLIST), codes, held_folder)
-    held = carry.read_sweep(held_folder / testbench.CARRY_FILE)[1]
+    held = carry.read_sweep(held_folder / testbenches.CARRY_FILE)[1]
 
     # the free sweep falls back to gmin stepping at every point, which is slow but lands on the circuit's own solution
     spice.run(free_deck(NETLIST, codes), free_folder, "free")
@@ -185,7 +188,7 @@ def test_gain_error_against_the_sum_of_cell_currents(tmp_path, report):
     end = deck.index(".endc")
     figures = spice.run("\n".join([deck[0], *header(), *deck[1:end], *extra, *deck[end:]]) + "\n", tmp_path, "gain")
     load, cells = figures["full_scale_ma"], figures["cells_ma"]
-    second = (cells / (testbench.IDEAL_FULL_SCALE_CURRENT * 1e3) - 1) * 100
+    second = (cells / (conditions.IDEAL_FULL_SCALE_CURRENT * 1e3) - 1) * 100
     report(f"load current {load:.5f} mA, sum of the 37 cascode currents {cells:.5f} mA")
     report(f"gain error {figures['gain_error_pct']:+.4f} % from the load, {second:+.4f} % from the cells")
     assert load == pytest.approx(26.667, rel=0.03)

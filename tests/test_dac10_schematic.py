@@ -12,8 +12,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from diomat import bias, dac10_schematic as dac10, schematic, segmentation, sizes  # noqa: E402
+from diomat.design import bias, segmentation, sizes  # noqa: E402
 from diomat.primitives import placer  # noqa: E402
+from diomat.schematics import dac10 as dac10, unit_cells
 
 import resave  # noqa: E402
 
@@ -170,7 +171,7 @@ def test_device_counts(netlists, report):
 
 
 def test_cell_devices_in_the_netlist(netlists, report):
-    devices = schematic.read_subcircuits(netlists["dac10"])["dac10_array"].devices
+    devices = unit_cells.read_subcircuits(netlists["dac10"])["dac10_array"].devices
     unit = sizes.UNIT
     for cell in segmentation.CELLS:
         tails = [name for name in devices if name.startswith(f"XMT_{cell.name}_")]
@@ -197,7 +198,7 @@ def test_cell_devices_in_the_netlist(netlists, report):
 
 
 def test_bias_parts_in_the_netlist(netlists, report):
-    subcircuits = schematic.read_subcircuits(netlists["dac10"])
+    subcircuits = unit_cells.read_subcircuits(netlists["dac10"])
     for part in bias.parts():
         cell = "dac10_array" if part in bias.replica_parts() else "dac10_bias"
         found = subcircuits[cell].devices[f"X{part.name}"]
@@ -219,7 +220,7 @@ def test_no_brackets_in_device_names(netlists, report):
 
 
 def test_no_finger_over_the_limit(netlists, report):
-    widths = [float(device.values["W"]) for subcircuit in schematic.read_subcircuits(netlists["dac10"]).values()
+    widths = [float(device.values["W"]) for subcircuit in unit_cells.read_subcircuits(netlists["dac10"]).values()
               for device in subcircuit.devices.values() if "W" in device.values]
     report(f"widest finger {max(widths):g} um of {len(widths)} devices")
     assert max(widths) <= segmentation.MAX_FINGER
@@ -250,7 +251,7 @@ ARRAY_FAULTS = [
 def test_checker_catches_array_faults(netlists, tmp_path, fault, change, report):
     for name in ("dac10_array", "dac10"):
         broken = edit(netlists[name], tmp_path, change)
-        with pytest.raises(schematic.SchematicError) as error:
+        with pytest.raises(unit_cells.SchematicError) as error:
             dac10.check_netlist(broken, name)
         report(f"{name} with {fault}: {str(error.value).splitlines()[-1]}")
 
@@ -261,7 +262,7 @@ def test_checker_catches_bias_faults(netlists, tmp_path, report):
               ("a missing capacitor", drop_device("XMCC"))]
     for fault, change in faults:
         broken = edit(netlists["dac10_bias"], tmp_path, change)
-        with pytest.raises(schematic.SchematicError) as error:
+        with pytest.raises(unit_cells.SchematicError) as error:
             dac10.check_netlist(broken, "dac10_bias")
         report(f"dac10_bias with {fault}: {str(error.value).splitlines()[-1]}")
 
@@ -269,20 +270,20 @@ def test_checker_catches_bias_faults(netlists, tmp_path, report):
 def test_checker_reads_the_bias_sizes(netlists, report):
     changed = dataclasses.replace(bias.BIAS, triode_fingers=bias.BIAS.triode_fingers + 1)
     report(f"checking the bias netlist against {changed.triode_fingers} triode fingers")
-    with pytest.raises(schematic.SchematicError, match="XMTR"):
+    with pytest.raises(unit_cells.SchematicError, match="XMTR"):
         dac10.check_netlist(netlists["dac10_bias"], "dac10_bias", bias=changed)
 
 
 def test_checker_catches_a_swapped_block_instance(netlists, tmp_path, report):
     broken = edit(netlists["dac10"], tmp_path, replace_in("xbias", "VBP VBC", "VBC VBP"))
     report("checking dac10 with the bias outputs swapped on xbias")
-    with pytest.raises(schematic.SchematicError, match="xbias nodes"):
+    with pytest.raises(unit_cells.SchematicError, match="xbias nodes"):
         dac10.check_netlist(broken, "dac10")
 
 
 def test_checker_catches_a_missing_file(tmp_path, report):
     report("checking a netlist that is not there")
-    with pytest.raises(schematic.SchematicError, match="no netlist"):
+    with pytest.raises(unit_cells.SchematicError, match="no netlist"):
         dac10.check_netlist(tmp_path / "dac10.spice", "dac10")
 
 
@@ -331,7 +332,7 @@ def test_segmentation_follows_the_placer(report):
 # the command line and the symbols
 
 def run_command(*arguments: str) -> subprocess.CompletedProcess:
-    return subprocess.run([sys.executable, "-m", "diomat.dac10_schematic", *arguments], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "diomat.schematics.dac10", *arguments], cwd=ROOT,
                           capture_output=True, text=True, timeout=600)
 
 
@@ -349,14 +350,14 @@ def test_command_line_refuses_stale_schematic(tmp_path, report):
 
 def test_failed_check_keeps_the_old_netlist(generated, tmp_path, report):
     out = tmp_path / "spice"
-    target = schematic.netlist(generated / "dac10_bias.sch", out)
+    target = unit_cells.netlist(generated / "dac10_bias.sch", out)
     old = target.read_text()
 
     def refuse(path):
-        raise schematic.SchematicError("refused")
+        raise unit_cells.SchematicError("refused")
     report("netlisting the bias with a check that refuses it")
-    with pytest.raises(schematic.SchematicError, match="refused"):
-        schematic.netlist(generated / "dac10_bias.sch", out, check=refuse, comment=["a note"])
+    with pytest.raises(unit_cells.SchematicError, match="refused"):
+        unit_cells.netlist(generated / "dac10_bias.sch", out, check=refuse, comment=["a note"])
     assert target.read_text() == old
 
 
@@ -364,7 +365,7 @@ def test_testbench_instantiates_the_block(tmp_path, report):
     symbol = (ROOT / "xschem" / "dac10.sym").read_text()
     pins = [re.search(r"name=(\S+)", line).group(1) for line in symbol.splitlines() if line.startswith("B 5")]
     assert pins == list(dac10.PORTS["dac10"])
-    lines = [f"v {{xschem version={schematic.XSCHEM_VERSION} file_version={schematic.FILE_VERSION}", "}",
+    lines = [f"v {{xschem version={unit_cells.XSCHEM_VERSION} file_version={unit_cells.FILE_VERSION}", "}",
              "G {}", "K {}", "V {}", "S {}", "E {}", "C {dac10.sym} 0 0 0 0 {name=xdut}"]
     for index, (port, (x, y)) in enumerate(dac10.symbols()["dac10"].pins.items()):
         lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{index + 1} lab={port}}}")
@@ -373,8 +374,8 @@ def test_testbench_instantiates_the_block(tmp_path, report):
     top = tmp_path / "bench.sch"
     top.write_text("\n".join(lines) + "\n")
     report("netlisting a testbench sheet with the committed dac10 symbol")
-    path = schematic.netlist(top, tmp_path / "out", rcfile=ROOT / "xschem" / "xschemrc")
-    found = schematic.read_subcircuits(path)
+    path = unit_cells.netlist(top, tmp_path / "out", rcfile=ROOT / "xschem" / "xschemrc")
+    found = unit_cells.read_subcircuits(path)
     assert found["bench"].devices["xdut"].nodes == dac10.ports("dac10")
     assert found["bench"].devices["xdut"].model == "dac10"
     assert set(found) == {"bench", "dac10", "dac10_array", "dac10_bias"}

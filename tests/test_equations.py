@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from diomat import equations
+from diomat.design import equations
 
 
 # check equation (1) against the hand values

@@ -5,9 +5,9 @@ import itertools
 import numpy as np
 import pytest
 
-from diomat import fields
 from diomat.cli import FlowError
-from diomat.fields import PEAK, TERMS, FieldError
+from diomat.design import fields
+from diomat.design.fields import PEAK, TERMS, FieldError
 from diomat.primitives import placer
 
 ROWS, UNITS = placer.ROWS, 2 * placer.PAIR_COLUMNS

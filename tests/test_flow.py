@@ -12,22 +12,23 @@ from pathlib import Path
 
 import pytest
 
-from diomat import files, schematic
-from diomat.magic import MagicError, build
+from diomat import files
+from diomat.primitives.magic import MagicError, build
 from diomat.primitives.unit_cell import unit_cell
+from diomat.schematics import unit_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 IMPORT_NAMES = {"pya": "klayout"}
 
 # each command line, the tool that it needs, and its arguments under a folder
 COMMANDS = {
-    "build": ("magic", lambda folder: ["--out", str(folder / "out")]),
-    "schematic": ("xschem", lambda folder: ["--netlist", str(folder / "out")]),
-    "cellsim": ("ngspice", lambda folder: ["--folder", str(folder / "out")]),
-    "sizing": ("ngspice", lambda folder: ["--folder", str(folder / "out"), "--report", str(folder / "out" / "r.txt")]),
-    "mismatch": ("ngspice", lambda folder: []),
-    "biassim": ("ngspice", lambda folder: ["--folder", str(folder / "out")]),
-    "dac10_schematic": ("xschem", lambda folder: ["--netlist", str(folder / "out")]),
+    "cells.build": ("magic", lambda folder: ["--out", str(folder / "out")]),
+    "schematics.unit_cells": ("xschem", lambda folder: ["--netlist", str(folder / "out")]),
+    "benches.unit_cell_bench": ("ngspice", lambda folder: ["--folder", str(folder / "out")]),
+    "studies.sizing": ("ngspice", lambda folder: ["--folder", str(folder / "out"), "--report", str(folder / "out" / "r.txt")]),
+    "design.mismatch": ("ngspice", lambda folder: []),
+    "studies.bias_corners": ("ngspice", lambda folder: ["--folder", str(folder / "out")]),
+    "schematics.dac10": ("xschem", lambda folder: ["--netlist", str(folder / "out")]),
 }
 
 
@@ -114,7 +115,7 @@ def test_command_gives_one_line(command, case, tmp_path, report):
 
 def test_unknown_cell_gives_one_line(tmp_path, report):
     report("building a cell that the project does not draw")
-    result = subprocess.run([sys.executable, "-m", "diomat.build", "nocell", "--out", str(tmp_path)], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "diomat.cells.build", "nocell", "--out", str(tmp_path)], cwd=ROOT,
                             capture_output=True, text=True, timeout=120)
     assert result.returncode == 1
     assert result.stderr.splitlines() == ["error: unknown cell: nocell"]
@@ -146,7 +147,7 @@ def test_stopped_layout_keeps_old_views(tmp_path, report):
     marker = tmp_path / "magic.pid"
     fake = tool(tmp_path / "bin", "magic", f"echo half > unit_cell_lsb.mag\necho $$ > {marker}\nexec sleep 120\n")
     env = dict(os.environ, PATH=f"{fake}{os.pathsep}{os.environ['PATH']}")
-    process = subprocess.Popen([sys.executable, "-m", "diomat.build", "unit_cell_lsb", "--out", str(out)], cwd=ROOT,
+    process = subprocess.Popen([sys.executable, "-m", "diomat.cells.build", "unit_cell_lsb", "--out", str(out)], cwd=ROOT,
                                env=env, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     for _ in range(600):
         if marker.is_file() and marker.read_text().strip():
@@ -182,9 +183,9 @@ def test_next_build_removes_stale_scratch(tmp_path, report):
 
 
 def test_failed_netlist_keeps_old_netlist(tmp_path, monkeypatch, report):
-    source, *_ = schematic.write_schematics(tmp_path / "sch")
+    source, *_ = unit_cells.write_schematics(tmp_path / "sch")
     out = tmp_path / "out"
-    target = schematic.netlist(source, out)
+    target = unit_cells.netlist(source, out)
     before = snapshot(out)
 
     report(f"netlisting {source.name} again with an xschem that fails")
@@ -192,24 +193,24 @@ def test_failed_netlist_keeps_old_netlist(tmp_path, monkeypatch, report):
                 'for word in "$@"; do [ "$word" = -v ] && { echo "XSCHEM V3.4.7"; exit 0; }; done\n'
                 "echo 'stand-in xschem stops' >&2\nexit 1\n")
     monkeypatch.setenv("PATH", f"{fake}{os.pathsep}{os.environ['PATH']}")
-    with pytest.raises(schematic.SchematicError, match="exited 1"):
-        schematic.netlist(source, out)
+    with pytest.raises(unit_cells.SchematicError, match="exited 1"):
+        unit_cells.netlist(source, out)
     assert snapshot(out) == before and target.is_file()
     assert scratch_left(out) == []
 
 
 def test_refused_netlist_is_not_published(tmp_path, report):
-    source, *_ = schematic.write_schematics(tmp_path / "sch")
+    source, *_ = unit_cells.write_schematics(tmp_path / "sch")
     out = tmp_path / "out"
-    schematic.netlist(source, out)
+    unit_cells.netlist(source, out)
     before = snapshot(out)
 
     def refuse(path: Path):
-        raise schematic.SchematicError(f"{path.name} refused")
+        raise unit_cells.SchematicError(f"{path.name} refused")
 
     report(f"netlisting {source.name} with a check that refuses the result")
-    with pytest.raises(schematic.SchematicError, match="refused"):
-        schematic.netlist(source, out, check=refuse)
+    with pytest.raises(unit_cells.SchematicError, match="refused"):
+        unit_cells.netlist(source, out, check=refuse)
     assert snapshot(out) == before
     assert scratch_left(out) == []
 

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diomat import glitch
+from diomat.benches import glitch
 from diomat.spice import FIGURE
 
 import postrun
@@ -216,7 +216,7 @@ def test_signoff_dir(report, capsys, good, monkeypatch):
 
 # run the command line as the sign-off does
 def test_command_line(report, good):
-    command = [sys.executable, "-m", "diomat.glitch", str(good)]
+    command = [sys.executable, "-m", "diomat.benches.glitch", str(good)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
     printed = [match.group(1) for match in map(FIGURE.match, done.stdout.splitlines()) if match]
     report(f"good file: exit {done.returncode}, {', '.join(printed)}")

@@ -2,17 +2,19 @@
 
 import pytest
 
-from diomat import cli, glitch_edges, testbench
+from diomat import cli
+from diomat.schematics import testbenches
+from diomat.studies import glitch_edges
 
-DECK = "\n".join(["* glitch", "vdd vdd 0 {vdd}", testbench.glitch_bench().parts[3].line,
-                  testbench.glitch_bench().parts[4].line, "rlp ioutp 0 37.5", ".end"]) + "\n"
+DECK = "\n".join(["* glitch", "vdd vdd 0 {vdd}", testbenches.glitch_bench().parts[3].line,
+                  testbenches.glitch_bench().parts[4].line, "rlp ioutp 0 37.5", ".end"]) + "\n"
 
 
 def test_bench_edge_gives_the_bench(report):
-    lines = [part.line for part in testbench.glitch_bench().parts]
+    lines = [part.line for part in testbenches.glitch_bench().parts]
     text = "\n".join(["* glitch", *lines, ".end"]) + "\n"
     report(f"the bench's own 200 ps edge leaves {len(lines)} lines as drawn")
-    assert glitch_edges.with_edge(text, testbench.EDGE) == text
+    assert glitch_edges.with_edge(text, testbenches.EDGE) == text
 
 
 @pytest.mark.parametrize("edge, end", [(100e-12, "1.1e-09"), (400e-12, "1.4e-09")])

@@ -10,10 +10,10 @@ import klayout.db as db
 import pytest
 from gds_edit import edit, findings_by_name
 
-from diomat import layout_check
-from diomat.layout_check import CheckError, check, worst_gap
-from diomat.magic import build
-from diomat.tail_array import tail_array
+from diomat.cells.tail_array import tail_array
+from diomat.checks import layout_check
+from diomat.checks.layout_check import CheckError, check, worst_gap
+from diomat.primitives.magic import build
 
 ROOT = Path(__file__).resolve().parent.parent
 GRID = 0.005
@@ -428,7 +428,7 @@ def test_garbled_description_fails(built, tmp_path, case, change, message, repor
 
 def test_command_line_gives_one_error_line(tmp_path, report):
     report("checking that the command prints one error line on a missing GDS")
-    result = subprocess.run([sys.executable, "-m", "diomat.layout_check", str(tmp_path / "none.gds"),
+    result = subprocess.run([sys.executable, "-m", "diomat.checks.layout_check", str(tmp_path / "none.gds"),
                              "--description", str(tmp_path / "none.json")],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1

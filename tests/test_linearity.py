@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from diomat import linearity
-from diomat.linearity import CELL_UNITS, CELLS
+from diomat.design import linearity
+from diomat.design.linearity import CELL_UNITS, CELLS
 
 UNIT = 26.07e-6
 

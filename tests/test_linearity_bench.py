@@ -5,7 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diomat import cellcurrents, linearity, segmentation, sizes, spice, testbench
+from diomat import spice
+from diomat.benches import cell_currents
+from diomat.design import linearity, segmentation, sizes
+from diomat.schematics import testbenches
 
 from test_dac10_benches import header, require, run_carry, widened
 
@@ -23,7 +26,7 @@ def mismatch_header(seed: int) -> list[str]:
 
 
 def linearity_deck(netlist: Path, models: list[str], extra: list[str] = ()) -> str:
-    bench = testbench.linearity_bench()
+    bench = testbenches.linearity_bench()
     lines = ["* linearity bench", *models, f".include {netlist}", *bench.lines(), ".control", *bench.control,
              *extra, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -31,8 +34,8 @@ def linearity_deck(netlist: Path, models: list[str], extra: list[str] = ()) -> s
 
 def run_linearity(netlist: Path, folder: Path, models: list[str] | None = None, extra: list[str] = ()):
     figures = spice.run(linearity_deck(netlist, models or header(), extra), folder, "linearity")
-    positive, _, volts = cellcurrents.read_sweep(folder / cellcurrents.FILE_NAME)
-    currents, conductances = cellcurrents.cell_currents(positive, volts)
+    positive, _, volts = cell_currents.read_sweep(folder / cell_currents.FILE_NAME)
+    currents, conductances = cell_currents.cell_currents(positive, volts)
     return figures, positive, currents, conductances
 
 

@@ -5,7 +5,7 @@ from fractions import Fraction
 
 import pytest
 
-from diomat import build
+from diomat.cells import build
 from diomat.primitives import mirror
 from diomat.primitives.mirror import MIRROR_N, Mirror, draw, finger_centres, row_plan, schematic_text
 from diomat.primitives.mirror import draw_with_straps, reversed_rows, spread_row

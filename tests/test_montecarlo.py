@@ -3,8 +3,9 @@
 import pytest
 from scipy import stats
 
-from diomat import cli, montecarlo
-from diomat.montecarlo import MonteCarloError, Sample
+from diomat import cli
+from diomat.benches import montecarlo
+from diomat.benches.montecarlo import MonteCarloError, Sample
 
 FIGURES = {"dnl_ok": 1, "inl_ok": 1, "dnl_max_lsb": 0.2, "inl_max_lsb": 0.3, "dnl_worst_code": 512,
            "inl_worst_code": 511, "sfdr_db": 75.0}

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from diomat import segmentation, sizes
-from diomat import tail_array as array
+from diomat.cells import tail_array as array
+from diomat.design import segmentation, sizes
 from diomat.primitives import placer
 from diomat.primitives.fingers import GATE_BAR
 from diomat.primitives.tail_slot import GEOMETRY, RAIL, SlotError
@@ -21,7 +21,7 @@ GENERATE = """
 import json
 from collections import Counter
 import diomat
-from diomat import tail_array
+from diomat.cells import tail_array
 cell = tail_array.tail_array()
 print(json.dumps({
     "package": diomat.__file__,
@@ -134,17 +134,17 @@ def test_tail_array_netlist_takes_the_wide_cell(monkeypatch, report):
 
 def test_array_schematic_takes_the_wide_cell(monkeypatch, report):
     report(f"checking W={WIDE} for the 32 tails of {WIDE_CELL} in the dac10 array schematic")
-    from diomat import dac10_schematic
+    from diomat.schematics import dac10
 
     widen(monkeypatch, WIDE)
     widths = {}
-    for device in dac10_schematic.array_devices():
+    for device in dac10.array_devices():
         if device.role == "tail":
             widths.setdefault(device.name.split("_")[1], set()).add(dict(device.values)["W"])
     assert widths.pop(WIDE_CELL) == {WIDE}
     assert all(found == {NOMINAL} for found in widths.values())
     assert len(widths) == len(placer.CELLS) - 1
-    assert f"W={WIDE:g}" in dac10_schematic.array_text()
+    assert f"W={WIDE:g}" in dac10.array_text()
 
 
 def test_width_that_does_not_fit_is_refused(monkeypatch, report):

@@ -24,7 +24,7 @@ def test_sequence_gives_every_cell_its_units(name, report):
 
 
 def test_replica_units_follow_the_bias(report):
-    from diomat import bias
+    from diomat.design import bias
     report(f"checking the replica's {UNITS[REPLICA]} slots against the bias's {bias.BIAS.replica_units} units")
     assert UNITS[REPLICA] == bias.BIAS.replica_units
     placer.check_replica()

@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diomat import cli, powerup
+from diomat import cli
+from diomat.benches import powerup
 from diomat.spice import FIGURE
 
 import postrun
@@ -88,7 +89,7 @@ def test_figures_against_hand(report, capsys, good):
 # run the module as signoff does
 def test_command_in_signoff_dir(report, good):
     env = dict(os.environ, SIGNOFF_DIR=str(good.parent))
-    result = subprocess.run([sys.executable, "-m", "diomat.powerup"], cwd=ROOT, env=env,
+    result = subprocess.run([sys.executable, "-m", "diomat.benches.powerup"], cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=60)
     figure_lines = [line for line in result.stdout.splitlines() if FIGURE.match(line)]
     for line in result.stdout.splitlines():
@@ -100,7 +101,7 @@ def test_command_in_signoff_dir(report, good):
 
 def test_command_without_signoff_dir(report):
     env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
-    result = subprocess.run([sys.executable, "-m", "diomat.powerup"], cwd=ROOT, env=env,
+    result = subprocess.run([sys.executable, "-m", "diomat.benches.powerup"], cwd=ROOT, env=env,
                             capture_output=True, text=True, timeout=60)
     report(f"exit {result.returncode}: {result.stderr.strip()}")
     assert result.returncode == 1 and result.stderr == "error: SIGNOFF_DIR is not set\n"

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diomat import ripple, spice
+from diomat import spice
+from diomat.benches import ripple
 
 import postrun
 

@@ -5,7 +5,8 @@ import math
 import numpy as np
 import pytest
 
-from diomat import cli, settle
+from diomat import cli
+from diomat.benches import settle
 from diomat.spice import FIGURE
 
 import postrun

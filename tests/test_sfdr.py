@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from diomat import equations, linearity
-from diomat.linearity import CELL_UNITS, SFDR_CYCLES, SFDR_POINTS
-from diomat.sizes import LOAD_OHM
+from diomat.design import equations, linearity
+from diomat.design.linearity import CELL_UNITS, SFDR_CYCLES, SFDR_POINTS
+from diomat.design.sizes import LOAD_OHM
 
 UNIT = 26.07e-6
 MSB_ZOUT_TT = 45.31e6

@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diomat import fields, study
+from diomat.design import fields
+from diomat.design.sizes import UNIT_CURRENT
 from diomat.primitives import placer, slot_search
-from diomat.sizes import UNIT_CURRENT
+from diomat.studies import placement_study
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -42,11 +43,11 @@ def test_committed_list_scores_as_recorded(search, committed, report):
 
 def test_search_estimate_agrees_with_the_study(search, committed, report):
     # judge the committed list under the search's own fields with the study's loop
-    owners = study.owners_of(placer.generate("split and shift"))
-    index = study.owner_index(owners)
+    owners = placement_study.owners_of(placer.generate("split and shift"))
+    index = placement_study.owner_index(owners)
     u, v = fields.coordinates(placer.ROWS, 2 * placer.PAIR_COLUMNS)
     errors = fields.errors(fields.random_coefficients(slot_search.FIELDS, slot_search.SEED), u, v)
-    cases = [study.case_from(index, "split and shift", "search", UNIT_CURRENT * (1.0 + error)) for error in errors]
+    cases = [placement_study.case_from(index, "split and shift", "search", UNIT_CURRENT * (1.0 + error)) for error in errors]
     dnl = max(case.dnl_lsb for case in cases)
     shift = max(case.shift_abs for case in cases)
     estimate_dnl, estimate_shift = search.figures(committed)

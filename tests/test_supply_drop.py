@@ -8,8 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from diomat import sizes, supply_drop
-from diomat.supply_drop import DropError, read_netlist, solve
+from diomat.checks import supply_drop
+from diomat.checks.supply_drop import DropError, read_netlist, solve
+from diomat.design import sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -113,7 +114,7 @@ def test_missing_netlist_fails(tmp_path, report):
 
 
 def run_command(*arguments: str) -> subprocess.CompletedProcess:
-    return subprocess.run([sys.executable, "-m", "diomat.supply_drop", *arguments], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "diomat.checks.supply_drop", *arguments], cwd=ROOT,
                           capture_output=True, text=True)
 
 
@@ -159,7 +160,7 @@ def test_command_line_gives_one_error_line(tmp_path, report):
 
 def test_models_of_the_drawn_tail_array(tmp_path, report):
     report("checking the strap model and the grid model on the tail array's description")
-    from diomat.tail_array import tail_array
+    from diomat.cells.tail_array import tail_array
 
     description = tmp_path / "tail_array.json"
     description.write_text(json.dumps(tail_array().description))
@@ -175,7 +176,7 @@ def test_models_of_the_drawn_tail_array(tmp_path, report):
 @pytest.mark.parametrize("key", ["stack_cuts", "feed_cuts", "rail_layer", "top_feeds"])
 def test_models_refuse_a_description_without_a_key(key, tmp_path, report):
     report(f"checking that a description without straps.{key} fails")
-    from diomat.tail_array import tail_array
+    from diomat.cells.tail_array import tail_array
 
     data = tail_array().description
     data["straps"].pop(key)

@@ -4,14 +4,14 @@ from collections import Counter
 
 import pytest
 
-from diomat import tail_array as array
-from diomat.magic import Layout, Rect
+from diomat.cells import tail_array as array
+from diomat.design.sizes import UNIT_CURRENT
 from diomat.primitives import placer
 from diomat.primitives.dummy_ring import dummy_ring, ring_slots
 from diomat.primitives.guard_ring import TAP, TAP_PITCH, guard_ring, plan
+from diomat.primitives.magic import Layout, Rect
 from diomat.primitives.straps import VIA_OHM, Mesh, via_span, vias_needed
 from diomat.primitives.tail_slot import GEOMETRY, draw_pair
-from diomat.sizes import UNIT_CURRENT
 
 
 @pytest.fixture(scope="module")

@@ -4,9 +4,9 @@ import re
 
 import pytest
 
-from diomat import sizes
-from diomat.magic import Layout, MagicError, Rect, build, to_grid
+from diomat.design import sizes
 from diomat.primitives.fingers import Row
+from diomat.primitives.magic import Layout, MagicError, Rect, build, to_grid
 from diomat.primitives.unit_cell import PORTS, plain_row, switch_row, unit_cell
 
 

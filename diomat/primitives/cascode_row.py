@@ -3,10 +3,10 @@
 import math
 from dataclasses import dataclass
 
-from diomat import bias, segmentation, sizes
-from diomat.magic import GRID, Layout, Rect
+from diomat.design import bias, segmentation, sizes
 from diomat.primitives.fingers import (CONTACT, CONTACT_INSET, DIFF_CONTACT, GATE_BAR, GATE_PITCH, LI_OVER,
                                        M1_OVER, M1_STRIP, POLY_CONTACT_GAP, SD, VIA)
+from diomat.primitives.magic import GRID, Layout, Rect
 from diomat.primitives.straps import density_width, round_up, vias_needed
 
 TIER_FINGERS = 3

@@ -5,7 +5,7 @@ array and one column on each side, corners included. Every dummy has its gate, s
 drain on VDD.
 """
 
-from diomat.magic import Layout
+from diomat.primitives.magic import Layout
 from diomat.primitives.tail_slot import GEOMETRY, RAIL, SlotGeometry, draw_pair
 
 DUMMY = "dummy"

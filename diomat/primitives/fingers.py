@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from diomat.magic import Layout
+from diomat.primitives.magic import Layout
 
 # drawn rules for the 5 V devices, in um
 SD = 0.45             # source or drain column between gates

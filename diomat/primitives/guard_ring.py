@@ -9,8 +9,8 @@ continuous p+ ring carries VSS on its own m1 ring.
 import math
 from dataclasses import dataclass
 
-from diomat.magic import Layout, Rect
 from diomat.primitives.fingers import CONTACT, LI_OVER
+from diomat.primitives.magic import Layout, Rect
 
 TAP_PITCH = 4.0
 TAP = 0.6             # n+ tap square

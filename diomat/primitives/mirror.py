@@ -5,12 +5,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from diomat import cli, files
-from diomat.magic import GRID, Layout, Rect
+from diomat.files import ROOT
 from diomat.primitives.fingers import (BUS, CONTACT, CONTACT_INSET, DIFF_CONTACT, GATE_BAR, GATE_PITCH,
                                        LI_OVER, M1_OVER, M1_STRIP, POLY_CONTACT_GAP, SD, VIA)
+from diomat.primitives.magic import GRID, Layout, Rect
 
 NAME = "mirror_n"
-ROOT = Path(__file__).resolve().parent.parent.parent
 SCHEMATIC = ROOT / "spice" / f"{NAME}.spice"
 COMMAND = "python3 -m diomat.primitives.mirror"
 DEVICES = ("A", "B")

@@ -1,8 +1,8 @@
 """MOS capacitor"""
 
-from diomat.magic import Layout
 from diomat.primitives.fingers import (BUS, CONTACT, LI_OVER, M1_OVER, M1_STRIP, Row, draw_row, gate_bar_y,
                                        place_via)
+from diomat.primitives.magic import Layout
 
 
 def cap_row(width: float, length: float, fingers: int, plate: str, rail: str) -> Row:

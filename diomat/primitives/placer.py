@@ -19,6 +19,9 @@ than its unit count.
 from dataclasses import dataclass
 from pathlib import Path
 
+from diomat.design import bias
+from diomat.design.segmentation import BINARY, CELL_NAMES as CELLS, CELL_UNITS, MSB, REPLICA_UNITS, SUB
+
 ROWS = 33
 PAIR_COLUMNS = 16
 CENTRE_ROW = ROWS // 2
@@ -30,14 +33,7 @@ CENTRE = "centre"
 REGIONS = QUADRANTS + (CENTRE,)
 FREE_SLOTS = Path(__file__).resolve().with_name("free_slots.txt")
 
-# cells in thermometer order, with their unit counts
-MSB = [f"m{index}" for index in range(31)]
-SUB = [f"s{index}" for index in range(3)]
-BINARY = ["b4", "b2", "b1"]
-CELL_UNITS = {**{name: 32 for name in MSB}, **{name: 8 for name in SUB}, "b4": 4, "b2": 2, "b1": 1}
-CELLS = MSB + SUB + BINARY
-# the replica tails of dac10_bias (diomat.bias.BiasSizes.replica_units), and dummies in what is left
-REPLICA_UNITS = 8
+# every owner's units, the dummies taking what is left
 UNITS = {**CELL_UNITS, SPARE: 1, REPLICA: REPLICA_UNITS}
 UNITS[DUMMY] = 2 * ROWS * PAIR_COLUMNS - sum(UNITS.values())
 # owners whose drains need a track, in the order of their buses
@@ -292,8 +288,6 @@ GENERATORS = {"row order": row_order, "split and shift": split_and_shift}
 
 def check_replica() -> None:
     """The replica's slots must hold the tail units that the bias sizes give it."""
-    from diomat import bias
-
     if UNITS[REPLICA] != bias.BIAS.replica_units:
         raise PlacementError(f"the slot list gives the replica {UNITS[REPLICA]} units, "
                              f"the bias sizes give it {bias.BIAS.replica_units}")

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from diomat.magic import Layout, Rect
+from diomat.primitives.magic import Layout, Rect
 
 # body width of each high-resistance poly model
 WIDTHS = {

@@ -7,7 +7,7 @@ the bias (4 pairs) and 12 dummy pairs, and writes the list that the split-and-sh
 generator reads (diomat/primitives/free_slots.txt).
 
 It matches each cell's moments to the cells' own. Every unit has the five terms u, v,
-u^2, v^2 and uv of diomat.fields; a cell's moments are their sums over its units. Under a
+u^2, v^2 and uv of diomat.design.fields; a cell's moments are their sums over its units. Under a
 field, a cell's current error in unit currents is its moments less its unit count times
 the cells' mean moments, weighed by the field's scaled coefficients, and each DNL step
 adds and takes away those errors. The score of a list is the largest step error over
@@ -29,7 +29,8 @@ from pathlib import Path
 
 import numpy as np
 
-from diomat import cli, fields
+from diomat import cli
+from diomat.design import fields
 from diomat.primitives import placer
 
 SEED = 7

@@ -7,10 +7,10 @@ VDD rail on m1. The slot's width is the column pitch that the array chooses.
 
 from dataclasses import dataclass
 
-from diomat import sizes
-from diomat.magic import Layout
+from diomat.design import sizes
 from diomat.primitives.fingers import (CONTACT, CONTACT_INSET, DIFF_CONTACT, GATE_BAR, LI_OVER, M1_OVER,
                                        M1_STRIP, POLY_CONTACT_GAP, SD, VIA)
+from diomat.primitives.magic import Layout
 
 ENDCAP = 0.13         # poly past the diffusion
 JOG = 0.32            # height of the jog band: a via1 with 0.085 um of metal above and below its cut

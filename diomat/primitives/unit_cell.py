@@ -1,9 +1,9 @@
 """Unit cascode cell with switch pair"""
 
-from diomat import sizes
-from diomat.magic import Layout
+from diomat.design import sizes
 from diomat.primitives.fingers import (BUS, CONTACT, GATE_BAR, LI_OVER, M1_OVER, VIA, Row,
                                        draw_row, gate_bar_y)
+from diomat.primitives.magic import Layout
 
 PORTS = ["VDD", "VBP", "VBC", "SW", "SWB", "IOUTP", "IOUTN"]
 BUS_GAP = 0.6
