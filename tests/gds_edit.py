@@ -21,3 +21,21 @@ def edit(views, tmp_path: Path, change) -> tuple[Path, Path]:
 
 def findings_by_name(gds: Path, description: Path) -> dict:
     return {finding.check: finding for finding in check(gds, description)}
+
+
+def carve(layer: tuple, box: tuple):
+    """Return a change that removes box (x1, y1, x2, y2 in um) from one layer of the top cell.
+
+    Only the shapes under the box are redrawn, because merging a whole layer of a large cell
+    makes polygons of more points than a GDS record holds.
+    """
+    def change(layout, top):
+        index = layout.find_layer(*layer)
+        cut = db.DBox(*box).to_itype(layout.dbu)
+        shapes = top.shapes(index)
+        hits = list(shapes.each_overlapping(cut))
+        region = db.Region([shape.polygon for shape in hits]) - db.Region(cut)
+        for shape in hits:
+            shapes.erase(shape)
+        shapes.insert(region)
+    return change

@@ -1,11 +1,19 @@
 """Current-cell array: the cascode row, the channel and the schematic"""
 
+import json
+import math
+from pathlib import Path
+
 import pytest
+from gds_edit import carve, edit, findings_by_name
 
 from diomat.cells import dac10_array as array
+from diomat.checks import layout_check
+from diomat.checks.layout_check import CheckError, check
 from diomat.design import bias, segmentation, sizes
 from diomat.primitives import cascode_row, placer
 from diomat.primitives.magic import Rect
+from diomat.primitives.straps import density_width
 from diomat.schematics import dac10
 from diomat.schematics.unit_cells import expand_bus
 
@@ -13,6 +21,9 @@ from diomat.schematics.unit_cells import expand_bus
 @pytest.fixture(scope="module")
 def cell():
     return array.dac10_array()
+
+
+GRID = 0.005
 
 
 def test_array_schematic_holds_the_replica(report):
@@ -174,6 +185,26 @@ def test_description_adds_the_row_buses(cell, report):
     assert cell.description["cell"] == array.NAME
 
 
+def test_description_adds_the_strips(cell, report):
+    report("checking the strips described for the density check: one a column, each at its worst current")
+    plans = cascode_row.plans()
+    strips = {strip["name"]: strip for strip in cell.description["straps"]["strips"]}
+    columns = sum(count + 1 for plan in plans.values() for count in plan.tiers if count)
+    columns += sum(2 * plan.switch.count + 1 for plan in plans.values() if plan.switch)
+    assert len(strips) == len(cell.description["straps"]["strips"]) == columns == 656
+
+    # an MSB cell: 104 uA a cascode finger, 209 uA a switch finger
+    finger, switch = plans["m0"].current / 8, plans["m0"].current / 4
+    expected = {"m0 tier 0 column 0 D_m0": (finger, ["metal1"]),
+                "m0 tier 0 column 1 casc_m0": (2 * finger, ["metal1"]),
+                "m0 switch column 1 casc_m0": (switch, ["metal1"]),
+                "m0 switch column 0 IOUTP": (switch, ["metal1", "metal2"]),
+                "m0 switch column 2 IOUTN": (2 * switch, ["metal1", "metal2"])}
+    for name, (current, layers) in expected.items():
+        assert strips[name]["current"] == pytest.approx(current), name
+        assert strips[name]["layers"] == layers, name
+
+
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     """Build the array once through Magic into its own folder."""
@@ -187,7 +218,7 @@ def test_built_array_passes_the_layout_check(built, report):
     findings = check(built["gds"], built["description"])
     assert [finding.line() for finding in findings if not finding.passed] == []
     names = {finding.check for finding in findings}
-    assert {"grid drop", "bus density", "via density", "guard ring taps"} <= names
+    assert {"grid drop", "bus density", "via density", "strip density", "guard ring taps"} <= names
 
 
 def test_built_array_has_the_planned_devices(built, report):
@@ -224,3 +255,79 @@ def test_via1_that_does_not_fit_between_strips_fails(report):
     tier = cascode_row.Tier(0.0, 10.0, 80.0, 0.5, ["VBC"] * 2, ["S", "D", "S"])
     with pytest.raises(ValueError, match="do not fit between the strips"):
         cascode_row.bus_vias(Layout("probe"), tier, "D", 0.0, 30 * 82e-6)
+
+
+def strip_named(views, name: str) -> dict:
+    strips = json.loads(Path(views["description"]).read_text())["straps"]["strips"]
+    return next(strip for strip in strips if strip["name"] == name)
+
+
+def test_strips_pass_their_density_rule(built, report):
+    found = findings_by_name(built["gds"], built["description"])["strip density"]
+    report(f"checking every strip of the row against its density width: {found.message}")
+    assert found.passed
+    assert found.message == "656 strips, the least margin replica tier 2 column 1 VBP 0.290 um against 0.264 um, " \
+                            "at 125 C"
+
+
+@pytest.mark.parametrize("side,passed", [(math.ceil, True), (math.floor, False)], ids=["at its rule", "past it"])
+def test_strip_cut_to_its_rule(built, tmp_path, side, passed, report):
+    strip = strip_named(built, "m0 switch column 1 casc_m0")
+    needed = density_width(("metal1",), strip["current"])
+    width = round(side(needed / GRID) * GRID, 3)
+    report(f"checking that the m0 switch source strip cut to {width:.3f} um against {needed:.4f} um "
+           f"{'passes' if passed else 'fails'}")
+    x, y = strip["point"]
+    left = x - cascode_row.M1_STRIP / 2
+    gds, path = edit(built, tmp_path, carve(layout_check.MET1, (left + width, y - 0.2, left + 0.4, y + 0.2)))
+    found = findings_by_name(gds, path)["strip density"]
+    assert found.passed == passed
+    if not passed:
+        assert found.message.startswith(f"1 of 656 strips too narrow, the least margin {strip['name']} "
+                                        f"{width:.3f} um against {needed:.3f} um")
+
+
+@pytest.mark.parametrize("scales", [(1.06, 1.08), (1.08, 1.06)], ids=["less later", "less first"])
+def test_least_margin_is_reported(built, tmp_path, scales, report):
+    data = json.loads(Path(built["description"]).read_text())
+    strips = [strip for strip in data["straps"]["strips"]
+              if strip["layers"] == ["metal1"] and strip["current"] == pytest.approx(208.56e-6)]
+    chosen = [strips[3], strips[200]]
+    for strip, scale in zip(chosen, scales):
+        strip["current"] *= scale
+    least = chosen[scales.index(max(scales))]["name"]
+    report(f"checking that {chosen[0]['name']} and {chosen[1]['name']} at {scales} of their current report {least}")
+    path = tmp_path / "dac10_array.json"
+    path.write_text(json.dumps(data))
+    found = findings_by_name(built["gds"], path)["strip density"]
+    assert found.passed
+    assert f"the least margin {least} 0.290 um against 0.285 um" in found.message
+
+
+def strip_five(data: dict) -> dict:
+    return data["straps"]["strips"][5]
+
+
+GARBLED = [
+    ("no strips", lambda data: data["straps"].pop("strips"), "straps.strips must be a list of strips"),
+    ("no strip at all", lambda data: data["straps"].update(strips=[]), "straps.strips must be a list of strips"),
+    ("a strip not a table", lambda data: data["straps"]["strips"].__setitem__(5, "m0"), r"strips\[5\] is not a table"),
+    ("a strip without a current", lambda data: strip_five(data).pop("current"), r"\[5\].current must be a number"),
+    ("a negative current", lambda data: strip_five(data).update(current=-1e-4), "must not be negative"),
+    ("a strip without layers", lambda data: strip_five(data).pop("layers"), "layers must be a list of metals"),
+    ("an unknown metal", lambda data: strip_five(data).update(layers=["metal1", "metal9"]), "layers must be one of"),
+    ("a metal twice", lambda data: strip_five(data).update(layers=["metal1", "metal1"]), "names one metal twice"),
+    ("a strip without a point", lambda data: strip_five(data).pop("point"), "point must be a list of 2"),
+    ("a name twice", lambda data: strip_five(data).update(name=data["straps"]["strips"][4]["name"]), "is named twice"),
+]
+
+
+@pytest.mark.parametrize("case,change,message", GARBLED, ids=[case[0] for case in GARBLED])
+def test_garbled_strips_fail(cell, tmp_path, case, change, message, report):
+    report(f"checking that a description with {case} fails before the GDS is read")
+    data = json.loads(json.dumps(cell.description))
+    change(data)
+    path = tmp_path / "dac10_array.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(CheckError, match=message):
+        check(tmp_path / "none.gds", path)

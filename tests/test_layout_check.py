@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from gds_edit import edit, findings_by_name
+from gds_edit import carve, edit, findings_by_name
 
 from diomat.cells.tail_array import tail_array
 from diomat.checks import layout_check
@@ -210,17 +210,6 @@ def test_mesh_of_any_cell_is_checked(built, tmp_path, report):
     found = findings_by_name(gds, description)
     assert set(found) == {"grid drop", "strap density", "via density", "bus density"}
     assert all(finding.passed for finding in found.values())
-
-
-def carve(layer: tuple, box: tuple):
-    """Return a change that removes box (x1, y1, x2, y2 in um) from one layer of the top cell."""
-    def change(layout, top):
-        index = layout.find_layer(*layer)
-        region = db.Region(top.begin_shapes_rec(index))
-        region -= db.Region(db.DBox(*box).to_itype(layout.dbu))
-        top.clear(index)
-        top.shapes(index).insert(region)
-    return change
 
 
 def narrow_column(description: dict, column: int, by: float):

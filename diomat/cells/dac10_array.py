@@ -96,11 +96,12 @@ def dac10_array(placement: placer.Placement | None = None) -> Layout:
     places = positions(order, cells, start)
 
     # draw the cells and bring each source riser up to its drain bus
-    drawn, risers = {}, []
+    drawn, risers, strips = {}, [], []
     for name in order:
         plan = cells[name]
         found = cascode_row.draw_cell(cell, plan, places[name], rows)
         drawn[name] = found
+        strips += found["strips"]
         bus = buses[plan.source]
         first, last = landing_span(plan, places[name])
         if first < bus.x1 or last > bus.x2:
@@ -168,6 +169,7 @@ def dac10_array(placement: placer.Placement | None = None) -> Layout:
     description["cell"] = NAME
     description["generator"] = "diomat/cells/dac10_array.py"
     description["straps"]["buses"] = description["straps"]["buses"] + risers
+    description["straps"]["strips"] = strips
     description["row"] = {"order": order, "channel_growth": round(channel_cost(order, cells, buses, start), 3)}
     description["devices"] = device_parts(cells)
     cell.description = description

@@ -4,11 +4,13 @@ Reads only each GDS and the small description that its generator writes beside i
 description says where things should be (the slot grid, the tap path and pitch); what is
 drawn is found in the GDS alone. Each cell has a fixed list of checks in EXPECTED, and a
 description that lacks the section of one of them is refused. The VDD mesh is checked in
-any cell whose description has a straps section. Any miss exits 1, and so does an input
-that is missing or cannot be read.
+any cell whose description has a straps section, and the strips inside its cells wherever
+that section lists them. Any miss exits 1, and so does an input that is missing or cannot
+be read.
 """
 
 import argparse
+import bisect
 import json
 import math
 import sys
@@ -54,7 +56,7 @@ LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 # checks that each built cell must pass
 EXPECTED = {
     "tail_array": ("dummy_ring", "guard_taps", "straps"),
-    "dac10_array": ("dummy_ring", "guard_taps", "straps"),
+    "dac10_array": ("dummy_ring", "guard_taps", "straps", "strips"),
     "mirror_n": ("centroid",),
     "dac10_bias": ("centroid",),
 }
@@ -181,6 +183,19 @@ def _window(value, where: str) -> list[float]:
     return [x1, y1, x2, y2]
 
 
+def _conductor(item, where: str) -> dict:
+    """Name, direction, current and point of a described bus or strip."""
+    if not isinstance(item, dict):
+        raise CheckError(f"description: {where} is not a table")
+    if item.get("direction") not in ("horizontal", "vertical"):
+        raise CheckError(f"description: {where}.direction must be horizontal or vertical")
+    current = _number(item.get("current"), f"{where}.current")
+    if current < 0:
+        raise CheckError(f"description: {where}.current must not be negative")
+    return {"name": _text(item.get("name"), f"{where}.name"), "direction": item["direction"], "current": current,
+            "point": _numbers(item.get("point"), 2, f"{where}.point")}
+
+
 def _straps_section(data: dict) -> dict:
     section = _section(data, "straps")
     layers = section.get("column_layers")
@@ -213,18 +228,31 @@ def _straps_section(data: dict) -> dict:
         raise CheckError("description: straps.buses must be a list of buses")
     for index, bus in enumerate(buses):
         where = f"straps.buses[{index}]"
-        if not isinstance(bus, dict):
-            raise CheckError(f"description: {where} is not a table")
-        if bus.get("direction") not in ("horizontal", "vertical"):
-            raise CheckError(f"description: {where}.direction must be horizontal or vertical")
-        current = _number(bus.get("current"), f"{where}.current")
-        if current < 0:
-            raise CheckError(f"description: {where}.current must not be negative")
-        parsed["buses"].append({"name": _text(bus.get("name"), f"{where}.name"),
-                                "layer": _metal(bus.get("layer"), f"{where}.layer"),
-                                "direction": bus["direction"], "current": current,
-                                "point": _numbers(bus.get("point"), 2, f"{where}.point")})
+        parsed["buses"].append(_conductor(bus, where))
+        parsed["buses"][-1]["layer"] = _metal(bus.get("layer"), f"{where}.layer")
     return parsed
+
+
+def _strips_section(data: dict) -> dict:
+    section = _section(data, "straps")
+    strips = section.get("strips")
+    if not isinstance(strips, list) or not strips:
+        raise CheckError("description: straps.strips must be a list of strips")
+    parsed, names = [], set()
+    for index, item in enumerate(strips):
+        where = f"straps.strips[{index}]"
+        strip = _conductor(item, where)
+        layers = item.get("layers")
+        if not isinstance(layers, list) or not layers:
+            raise CheckError(f"description: {where}.layers must be a list of metals, not {layers!r}")
+        strip["layers"] = [_metal(layer, f"{where}.layers") for layer in layers]
+        if len(set(layers)) != len(layers):
+            raise CheckError(f"description: {where}.layers names one metal twice")
+        if strip["name"] in names:
+            raise CheckError(f"description: strip {strip['name']} is named twice")
+        names.add(strip["name"])
+        parsed.append(strip)
+    return {"celsius": _number(section.get("celsius"), "straps.celsius"), "strips": parsed}
 
 
 def load_description(path: Path) -> dict:
@@ -246,10 +274,12 @@ def load_description(path: Path) -> dict:
         raise CheckError("description: no cell name")
     cell = data["cell"]
 
-    # check the VDD mesh of any cell whose description has a straps section
+    # check the VDD mesh of any cell whose description has a straps section, and its strips where it lists them
     checks = EXPECTED.get(cell, ())
     if "straps" in data and "straps" not in checks:
         checks += ("straps",)
+    if isinstance(data.get("straps"), dict) and "strips" in data["straps"] and "strips" not in checks:
+        checks += ("strips",)
     if not checks:
         raise CheckError(f"description: no checks are known for cell {cell}")
     grid = _number(data.get("grid"), "grid")
@@ -722,12 +752,80 @@ def check_straps(drawing: Drawing, described: dict, grid: float) -> list[Finding
     return findings
 
 
+def strip_widths(drawing: Drawing, strips: list) -> list[float]:
+    """Width in um of every strip across its point, the narrowest of its layers, and 0 where a layer is missing.
+
+    Each layer is cut once by lines through every point rather than once a strip, because a
+    cell of several hundred strips would otherwise take a boolean operation for each.
+    """
+    import klayout.db as db
+
+    box = drawing.top.bbox()
+    widths = [math.inf] * len(strips)
+    for layer in sorted({layer for strip in strips for layer in strip["layers"]}):
+        for direction in ("vertical", "horizontal"):
+            across = direction == "vertical"
+
+            # gather the points on each line, a line across each strip
+            lines = {}
+            for index, strip in enumerate(strips):
+                if layer in strip["layers"] and strip["direction"] == direction:
+                    x, y = (drawing.units(value) for value in strip["point"])
+                    line, place = (y, x) if across else (x, y)
+                    lines.setdefault(line, []).append((index, place))
+            if not lines:
+                continue
+
+            # cut the layer along every line at once
+            edges = db.Edges([db.Edge(box.left, line, box.right, line) if across
+                              else db.Edge(line, box.bottom, line, box.top) for line in lines])
+            pieces = {}
+            for edge in (edges & drawing[METAL_NAMES[layer]]).merged().each():
+                line = edge.y1 if across else edge.x1
+                ends = (edge.x1, edge.x2) if across else (edge.y1, edge.y2)
+                pieces.setdefault(line, []).append((min(ends), max(ends)))
+
+            # take each point's piece
+            for line, points in lines.items():
+                spans = sorted(pieces.get(line, []))
+                starts = [start for start, _ in spans]
+                for index, place in points:
+                    found = bisect.bisect_right(starts, place) - 1
+                    width = 0.0
+                    if found >= 0 and spans[found][1] >= place:
+                        width = round((spans[found][1] - spans[found][0]) * drawing.dbu, 6)
+                    widths[index] = min(widths[index], width)
+    return widths
+
+
+def least_margin(measured: list) -> int:
+    """Index of the (width, needed) pair with the least width over its need; the first one wins a tie."""
+    if not measured:
+        raise CheckError("no strips to compare")
+    return min(range(len(measured)), key=lambda index: measured[index][0] - measured[index][1])
+
+
+def check_strips(drawing: Drawing, described: dict, grid: float) -> list[Finding]:
+    """Every strip that carries a cell's current is at least its density width at the hot corner."""
+    celsius, strips = described["celsius"], described["strips"]
+    widths = strip_widths(drawing, strips)
+    measured = [(width, straps.density_width(tuple(strip["layers"]), strip["current"], celsius))
+                for strip, width in zip(strips, widths)]
+    short = sum(1 for width, needed in measured if width < needed)
+    least = least_margin(measured)
+    width, needed = measured[least]
+    margin = f"the least margin {strips[least]['name']} {width:.3f} um against {needed:.3f} um, at {celsius:g} C"
+    count = f"{short} of {len(strips)} strips too narrow" if short else f"{len(strips)} strips"
+    return [Finding("strip density", not short, f"{count}, {margin}")]
+
+
 # each check: the loader of its description section, and the check itself
 CHECKS = {
     "dummy_ring": (_dummy_ring_section, check_dummy_ring),
     "guard_taps": (_guard_taps_section, check_guard_taps),
     "centroid": (_centroid_section, check_centroid),
     "straps": (_straps_section, check_straps),
+    "strips": (_strips_section, check_strips),
 }
 
 

@@ -300,6 +300,27 @@ def strip_end(tier: Tier, bus: float) -> tuple[float, float]:
     return tier.bottom, round(middle - HALF_GAP / 2, 3)
 
 
+def strip_y(tier: Tier, bus: float) -> float:
+    """A y on a strip between its tier and the bus that it lands on, where it carries its whole current."""
+    if tier.bottom > bus:
+        return round((bus + BUS + tier.bottom) / 2, 3)
+    return round((tier.top + bus) / 2, 3)
+
+
+def strips_of(name: str, tier: Tier, net: str, currents, y: float, layers: tuple = ("metal1",)) -> list[dict]:
+    """Describe the strips of one net's columns for the density check; currents(index) gives a column's current."""
+    found = []
+    for index, column in enumerate(tier.columns):
+        if column == net:
+            found.append({"name": f"{name} column {index} {net}", "layers": list(layers), "direction": "vertical",
+                          "current": currents(index), "point": [tier.column_x(index), y]})
+    return found
+
+
+def fingers_beside(tier: Tier, index: int) -> int:
+    return sum(1 for gate in (index - 1, index) if 0 <= gate < len(tier.gates))
+
+
 def landing(current: float) -> float:
     """Length of a drawn via2 or via3 area, two cuts high, that carries current."""
     count = max(vias_needed("via2", current), vias_needed("via3", current))
@@ -320,15 +341,16 @@ def riser_width(current: float, layer: str) -> float:
 def draw_cell(cell: Layout, plan: CellPlan, x0: float, rows: Frame, unit: sizes.UnitSizes = sizes.UNIT) -> dict:
     """Paint one cell with its left edge at x0, and its own tap lane on its right.
 
-    Returns the x range of the source riser and the y of its highest landing, and the x of
-    the gate lines, which run down on m2 to the row's lower edge.
+    Returns the x range of the source riser and the y of its highest landing, the x of the
+    gate lines, which run down on m2 to the row's lower edge, and the description of every
+    strip that carries the cell's current.
     """
     finger_current = plan.current / plan.cascode.count
     right = round(x0 + plan.span, 3)
     lane = round(right + TAP_SPACE + TAP / 2, 3)
     source, drain = plan.source, plan.drain
     used = [position for position, count in enumerate(plan.tiers) if count]
-    found = {"x0": x0, "right": right, "lane": lane, "lines": {}}
+    found = {"x0": x0, "right": right, "lane": lane, "lines": {}, "strips": []}
 
     # draw the cascode tiers, tier 1 upside down
     s_bus = {0: rows.s_a, 1: rows.s_b, 2: rows.s_b}
@@ -350,9 +372,12 @@ def draw_cell(cell: Layout, plan: CellPlan, x0: float, rows: Frame, unit: sizes.
         found_bars = draw_tier(cell, tier, [] if flipped else ["VBC"], ["VBC"] if flipped else [], strips)
         for net, bus in ((source, source_bus), (drain, drain_bus)):
             indices = [index for index, column in enumerate(columns) if column == net]
-            most = max(sum(1 for gate in (index - 1, index) if 0 <= gate < count) for index in indices)
+            most = max(fingers_beside(tier, index) for index in indices)
             bus_vias(cell, tier, net, bus, most * finger_current)
             cell.paint("metal2", x0, bus, right, bus + BUS)
+            found["strips"] += strips_of(f"{plan.name} tier {position}", tier, net,
+                                         lambda index: fingers_beside(tier, index) * finger_current,
+                                         strip_y(tier, bus))
         pad = max(index for index, column in enumerate(columns) if column == drain)
         bars.append((tier.column_x(pad), tier.gate_x(count - 1), found_bars[("VBC", "below" if flipped else "above")]))
 
@@ -417,6 +442,11 @@ def draw_cell(cell: Layout, plan: CellPlan, x0: float, rows: Frame, unit: sizes.
         bus_vias(cell, tier, drain, rows.c_b, switch_current)
         cell.paint("metal2", x0, rows.c_b, right, rows.c_b + BUS)
 
+        # describe the source strips at one finger's current, because each lies between a finger of either
+        # switch and the two switches of a pair share the cell's current
+        name = f"{plan.name} switch"
+        found["strips"] += strips_of(name, tier, drain, lambda index: switch_current, strip_y(tier, rows.c_b))
+
         # double each output strip on m2 and take it up to its band on met4
         for index, net in enumerate(columns):
             if net == drain:
@@ -429,11 +459,18 @@ def draw_cell(cell: Layout, plan: CellPlan, x0: float, rows: Frame, unit: sizes.
             for step in range(steps + 1):
                 y = snap(low + 0.03 + step * (high - low - 0.06 - VIA) / steps)
                 cell.paint("via1", x - VIA / 2, y, x + VIA / 2, y + VIA)
-            carried = sum(1 for gate in (index - 1, index) if 0 <= gate < fingers) * switch_current
+            carried = fingers_beside(tier, index) * switch_current
             if max(vias_needed("via2", carried), vias_needed("via3", carried)) > 5:
                 raise ValueError(f"cell {plan.name}: an output column carries more than its stack takes")
             first, last = stacks[net]
             via2_via3(cell, x - VIA2 / 2, x + VIA2 / 2, first, last)
+
+        # describe each output strip at its stack with both fingers beside it, which belong to one switch
+        for net in ("IOUTP", "IOUTN"):
+            first, last = stacks[net]
+            found["strips"] += strips_of(name, tier, net,
+                                         lambda index: fingers_beside(tier, index) * switch_current,
+                                         round((first + last) / 2, 3), ("metal1", "metal2"))
 
         # contact each gate at both ends and run its m2 line down to the row's lower edge
         on_x, off_x = tier.gate_x(0), tier.gate_x(1)
