@@ -9,7 +9,7 @@ Each cell is a tail source, a cascode and a switch pair, all pfet_g5v0d10v5 in o
 From the top of a clone, you run the main job and the tests with:
 
 ```
-make          # build every netlist and layout, check the layout, print the sizing, run the sign-off
+make          # build every netlist and layout, check the layout, print the sizing, the bias sizing and the placement study, run the sign-off
 make test     # run pytest and the layout check, print signoff/pending, then run `signoff run signoff/dac10.toml`
 ```
 
@@ -45,6 +45,8 @@ error: kit sky130A has no /opt/nokit/sky130A/libs.tech/magic/sky130A.magicrc
 `signoff run signoff/dac10.toml` runs the kit's DRC and LVS, extracts parasitics, runs the testbenches on the extracted netlists at every corner and holds each figure against the specification. Its last line is the verdict, and `make test` keeps it last. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row and part that is not met or not built yet. No release is cut while that list holds a row.
 
 The file `signoff/dac10.limits.toml` (corners and limits) is a copy of the team's locked file in `../shared/lock`, the folder beside the clone that `signoff run` compares it with. When your clone has no such sibling folder, the lock check reads N/A. The limits are never edited. `signoff/pending` may only drop or narrow rows of the locked pending list.
+
+Every cell with a layout in `signoff/dac10.toml` is extracted with capacitance only ("c", signoff's default) except `dac10_bias`, which keeps "rc". `dac10_array` is extracted with C only because Magic's resistance extraction of its VDD mesh took most of the sign-off's extraction stage (see Run times) and no bench simulates that netlist. `make supply-drop` runs its own resistance extraction of the array outside CI, for the drop figures of the VDD mesh.
 
 ## Unit cell
 
@@ -134,7 +136,7 @@ The strap model is a line of resistors for each strap: a column strap, its two l
 | least drop | 0.199 mV | 1.453 mV | 3.376 mV |
 | spread | 1.069 mV | 0.547 mV | 0.541 mV |
 
-The spread, which sets how far the drop varies across the array, agrees between the grid model and the extraction within about 1 %. The strap model's spread is twice as large, because it leaves out the rails, which share each row's current between the columns, and the via stacks, which put the same series resistance under every row. The extraction's drops lie about 1.9 mV above the grid model's, most of it in the source contact of each unit (Magic counts 585 ohm for each p+ diffusion contact and about 10 contacts in a source column, so about 1.5 mV at 26 uA). That drop is shared by every tail and left out of the limit, and a drop that every tail shares moves the gain, not the linearity. The replica's tails are drawn like the others and sit among them, and their mean drop lies 0.018 mV above the cells' (3.721 mV against 3.703 mV), which moves the full-scale current by about 0.004 %. With 1 mV each for the column and top straps and one cut of each via (commit 5e117be), the strap model read 1.991 mV, the grid model 2.780 mV and the extraction 4.551 mV.
+The spread, which sets how far the drop varies across the array, agrees between the grid model and the extraction within about 1 %. The strap model's spread is twice as large, because it leaves out the rails, which share each row's current between the columns, and the via stacks, which put the same series resistance under every row. The extraction's drops lie about 1.9 mV above the grid model's, most of it in the source contact of each unit (Magic counts 585 ohm for each p+ diffusion contact and about 10 contacts in a source column, so about 1.5 mV at 26 uA). That drop is shared by every tail and left out of the limit, and a drop that every tail shares moves the gain, not the linearity. The replica's tails are drawn like the others and sit among them, and their mean drop lies 0.018 mV above the cells' (3.721 mV against 3.703 mV), which moves the full-scale current by about 0.004 %. The drops of the earlier strap shares are kept in Figures of earlier commits, section VDD straps.
 
 The drop at the rails is read from the same extraction. Magic's `.res.ext` gives every node its position but not its layer, so for each tail the rail node is taken as the supply node of least drop within 0.3 um in x of the tail's source node and inside the height of the rail above it. The column straps' via stacks stand at least 0.4 um off, so only the rail, the tap strip under it and the tail's own source strip are found there. A tail with no such node fails the run.
 
@@ -290,7 +292,7 @@ Every bench of dac10 is an xschem testbench around the dac10 symbol (`xschem/tb_
 
 Signoff renumbers the devices of an extracted netlist, so the margins come from probe devices in the deck: for every cell a tail unit, its cascode and its IOUTP switch, each terminal on a source of its own. After a first operating point the sources are set to the array's node voltages, and a second operating point gives each probe's own VSD and VDSsat. The probes load nothing. Each probe is drawn as the device that it stands for, with the same W, L and fingers (an MSB cascode is 8 fingers of 80 um, a b1 cascode one of 20 um) and the kit symbol's diffusion figures (ad, as, pd, ps, nrd and nrs), and the margin uses the VSD inside the device's drain and source resistance, as the device itself sees it. Read across the terminals, the tail margin came out 6.4 mV higher than the tail's own. `tests/test_dac10_benches.py` compares every probe with its device's own `@m[vds]` and `@m[vdsat]` on the schematic at tt and ss_hot and holds them within 1 mV (they agree to 1 uV). In the power-up deck the sources take the values of the last time point of the transient. `signoff run` notes these 111 probes as kit devices that are in no layout, which is what they are.
 
-The power-up post script `python3 -m diomat.benches.powerup` reads the waveforms that the deck writes (`powerup.txt`). It takes the final value as the time-weighted mean of the last 0.5 us and the output band as +/-0.5 LSB of that value. It exits 1 when the run ends less than 3 us after the step, when any sample of the last 0.5 us lies outside its band or the waveform drifts there, or when the final IOUTP lies more than 3 % from the ideal 1.0 V. A figure can therefore never read as fast while the output is still moving. The same rules live in `diomat/benches/transient.py` for the full-scale settle bench. powerup_peak_v is the highest IOUTP of the whole run, the ramp included, so a race of VBP and VBC that overshoots the output fails the powerup_peak row even when the output settles in time.
+The power-up post script `python3 -m diomat.benches.powerup` reads the waveforms that the deck writes (`powerup.txt`). It takes the final value as the time-weighted mean of the last 0.5 us and the output band as +/-0.5 LSB of that value. It exits 1 when the run ends less than 3 us after the step, when any sample of the last 0.5 us lies outside its band or the waveform drifts there, or when the final IOUTP lies more than 3 % from the ideal 1.0 V. A figure can therefore never read as fast while the output is still moving. These rules live in `diomat/benches/transient.py`, which the full-scale settle bench shares. powerup_peak_v is the highest IOUTP of the whole run, the ramp included, so a race of VBP and VBC that overshoots the output fails the powerup_peak row even when the output settles in time.
 
 The gain error is compared once with a second method. `tests/test_dac10_benches.py` runs the gain deck at tt with the drain currents of the 37 cascodes added up, and both give -0.0031 %.
 
@@ -471,7 +473,7 @@ At commit 62c6bc7 split and shift gives at worst 0.053 LSB of DNL (v² at code 3
 | Command | Result |
 |---|---|
 | `make env` | creates the Python environment in `build/venv` |
-| `make schematic` | redraws `xschem/*.sch` and `*.sym` of the unit cells, `dac10_bias`, `dac10_array` and `dac10` from the sizes, the nine testbenches `xschem/tb_NAME.sch` of dac10, and `spice/tail_array.spice`, `spice/dac10_array.spice` and `spice/mirror_n.spice` (generated files, committed) |
+| `make schematic` | redraws `xschem/*.sch` and `*.sym` of the unit cells, `dac10_bias`, `dac10_array` and `dac10` from the sizes, the nine testbenches `xschem/tb_NAME.sch` of dac10, and `spice/tail_array.spice` and `spice/mirror_n.spice` (generated files, committed) |
 | `make bench` | writes `benches/unit_zout.sp`, the deck of the stand-alone MSB cell, from the sizes (generated, committed) |
 | `make netlist` | netlists them into `build/xschem/` with xschem in batch, the testbenches as top-level decks, and prints the kit device count of each dac10 cell |
 | `make layout` | draws every layout through Magic into `build/mag/` and `build/gds/`, prints the size, area and device count of each cell, and writes its picture to `build/pictures/CELL.png`; `CELLS=name` draws only those |
@@ -493,13 +495,24 @@ Every netlist, .mag, GDS and generated file is written under a temporary name in
 
 | Folder | Contents |
 |---|---|
-| diomat/ | sizes, sizing, equations, mismatch fit, linearity loop, cell testbench, bias and its sizing, segmentation, dac10 schematics and testbenches, settling, power-up and carry figures, cell currents of the linearity bench and its long Monte Carlo, Magic writer, primitives and the slot search, second-order fields, placement study, layout check, device count and picture of each cell, supply drop, file and command helpers |
+| diomat/ | the base: command-line runs, build files and the project root, kit paths, ngspice runs and the files that they write |
+| diomat/design/ | the numbers: unit sizes, testbench conditions, design equations, segmentation with the cell tables and unit counts, bias sizes, mismatch fit, second-order fields and the behavioural loop |
+| diomat/benches/ | the post scripts that turn a run's files into figures (transient, settle, glitch, powerup, ripple, carry, cell_currents), the unit cell bench and the long Monte Carlo |
+| diomat/primitives/ | the Magic Tcl of one primitive each, the placer, the slot search with its slot list, and the Tcl writer |
+| diomat/schematics/ | the xschem sheets and netlists of the unit cells, of dac10 and of its testbenches |
+| diomat/checks/ | the layout check, the supply drop, and the device count and picture of each built cell |
+| diomat/cells/ | the built cells (tail_array, dac10_array, dac10_bias) and the layout build |
+| diomat/studies/ | the placement study, the sizing report, the bias corners and the glitch edges, which print tables from the folders below |
 | xschem/ | generated schematics, symbols and testbenches |
 | spice/ | generated schematic netlists |
 | benches/ | the stand-alone MSB cell's deck and the A_VT fit deck |
 | signoff/ | `dac10.toml`, the locked limits and the pending list |
-| tests/ | pytest, `tests/cases` (own inputs), `tests/fixtures` (inputs from elsewhere), `tests/faults` (planted bugs) |
-| doc/ | plan review table, sizing and bias reports, placement study |
+| tests/ | pytest, `tests/cases` (own inputs), `tests/faults` (planted bugs) |
+| doc/ | plan review table, sizing and bias reports, placement study, run times and figures of earlier commits |
+
+The folders of diomat/ are imported from the ground up in the order of the table: base, design, benches, primitives, schematics, checks, cells, studies. A module imports only from its own folder or from one before it. The cell tables (MSB, SUB, BINARY, CELL_UNITS, CELL_NAMES) and the replica's unit count therefore live in `diomat/design/segmentation.py`, where the placer, the bias and the behavioural loop read them. `tests/test_imports.py` reads the imports of every module with Python's ast, inside functions too, and fails on an import that runs up the order, on a circle of imports and on a module in no folder of the order. It also fails on an import of a module that does not exist and on a module that does not parse. Its planted cases run on a copy of the tree: an upward import at module level and inside a function, the base importing design, modules in an unknown folder and one level too deep, a circle inside design, an unknown module, a module that does not parse and a missing package.
+
+The conditions that the testbenches and their post scripts share are defined once in `diomat/design/conditions.py`: IREF (104.27 uA, four units of the full scale), the 10 pF output load, the ideal full scale of code 1023 (255.75 IREF, 1.0 V into 37.5 ohm), the ideal LSB and the 3 % limit of the gain row. The 37.5 ohm load comes from the unit sizes. The testbench writer, the settle, power-up and glitch post scripts and the bias corner study read them. `tests/test_bench_conditions.py` reads IREF, its step time and the loads from the settle, power-up and glitch testbenches as they are drawn, and holds the ideal full scale, the LSB and the IREF step time of each post script that has them to those values within 1e-9. It also holds the gain bench's control block to the ideal full-scale current. Its planted cases raise a post script's figure by 0.1 %, set IREF to 104.28 uA or the load to 37.6 ohm in the settle testbench, move the power-up post script's step 10 ns late, put 20 pF on IOUTP in the glitch testbench, and drop or garble an element.
 
 ## Results
 
@@ -527,33 +540,35 @@ The kit models the mismatch of pfet_g5v0d10v5 as a threshold shift only, so the 
 
 ## Run times
 
-The stages of CI were timed in clean clones beside `../shared`, with an empty HOME, once on all 8 cores at commit 91b30af and once under `taskset -c 0,1` at commit 6b67d8e, which differ only in the README and a test helper, both from a time stamp on every line of the run. The package cache of this machine was warm, so `make env` took about 20 s, against 49 s with a cold download at commit ad6e31e.
+The stages of CI were timed in clean clones beside `../shared`, with an empty HOME, once on all 8 cores at commit 91b30af and once under `taskset -c 0,1` at commit 6b67d8e, which differ only in the README and a test helper. Both runs were timed from a time stamp on every line of the run, with a warm package cache. Since commit 041bf5f the sign-off extracts `dac10_array` with capacitance only, and the stage times will be measured again at that change, because the figures below still include Magic's resistance extraction of that cell.
 
-| Stage | 8 cores | 2 cores |
+| Stage | 8 cores, commit 91b30af | 2 cores, commit 6b67d8e |
 |---|---|---|
 | `make env` | 22 s | 21 s |
 | `make netlist` and `make layout` (7 cells, with their pictures) | 22 s | 20 s |
 | pytest (1,078 tests) | 142 s | 139 s |
 | `make layout-check` (tail_array, mirror_n, dac10_bias, dac10_array) | 1 s | 2 s |
 | `signoff run` | 756 s | 973 s |
+| DRC inside `signoff run` | 249 s | 222 s |
+| LVS inside `signoff run` | 140 s | 200 s |
+| extraction inside `signoff run` | 673 s | 663 s |
+| spec inside `signoff run` | 141 s | 816 s |
+| faults inside `signoff run` | 82 s | 157 s |
 | `.ci/run` | 943 s | 1,155 s |
-| `make study`, not part of CI (at 62c6bc7) | 7.1 s | 7.0 s |
-| `make mc SAMPLES=300`, not part of CI (at d89e51f) | 227 s | |
-| `make supply-drop` on dac10_array, not part of CI (at 309b87c) | 286 s | |
 
-`signoff run` runs its checks side by side, so its time is about that of the longest. Inside it the checks took DRC 249 s (222 s on 2 cores), LVS 140 s (200 s), extraction 673 s (663 s), spec 141 s (816 s) and faults 82 s (157 s). The spec check now runs nine dac10 benches at five corners and the 40 samples, the simulations counted in the table at the end of this section. At commit 2807d50, before the psrr and glitch benches, the same checks took DRC 182 s (203 s), LVS 109 s (200 s), extraction 483 s (715 s), spec 104 s (792 s) and faults 82 s (163 s), and `.ci/run` 694 s and 1,127 s. The extraction, which did not change, took 190 s longer on 8 cores than at 2807d50, so the spread of this machine between runs is larger than the cost of the two new benches. Most of the extraction is Magic's resistance extraction of `dac10_array` on one core. Run alone with a configuration in `build/` that lists only `dac10_array`, on 8 cores at commit c62e29b, its DRC took 148 s, LVS 103 s and extraction with "rc" 464 s (251,774 resistors and 39.4 pF of wiring), and under `taskset -c 0,1` 262 s, 219 s and 789 s, the three running side by side.
+`signoff run` runs its checks side by side, so its time is about that of the longest. Most of the extraction above is Magic's resistance extraction of `dac10_array` on one core. The spec check runs nine dac10 benches at five corners and the 40 samples, the simulations counted in the table at the end of this section.
 
-Before `dac10_array`, at commit 7ef21a9 on 8 cores and 9972686 on 2, `.ci/run` took 357 s and 624 s, with `signoff run` at 230 s and 492 s. Inside it the checks took DRC 25 s (33 s on 2 cores), LVS 12 s (28 s), extraction 18 s (42 s), spec 114 s (377 s) and faults 115 s (114 s). The spec check runs the linearity bench too, for the 40 samples of the yield rows at tt and at five corners for the SFDR row. One sample at tt on the schematic took 2.4 s of setup, 0.3 s for the first operating point and 2.5 s for the sweep of 40 points (380 iterations), measured with ngspice's `rusage all` on the deck that signoff wrote at commit 6ca17fb, and the same within 0.1 s under `taskset -c 0,1`. `signoff sim signoff/dac10.toml linearity --schematic`, which runs the 45 runs of the bench alone, took 37 s on 8 cores and 127 s on 2. The release fault msb_unit_wide_yield adds another 40 samples, only with `--release`.
+The commands outside CI were timed on their own:
 
-At commit 1797281 on 8 cores and e09dee2 on 2, before the linearity bench, `.ci/run` took 509 s and 785 s, with pytest (827 tests) at 157 s and 140 s and `signoff run` at 292 s and 585 s. The machine ran the same stages faster in the later runs, so the difference between the two sets is not the cost of the linearity bench, which the figures of the bench alone give.
+| Command | Commit | 8 cores | 2 cores |
+|---|---|---|---|
+| `make study` | 62c6bc7 | 7.1 s | 7.0 s |
+| `make mc SAMPLES=300` | d89e51f | 227 s | |
+| `make supply-drop` on dac10_array | 309b87c | 286 s | |
 
-At 1797281 the checks took DRC 42 s (34 s on 2 cores), LVS 22 s (54 s), extraction 34 s (74 s), spec 127 s (393 s) and faults 163 s (191 s). At commit 3cc7196, before the second-order study and the grown tail array, `.ci/run` took 394 s on 8 cores and 714 s on 2, with pytest (659 tests) at 117 s and 123 s and `signoff run` at 233 s and 545 s. The 168 new tests, most of them on the study's 28 fields, account for the growth of pytest. The checks inside `signoff run` run the same benches as before, except that the sequence_swap fault now runs `make study-limit` over 56 tests. The time of each fault was not taken apart.
+The stage, cell and bench times of earlier commits are kept, each set with its command, commit and cores, in the document Run times of earlier commits.
 
-At 3cc7196 the checks inside `signoff run` took DRC 31 s (39 s on 2 cores), LVS 15 s (56 s), extraction 27 s (82 s), spec 100 s (368 s) and faults 132 s (175 s). The spec check runs the bias, gain, power-up, zout, settle and carry benches on the dac10 schematic at five corners besides unit_zout. The faults check runs the carry bench again under msb_unit_wide and the zout bench under cascode_min_length, each at five corners, besides cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. At commit 0e91487, before the three benches, `.ci/run` took 181 s on 8 cores and 300 s on 2. Run alone with `signoff sim` on 8 cores at that commit, the bias bench took 32 s, the gain bench 17 s and the power-up bench 58 s, and one power-up run at tt took 44 s of one core. `make bias-sizing`, which is not part of CI, took 30 s on 8 cores.
-
-At commit ad6e31e, before the bias, the same checks took DRC 23 s (22 s on 2 cores), LVS 18 s (38 s), extraction 17 s (38 s) and faults 18 s (21 s). The faults check runs cascode_min_length_cell, dummy_column, guard_tap and sequence_swap. On `mirror_n` alone, with a configuration in `build/` that lists only that cell, at commit b86478e, DRC took 7 s on 8 cores and 8 s on 2, and LVS and extraction 1 s each. `make supply-drop`, which is not part of CI, took 37 s on 8 cores at commit 403af0a, most of it in Magic's resistance extraction. `make sizing`, also not part of CI, took 41 s on 8 cores and 106 s on 2 at commit bf94a0b.
-
-The dac10 schematic holds 1,148 kit devices (1,023 tails, 37 cascodes, 74 switches and 14 bias devices, 2 of which, the replica's tails and cascode, sit in `dac10_array` since commit 42d6a79), which `make netlist` prints. The bias and power-up decks add 111 probes. Each bench was timed at commit 29c2bfd on the deck that signoff wrote for tt, run alone with ngspice's `rusage all` at the start of the control block and after the analysis, once on all 8 cores and once under `taskset -c 0,1`, and then as `signoff sim signoff/dac10.toml NAME --schematic` over the five corners on both (the linearity bench with its 40 samples as well). Setup is the time up to the first analysis, the parsing and the expansion of the kit's device subcircuits included. The machine ran faster than at commit 92c1c6d, when the settle analysis took 37.1 s.
+The dac10 schematic holds 1,148 kit devices (1,023 tails, 37 cascodes, 74 switches and 14 bias devices, 2 of which, the replica's tails and cascode, sit in `dac10_array` since commit 42d6a79), which `make netlist` prints. The bias and power-up decks add 111 probes. Each bench was timed at commit 29c2bfd on the deck that signoff wrote for tt, run alone with ngspice's `rusage all` at the start of the control block and after the analysis, once on all 8 cores and once under `taskset -c 0,1`, and then as `signoff sim signoff/dac10.toml NAME --schematic` over the five corners on both (the linearity bench with its 40 samples as well). Setup is the time up to the first analysis, the parsing and the expansion of the kit's device subcircuits included.
 
 | Bench | Setup, 8 cores / 2 cores | Analysis, 8 cores / 2 cores | Five corners, 8 cores / 2 cores |
 |---|---|---|---|
@@ -583,4 +598,4 @@ The table below counts the simulations of one `signoff run` and gives the core t
 
 In all, one `signoff run` simulates for about 780 core-seconds, about 13 minutes of one core or 6.5 minutes on 2, beside the DRC, LVS and extraction of the seven cells.
 
-A single run uses one thread, so it takes about as long on 2 cores, and the five corners share the cores. `signoff run signoff/dac10.toml --only faults` took 804 s on 8 cores at commit 92c1c6d, because without the spec check beside it signoff first runs every row of the unpatched design one job at a time (775 s). A whole `signoff run` reuses its own spec check instead, and its faults check took 132 s at commit 3cc7196.
+A single run uses one thread, so it takes about as long on 2 cores, and the five corners share the cores. `signoff run signoff/dac10.toml --only faults` takes far longer than the faults check of a whole run, because without the spec check beside it signoff first runs every row of the unpatched design one job at a time. A whole `signoff run` reuses its own spec check instead.
