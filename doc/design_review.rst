@@ -3,7 +3,7 @@ Plan review of dac10
 
 The plan of dac10 was checked against concrete cases before design work started. Each row below is a case that broke the plan, worked through at a real corner with real loads. The fix is now part of the design or of a part still to be built. Where the covering test belongs to a part that is not built yet, the row says so, and that part stands in ``signoff/pending``.
 
-A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic at commit 4b99e82, and from ``make bias-report`` at commit 986a2e1, which holds the same circuit. The zout, settle and carry figures come from the same command at commit 92c1c6d, and the fault figures from ``signoff run signoff/dac10.toml --only faults`` at that commit. A review of the landed placement added P1, P2, R1 to R5. The figures of P1, R2 and R5 come from ``make study`` at commit 62c6bc7, those of O5 and R4 from the linearity bench and its tests, with the run named in each row, and those of B4, P2, R1 and R3 from ``make layout``, ``make layout-check`` and the layout tests at commit c62e29b. A review of the top cell, the re-simulation after extraction and the views added E1, E2 and X1 to X5. E2 is entered here with the bias benches of commit 7f34323, and the others stay with the parts that they concern, which are not built yet.
+A second reading of the plan added case S1, and a review of the changed bias added S2 to S4. The bias figures below come from ``signoff sim signoff/dac10.toml NAME --schematic`` on the dac10 schematic at commit 4b99e82, and from ``make bias-report`` at commit 986a2e1, which holds the same circuit. The zout, settle and carry figures come from the same command at commit 92c1c6d, and the fault figures from ``signoff run signoff/dac10.toml --only faults`` at that commit. A review of the landed placement added P1, P2, R1 to R5. The figures of P1, R2 and R5 come from ``make study`` at commit 62c6bc7, those of O5 and R4 from the linearity bench and its tests, with the run named in each row, and those of B4, P2, R1 and R3 from ``make layout``, ``make layout-check`` and the layout tests at commit c62e29b. A review of the top cell, the re-simulation after extraction and the views added E1, E2 and X1 to X5. E2 is entered here with the bias benches of commit 7f34323, and the others stay with the parts that they concern, which are not built yet. A review of the folder split, the bias devices, the release and the later work added M1 to M4, F1 to F5 and G1 to G5. M2 and F4 are entered here with the folder split and the C-only extraction of ``dac10_array`` (commits 60289a5 and 041bf5f), and the others stay with the parts that they concern.
 
 .. list-table::
    :header-rows: 1
@@ -144,3 +144,13 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - low
      - Each probe is drawn with the W, L and fingers of the device that it stands for and the kit symbol's ad, as, pd, ps, nrd and nrs, and the margin uses the probe's own VSD inside that resistance. The bias, gain and power-up benches are now xschem testbenches.
      - ``tests/test_dac10_benches.py`` compares all 111 probes with their devices' own ``@m[vds]`` and ``@m[vdsat]`` on the dac10 schematic at tt and ss_hot, within 1 mV (they agree within 1 uV). The tail margin read across the probe's terminals comes out 6.4 mV high and fails that bound. ``tests/test_testbenches.py`` holds every probe's size to its device and fails a netlist whose probe lacks nrd or has one cascode finger for eight. The least tail margin is now 0.224 V at sf_cold and the least cascode margin 0.228 V at ss_hot (commit 7f34323).
+   * - M2
+     - Inside the sign-off, Magic's extraction of ``dac10_array`` with "rc" took about 17 minutes of one core (3 minutes of extraction, 13 of extresist), 21 of the 30 minutes of a clean-clone run on 8 cores, and no bench simulates that netlist.
+     - high
+     - ``signoff/dac10.toml`` extracts ``dac10_array`` with capacitance only, signoff's default "c", and ``dac10_bias`` keeps "rc". ``make supply-drop`` keeps its own resistance extraction of ``dac10_array`` for the drop of the VDD mesh, outside CI. The wire resistance is left to the own RC netlist of dac10, which is not built yet and stands in ``signoff/pending`` as diomat:pex:dac10_rc.
+     - The stage times in the user guide (Diomat, section Run times), which give the extraction inside ``signoff run`` and will be measured again with the C-only extraction of commit 041bf5f. ``make supply-drop`` on ``dac10_array``, whose figures stand in the section VDD straps of the same guide.
+   * - F4
+     - The first import order of the folder split ran against the imports of the time. Segmentation took the cell tables from the placer, mismatch and sizing called the ngspice runner, and glitch_edges and dac10_array called the schematic writers. Moving the replica's unit count into segmentation made a new circle of two modules, and the fault patches named files by their old paths.
+     - medium
+     - The order is base, design, benches, primitives, schematics, checks, cells, studies, and a module imports only from its own folder or one before it. The cell tables and the replica's unit count live in ``diomat/design/segmentation.py``, where the placer, the bias and the behavioural loop read them, so the placer, the bias and segmentation form no circle. The ngspice runner (``diomat/spice.py``) is in the base, and the glitch edge and sizing studies are in ``diomat/studies``, on top. The fault patches were regenerated on the moved files.
+     - ``tests/test_imports.py`` reads every module's imports with ast, inside functions too, and fails on an import that runs up the order, on a circle of imports and on a module in no folder of the order. Its planted cases in a copy of the tree are an upward import at module level and inside a function, the base importing design, modules in an unknown folder and one level too deep, a circle inside design, an unknown module, a module that does not parse and a missing package. The six fault patches name the moved files, and the faults check of ``signoff run`` applies them.
