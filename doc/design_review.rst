@@ -83,7 +83,7 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - The plan assumed about 3 s a point on the extracted array and never counted devices, while ngspice's setup grows faster than the kit device count.
      - medium
      - The cascodes and switches of dac10 have a few wide fingers, so its schematic holds 1,148 kit devices. The own decks run with the settings that signoff writes (hsa and ng_nomodcheck) and with KLU. The carry bench is one DC sweep from point to point, with its outputs and the bias held, because left free ngspice needs gmin stepping at every point (about 3.3 s a point).
-     - ``make netlist`` prints the kit device count. At commit 92c1c6d one corner on the schematic took 4.2 s to 4.5 s of setup, and 6.8 s (zout), 37.1 s (settle) and 24.0 s (carry) of analysis. The five corners took 11 s, 45 s and 33 s on 8 cores, and 29 s, 104 s and 95 s on 2 (the README).
+     - ``make netlist`` prints the kit device count. At commit 92c1c6d one corner on the schematic took 4.2 s to 4.5 s of setup, and 6.8 s (zout), 37.1 s (settle) and 24.0 s (carry) of analysis. The five corners took 11 s, 45 s and 33 s on 8 cores, and 29 s, 104 s and 95 s on 2 (doc/run_times.md).
    * - S1
      - A stacked replica (a tail copy at VBP under a diode cascode) leaves VBC undefined, because both bias branches see the same tail VSD for any VBC. At power-up the loop through VBP can settle with every tail at about 0.2 V of VSD and the current still near its value.
      - high

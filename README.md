@@ -162,6 +162,7 @@ The row of cascode and switch cells draws no current from the mesh, so the tail 
 | strap density | every cell with a mesh | every column strap and the top strap are at least as wide as their current needs at 125 C |
 | via density | every cell with a mesh | every stack has at least as many cuts of each via as the row current needs at 125 C, and every feed as many via4 as the column current needs |
 | bus density | every cell with a mesh | every drain bus and the VBP bus, and in dac10_array every source riser and both output bands, are at least as wide as their current needs at 125 C |
+| strip density | dac10_array | every m1 strip that carries a cell's current inside the cascode and switch cells (cascode source and drain strips, switch source strips, and the output strips with their m2) is at least as wide as its current needs at 125 C, measured at the point where it carries its whole current; the least margin is printed |
 | centroid | mirror_n, dac10_bias | in each group, the centroid of each device's fingers lies on the centre of all the group's fingers within the 5 nm grid |
 
 Any miss prints a FAIL line and exits 1. A missing or unreadable GDS or description prints one error line and exits 1. `make test` runs it. The faults `dummy_column` (the right column of the dummy ring removed) and `guard_tap` (the 41st tap dropped) are planted in the tail array, rebuild only that cell, and must make the layout check fail.
