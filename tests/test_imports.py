@@ -160,28 +160,25 @@ def test_every_folder_of_the_order_exists(report):
 
 # planted cases in a copy
 
-def test_upward_import_fails(tmp_path, report):
+UPWARD = {
+    "design importing a study": ("diomat/design/sizes.py", "from diomat.studies import sizing",
+                                 "diomat.design.sizes imports diomat.studies.sizing"),
+    "a late import of a cell in a primitive": ("diomat/primitives/straps.py",
+                                               "def late():\n    from diomat.cells import tail_array",
+                                               "diomat.primitives.straps imports diomat.cells.tail_array"),
+    "the base importing design": ("diomat/spice.py", "from diomat.design.sizes import VDD",
+                                  "diomat.spice imports diomat.design.sizes"),
+}
+
+
+@pytest.mark.parametrize("case", list(UPWARD))
+def test_upward_import_fails(case, tmp_path, report):
+    relative, line, wanted = UPWARD[case]
     root = tree_copy(tmp_path)
-    plant(root, "diomat/design/sizes.py", "from diomat.studies import sizing")
+    plant(root, relative, line)
     found = problems(root)
-    report(f"design/sizes.py importing studies/sizing: {found}")
-    assert any("diomat.design.sizes imports diomat.studies.sizing, which runs up the order" in line for line in found)
-
-
-def test_upward_import_inside_a_function_fails(tmp_path, report):
-    root = tree_copy(tmp_path)
-    plant(root, "diomat/primitives/straps.py", "def late():\n    from diomat.cells import tail_array")
-    found = problems(root)
-    report(f"a late import of cells/tail_array in primitives/straps.py: {found}")
-    assert any("diomat.primitives.straps imports diomat.cells.tail_array" in line for line in found)
-
-
-def test_base_importing_design_fails(tmp_path, report):
-    root = tree_copy(tmp_path)
-    plant(root, "diomat/spice.py", "from diomat.design.sizes import VDD")
-    found = problems(root)
-    report(f"spice.py importing design/sizes: {found}")
-    assert any("diomat.spice imports diomat.design.sizes" in line for line in found)
+    report(f"{case}: {found}")
+    assert found[0].startswith(wanted + ", which runs up the order")
 
 
 def test_module_in_no_folder_fails(tmp_path, report):
