@@ -116,8 +116,9 @@ def measure(path: Path) -> dict[str, float]:
 
 
 def main(argv=None) -> int:
-    return wrdata.post(argv, "python3 -m diomat.benches.cell_currents", "DNL, INL and SFDR from the cell currents of the "
-                       "linearity bench", FILE_NAME, measure, CellCurrentError)
+    return wrdata.post(argv, "python3 -m diomat.benches.cell_currents",
+                       "DNL, INL and SFDR from the cell currents of the linearity bench", FILE_NAME, measure,
+                       CellCurrentError)
 
 
 if __name__ == "__main__":

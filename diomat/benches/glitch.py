@@ -147,8 +147,8 @@ def measure(path: Path) -> dict[str, float]:
 
 
 def main(argv=None) -> int:
-    return wrdata.post(argv, "python3 -m diomat.benches.glitch", "Glitch area of the 511 to 512 carry from its waveform",
-                       FILE_NAME, measure, GlitchError)
+    return wrdata.post(argv, "python3 -m diomat.benches.glitch",
+                       "Glitch area of the 511 to 512 carry from its waveform", FILE_NAME, measure, GlitchError)
 
 
 if __name__ == "__main__":

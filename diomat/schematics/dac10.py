@@ -17,7 +17,8 @@ BIAS = bias_module.NAME
 ARRAY = "dac10_array"
 TOP = "dac10"
 NAMES = (BIAS, ARRAY, TOP)
-SOURCES = {BIAS: "diomat/design/bias.py", ARRAY: "diomat/design/sizes.py, diomat/design/segmentation.py, diomat/design/bias.py",
+SOURCES = {BIAS: "diomat/design/bias.py",
+           ARRAY: "diomat/design/sizes.py, diomat/design/segmentation.py, diomat/design/bias.py",
            TOP: "diomat/design/segmentation.py"}
 PORTS = {
     BIAS: tuple(bias_module.PORTS),
