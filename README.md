@@ -541,23 +541,23 @@ The kit models the mismatch of pfet_g5v0d10v5 as a threshold shift only, so the 
 
 ## Run times
 
-The stages of CI were timed in clean clones beside `../shared`, with an empty HOME, once on all 8 cores at commit 91b30af and once under `taskset -c 0,1` at commit 6b67d8e, which differ only in the README and a test helper. Both runs were timed from a time stamp on every line of the run, with a warm package cache. Since commit 041bf5f the sign-off extracts `dac10_array` with capacitance only, and the stage times will be measured again at that change, because the figures below still include Magic's resistance extraction of that cell.
+The stages of CI were timed in clean clones beside `../shared`, with an empty HOME, once on all 8 cores at commit 6974926 and once under `taskset -c 0,1` at commit d244f8a, which differ only in one test file and the wrapping of three lines. Both runs were timed from a time stamp on every line of the run. The sign-off extracts `dac10_array` with capacitance only since commit 041bf5f.
 
-| Stage | 8 cores, commit 91b30af | 2 cores, commit 6b67d8e |
+| Stage | 8 cores, commit 6974926 | 2 cores, commit d244f8a |
 |---|---|---|
-| `make env` | 22 s | 21 s |
-| `make netlist` and `make layout` (7 cells, with their pictures) | 22 s | 20 s |
-| pytest (1,078 tests) | 142 s | 139 s |
-| `make layout-check` (tail_array, mirror_n, dac10_bias, dac10_array) | 1 s | 2 s |
-| `signoff run` | 756 s | 973 s |
-| DRC inside `signoff run` | 249 s | 222 s |
-| LVS inside `signoff run` | 140 s | 200 s |
-| extraction inside `signoff run` | 673 s | 663 s |
-| spec inside `signoff run` | 141 s | 816 s |
-| faults inside `signoff run` | 82 s | 157 s |
-| `.ci/run` | 943 s | 1,155 s |
+| `make env` | 48 s | 35 s |
+| `make netlist` and `make layout` (7 cells, with their pictures) | 49 s | 41 s |
+| pytest (1,123 tests) | 300 s | 245 s |
+| `make layout-check` (tail_array, mirror_n, dac10_bias, dac10_array) | 4 s | 3 s |
+| `signoff run` | 506 s | 968 s |
+| DRC inside `signoff run` | 356 s | 317 s |
+| LVS inside `signoff run` | 209 s | 277 s |
+| extraction inside `signoff run` | 204 s | 283 s |
+| spec inside `signoff run` | 228 s | 806 s |
+| faults inside `signoff run` | 149 s | 161 s |
+| `.ci/run` | 908 s | 1,292 s |
 
-`signoff run` runs its checks side by side, so its time is about that of the longest. Most of the extraction above is Magic's resistance extraction of `dac10_array` on one core. The spec check runs nine dac10 benches at five corners and the 40 samples, the simulations counted in the table at the end of this section.
+`signoff run` runs its checks side by side, so its time is about that of the longest. On 8 cores the DRC is now the longest check. On 2 cores the spec check is, and the C-only extraction of `dac10_array` saved little there: `signoff run` took 973 s at commit 6b67d8e with the resistance extraction. The spec check runs nine dac10 benches at five corners and the 40 samples, the simulations counted in the table at the end of this section. pytest took 300 s on 8 cores against 142 s at commit 91b30af, although the 45 tests added since then take about 20 s of it, so the machine's speed moves between runs and stages are best compared within one set.
 
 The commands outside CI were timed on their own:
 

@@ -6,24 +6,26 @@ The CI stages were timed again as parts joined the flow. The newest set is in th
 
 Each time is given on 8 cores, then on 2 cores. Where two commits head a column, the first is the 8-core run and the second the 2-core run.
 
-| Stage | 2807d50 | 7ef21a9 / 9972686 | 1797281 / e09dee2 | 3cc7196 | 0e91487 | ad6e31e |
-|---|---|---|---|---|---|---|
-| `make env` | 19 s / 35 s | 23 s / 24 s | 44 s / 42 s | 36 s / 34 s | 31 s / 30 s | 49 s / 50 s |
-| `make netlist` and `make layout` | 17 s / 24 s | 7 s / 7 s | 14 s / 16 s | 8 s / 10 s | not timed apart / 9 s | 0.7 s + 7.8 s / 0.8 s + 9.0 s |
-| cells built | 7 | 6 | 6 | 6 | 6 | 5 |
-| pytest | 91 s / 108 s | 96 s / 100 s | 157 s / 140 s | 117 s / 123 s | 67 s / 61 s | 73 s / 73 s |
-| tests | 1,008 | 912 | 827 | 659 | 575 | 406 |
-| `make layout-check` | 2 s / 1 s | 1 s / 1 s | 1 s / 1 s | 1 s / 1 s | not timed apart / 1 s | 1.1 s / 1.1 s |
-| `signoff run` | 566 s / 956 s | 230 s / 492 s | 292 s / 585 s | 233 s / 545 s | about 75 s / 199 s | 43 s / 60 s |
-| DRC inside `signoff run` | 182 s / 203 s | 25 s / 33 s | 42 s / 34 s | 31 s / 39 s | 28 s / 28 s | 23 s / 22 s |
-| LVS inside `signoff run` | 109 s / 200 s | 12 s / 28 s | 22 s / 54 s | 15 s / 56 s | 13 s / 43 s | 18 s / 38 s |
-| extraction inside `signoff run` | 483 s / 715 s | 18 s / 42 s | 34 s / 74 s | 27 s / 82 s | 22 s / 57 s | 17 s / 38 s |
-| spec inside `signoff run` | 104 s / 792 s | 114 s / 377 s | 127 s / 393 s | 100 s / 368 s | 55 s / 179 s | |
-| faults inside `signoff run` | 82 s / 163 s | 115 s / 114 s | 163 s / 191 s | 132 s / 175 s | 16 s / 19 s | 18 s / 21 s |
-| `.ci/run` | 694 s / 1,127 s | 357 s / 624 s | 509 s / 785 s | 394 s / 714 s | 181 s / 300 s | 179 s / 197 s |
+| Stage | e070760 | 91b30af / 6b67d8e | 2807d50 | 7ef21a9 / 9972686 | 1797281 / e09dee2 | 3cc7196 | 0e91487 | ad6e31e |
+|---| --- | --- |---|---|---|---|---|---|
+| `make env` | 50 s / not run | 22 s / 21 s | 19 s / 35 s | 23 s / 24 s | 44 s / 42 s | 36 s / 34 s | 31 s / 30 s | 49 s / 50 s |
+| `make netlist` and `make layout` | 52 s / not run | 22 s / 20 s | 17 s / 24 s | 7 s / 7 s | 14 s / 16 s | 8 s / 10 s | not timed apart / 9 s | 0.7 s + 7.8 s / 0.8 s + 9.0 s |
+| cells built | 7 | 7 | 7 | 6 | 6 | 6 | 6 | 5 |
+| pytest | 301 s / not run | 142 s / 139 s | 91 s / 108 s | 96 s / 100 s | 157 s / 140 s | 117 s / 123 s | 67 s / 61 s | 73 s / 73 s |
+| tests | 1,078 | 1,078 | 1,008 | 912 | 827 | 659 | 575 | 406 |
+| `make layout-check` | 4 s / not run | 1 s / 2 s | 2 s / 1 s | 1 s / 1 s | 1 s / 1 s | 1 s / 1 s | not timed apart / 1 s | 1.1 s / 1.1 s |
+| `signoff run` | 1,331 s / not run | 756 s / 973 s | 566 s / 956 s | 230 s / 492 s | 292 s / 585 s | 233 s / 545 s | about 75 s / 199 s | 43 s / 60 s |
+| DRC inside `signoff run` | 420 s / not run | 249 s / 222 s | 182 s / 203 s | 25 s / 33 s | 42 s / 34 s | 31 s / 39 s | 28 s / 28 s | 23 s / 22 s |
+| LVS inside `signoff run` | 247 s / not run | 140 s / 200 s | 109 s / 200 s | 12 s / 28 s | 22 s / 54 s | 15 s / 56 s | 13 s / 43 s | 18 s / 38 s |
+| extraction inside `signoff run` | 1,146 s / not run | 673 s / 663 s | 483 s / 715 s | 18 s / 42 s | 34 s / 74 s | 27 s / 82 s | 22 s / 57 s | 17 s / 38 s |
+| spec inside `signoff run` | 284 s / not run | 141 s / 816 s | 104 s / 792 s | 114 s / 377 s | 127 s / 393 s | 100 s / 368 s | 55 s / 179 s | |
+| faults inside `signoff run` | 184 s / not run | 82 s / 157 s | 82 s / 163 s | 115 s / 114 s | 163 s / 191 s | 132 s / 175 s | 16 s / 19 s | 18 s / 21 s |
+| `.ci/run` | 1,738 s / not run | 943 s / 1,155 s | 694 s / 1,127 s | 357 s / 624 s | 509 s / 785 s | 394 s / 714 s | 181 s / 300 s | 179 s / 197 s |
 
 What each set ran:
 
+- e070760 was run on 8 cores only, as the set before the C-only extraction of `dac10_array` on the same machine on the same day as the newest set (6974926 and d244f8a). Its extraction is Magic's resistance extraction of that cell, about 17 minutes of one core. A pytest run and a layout build of the working tree ran beside its pytest and its DRC, LVS and spec checks (at nice 10 on four cores), so its times are high by an amount that was not measured. Its figures, and those of the faults check, are the same as at 6974926 to the last digit of `spec/values.csv`.
+- 91b30af on 8 cores and 6b67d8e on 2, which differ only in the README and a test helper, came after the psrr and glitch benches and before the C-only extraction. Most of the extraction was Magic's resistance extraction of `dac10_array` on one core.
 - 2807d50, on both core counts, came before the psrr and glitch benches. Most of its extraction was Magic's resistance extraction of `dac10_array` on one core. The extraction did not change up to commit 91b30af, yet it took 190 s longer there on 8 cores, so the spread of this machine between runs is larger than the cost of the two new benches.
 - 7ef21a9 on 8 cores and 9972686 on 2, which changed only the input checks of the behavioural loop, came before `dac10_array`. The spec check ran the linearity bench too, for the 40 samples of the yield rows at tt and at five corners for the SFDR row.
 - 1797281 on 8 cores and e09dee2 on 2, which changed only one test, came before the linearity bench. The machine ran the same stages faster in the later runs, so the difference from 7ef21a9 is not the cost of the linearity bench, which the bench run alone at 6ca17fb gives (below). The sequence_swap fault ran `make study-limit` over 56 tests. The time of each fault was not taken apart.
@@ -42,7 +44,7 @@ At commit 0e91487, `signoff sim` on 8 cores took 32 s for the bias bench, 17 s f
 At commit 92c1c6d the zout, settle and carry benches were timed on the deck that signoff wrote for tt, run alone with ngspice's `rusage all` before and after the analysis, and then as `signoff sim signoff/dac10.toml NAME --schematic` over the five corners, each on all 8 cores and under `taskset -c 0,1`:
 
 | Bench | Setup, 8 cores / 2 cores | Analysis, 8 cores / 2 cores | Five corners, 8 cores / 2 cores |
-|---|---|---|---|
+|---| --- | --- |---|---|---|
 | zout (DC of 2 points and AC, 819 iterations) | 4.5 s / 4.0 s | 6.8 s / 6.8 s | 11 s / 29 s |
 | settle (1,529 time points, 3,140 iterations) | 4.5 s / 3.2 s | 37.1 s / 33.3 s | 45 s / 104 s |
 | carry (256 points, 2,605 iterations) | 4.2 s / 3.2 s | 24.0 s / 21.2 s | 33 s / 95 s |
@@ -54,7 +56,7 @@ At the same commit `signoff run signoff/dac10.toml --only faults` took 804 s on 
 ## Commands outside CI
 
 | Command | Commit | 8 cores | 2 cores |
-|---|---|---|---|
+|---| --- | --- |---|---|---|
 | `make study` | ad6e31e, second run | 5.4 s | 4.1 s |
 | `make bias-sizing` | 0e91487 | 30 s | |
 | `make supply-drop` on the tail array, most of it in Magic's resistance extraction | 403af0a | 37 s | |
