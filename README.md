@@ -557,7 +557,7 @@ The stages of CI were timed in clean clones beside `../shared`, with an empty HO
 | faults inside `signoff run` | 149 s | 161 s |
 | `.ci/run` | 908 s | 1,292 s |
 
-`signoff run` runs its checks side by side, so its time is about that of the longest. On 8 cores the DRC is now the longest check. On 2 cores the spec check is, and the C-only extraction of `dac10_array` saved little there: `signoff run` took 973 s at commit 6b67d8e with the resistance extraction. The spec check runs nine dac10 benches at five corners and the 40 samples, the simulations counted in the table at the end of this section. pytest took 300 s on 8 cores against 142 s at commit 91b30af, although the 45 tests added since then take about 20 s of it, so the machine's speed moves between runs and stages are best compared within one set.
+`signoff run` runs its checks side by side, so its time is about that of the longest. On 8 cores the DRC is now the longest check. On 2 cores the spec check is, and the C-only extraction of `dac10_array` saved little there: `signoff run` took 973 s at commit 6b67d8e with the resistance extraction. The spec check runs nine dac10 benches at five corners and the 40 samples, the simulations counted in the table at the end of this section. pytest took 300 s on 8 cores against 142 s at commit 91b30af, although the 45 tests added since then take about 10 s of it, so the machine's speed moves between runs and stages are best compared within one set.
 
 The commands outside CI were timed on their own:
 
