@@ -210,19 +210,19 @@ def test_circles_are_found_in_either_order(report):
     assert circles({"a": {"b"}, "b": {"c"}, "c": set()}) == []
 
 
-def test_unknown_module_fails(tmp_path, report):
-    root = tree_copy(tmp_path)
-    plant(root, "diomat/cells/build.py", "from diomat import nothing")
-    report("cells/build.py importing diomat.nothing")
-    with pytest.raises(ImportOrderError, match="diomat.nothing, which is no module"):
-        problems(root)
+REFUSED = {
+    "an unknown module": ("diomat/cells/build.py", "from diomat import nothing", "diomat.nothing, which is no module"),
+    "a line that does not parse": ("diomat/checks/layout_check.py", "def broken(:", "layout_check.py does not parse"),
+}
 
 
-def test_garbled_module_fails(tmp_path, report):
+@pytest.mark.parametrize("case", list(REFUSED))
+def test_unreadable_tree_fails(case, tmp_path, report):
+    relative, line, wanted = REFUSED[case]
     root = tree_copy(tmp_path)
-    plant(root, "diomat/checks/layout_check.py", "def broken(:")
-    report("checks/layout_check.py with a line that does not parse")
-    with pytest.raises(ImportOrderError, match="layout_check.py does not parse"):
+    plant(root, relative, line)
+    report(f"{relative} with {case}")
+    with pytest.raises(ImportOrderError, match=wanted):
         problems(root)
 
 
