@@ -154,3 +154,8 @@ A second reading of the plan added case S1, and a review of the changed bias add
      - medium
      - The order is base, design, benches, primitives, schematics, checks, cells, studies, and a module imports only from its own folder or one before it. The cell tables and the replica's unit count live in ``diomat/design/segmentation.py``, where the placer, the bias and the behavioural loop read them, so the placer, the bias and segmentation form no circle. The ngspice runner (``diomat/spice.py``) is in the base, and the glitch edge and sizing studies are in ``diomat/studies``, on top. The fault patches were regenerated on the moved files.
      - ``tests/test_imports.py`` reads every module's imports with ast, inside functions too, and fails on an import that runs up the order, on a circle of imports and on a module in no folder of the order. Its planted cases in a copy of the tree are an upward import at module level and inside a function, the base importing design, modules in an unknown folder and one level too deep, a circle inside design, an unknown module, a module that does not parse and a missing package. The six fault patches name the moved files, and the faults check of ``signoff run`` applies them.
+   * - D1
+     - The user guide claimed no power-up overshoot for any reference timing, gave only the schematic bias's cascode margin, and named no supply range.
+     - low
+     - Each statement names its condition, and no circuit changed.
+     - The bias_cascode_margin row of ``signoff/pending``.

@@ -1,6 +1,6 @@
 # Diomat
 
-Diomat is a Python library of matched layout primitives for the SKY130 5 V devices (pfet_g5v0d10v5, nfet_g5v0d10v5) run at 3.3 V. The block that proves it is `dac10`, the current-cell array of a 10-bit segmented current-steering video DAC with its wide-swing cascode bias. The array holds 31 MSB cells of 32 units, 3 sub-MSB cells of 8 units and binary cells of 4, 2 and 1 unit. One unit carries 26.07 uA, so full scale is 26.67 mA, or 1.0 V into a doubly terminated 37.5 ohm load.
+Diomat is a Python library of matched layout primitives for the SKY130 5 V devices (pfet_g5v0d10v5, nfet_g5v0d10v5) run at 3.3 V. The block that proves it is `dac10`, the current-cell array of a 10-bit segmented current-steering video DAC with its wide-swing cascode bias. The array holds 31 MSB cells of 32 units, 3 sub-MSB cells of 8 units and binary cells of 4, 2 and 1 unit. One unit carries 26.07 uA, so full scale is 26.67 mA, or 1.0 V into a doubly terminated 37.5 ohm load. Every figure in this guide holds at VDD 3.3 V, the supply of every sign-off corner. The block is not specified below 3.3 V, and at 3.0 V the slow corner at 125 C (ss_hot) fails the MSB impedance row.
 
 Each cell is a tail source, a cascode and a switch pair, all pfet_g5v0d10v5 in one n-well at VDD. The cells are placed by the finger split, shift and separate method of the reference paper (An Embedded Dynamic Voltage Scaling System Through 55 nm Single-Inductor Dual-Output Switching Converter for 12-Bit Video Digital-to-Analog Converter, section III-B).
 
@@ -267,7 +267,9 @@ The bias, gain and power-up benches run on the whole dac10 schematic. At commit 
 | fs_hot | 1.478 | 0.579 | 0.321 | 0.339 | 0.041 | +0.019 | 0.760 | 0.648, 0.737 | 1.00020 |
 | sf_cold | 1.287 | 0.633 | 0.224 | 0.436 | 0.500 | -0.016 | 0.529 | 0.429, 0.530 | 0.99985 |
 
-A margin is VSD minus VDSsat, the least over the 37 cells. The switch margin is printed and gates nothing, because it is set by the switch threshold against the 1.0 V output. The peak of IOUTP during power-up equals its final value within 0.1 mV at every corner, so the output does not overshoot, and the powerup_peak row holds with 29.8 mV to spare. The margins at the last time point of the power-up run equal those of the operating point within 0.01 mV.
+A margin is VSD minus VDSsat, the least over the 37 cells. The extracted `dac10_bias` and `dac10_array`, joined as the dac10 schematic joins them, already miss the bias_cascode_margin row (at least 0.2 V) at ss_hot, because the extracted wiring of the drop resistor's branch lowers VBC. The switch margin is printed and gates nothing, because it is set by the switch threshold against the 1.0 V output.
+
+With IREF stepped on after VDD has settled, as in the power-up bench, the peak of IOUTP equals its final value within 0.1 mV at every corner, and the powerup_peak row holds with 29.8 mV to spare. A reference current that already flows while VDD ramps makes IOUTP overshoot its final value after the ramp and fails the powerup_peak row, because VBP lags the rising supply and every tail then has more VSG. The margins at the last time point of the power-up run equal those of the operating point within 0.01 mV.
 
 ### Bias layout
 
